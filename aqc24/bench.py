@@ -1,0 +1,219 @@
+"""Command benches of the whole circuit: sparam, noise and tone.
+
+Each one searches the trim code at 27 C and 2.5 V, then measures at the corner's own supply and
+temperature. Figures go to stdout as `name = value`; everything else goes to stderr.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy
+
+from . import ngspice, noise, sparams, tone, trim
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "aqc24.spice"
+FIXTURE = ROOT / "benches" / "fixture.sp"
+
+SEARCH_TEMP = 27.0
+SEARCH_VDD = 2.5
+CENTRE = 24.125e9
+BAND = (24.0e9, 24.125e9, 24.25e9)
+PORTS = ("tx", "ant", "rx")
+SOURCES = {"tx": "vtx", "ant": "vant", "rx": "vrx"}
+
+TX_DBM = -6.0
+ECHO_DBM = -40.0
+# Q1's collector current, for the conduction angle
+Q1_CURRENT = "@q.xdut.xdiv.xhbt.xq1.qnpn13g2[ic]"
+
+
+class Setting:
+    """Where the bench runs and at what, from signoff's environment."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.header = pathlib.Path(environment["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"aqc24.bench: {missing} is not set; run this bench through signoff") from None
+        for path in (self.header, self.netlist):
+            if not path.exists():
+                raise SystemExit(f"aqc24.bench: {path} is missing")
+
+
+def circuit(setting, title, params=()):
+    return "\n".join([f"* aqc24 {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
+                      f'.include "{TOP}"', f'.include "{FIXTURE}"', *(f".param {name}={value}" for name, value in params)])
+
+
+def conditions(temp, vdd, code):
+    """Control lines that set temperature, supply and trim code for the next analyses."""
+    lines = [f"option temp={temp:g}", f"alter vsupply dc = {vdd:g}"]
+    lines += [f"alter vtrim{bit} dc = {vdd * level:g}" for bit, level in enumerate(trim.bits(code))]
+    return lines
+
+
+def drive(port):
+    return [f"alter {source} ac = {2 if name == port else 0}" for name, source in SOURCES.items()]
+
+
+def port_table(path, rows):
+    _, values = ngspice.read_table(path, [f"v({port})" for port in PORTS], rows=rows)
+    return [values[f"v({port})"] for port in PORTS]
+
+
+def search(setting):
+    """S31 at 24.125 GHz for every code, at 27 C and 2.5 V."""
+    lines = drive("tx")
+    for code in trim.CODES:
+        lines += conditions(SEARCH_TEMP, SEARCH_VDD, code)
+        lines += [f"ac lin 1 {CENTRE:g} {CENTRE:g}", f"wrdata search{code}.txt v(tx) v(ant) v(rx)"]
+    ngspice.run(circuit(setting, "trim search") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "search")
+    found = {code: float(sparams.db(port_table(setting.folder / f"search{code}.txt", 1)[2][0])) for code in trim.CODES}
+    code = trim.best_code(found)
+    print(f"trim search: code {code}, " + ", ".join(f"{key}: {value:.2f} dB" for key, value in found.items()), file=sys.stderr)
+    return code, found[code]
+
+
+def repeat(setting, code):
+    """Control lines that repeat the chosen code at the search's conditions."""
+    return drive("tx") + conditions(SEARCH_TEMP, SEARCH_VDD, code) + [
+        f"ac lin 1 {CENTRE:g} {CENTRE:g}", "wrdata repeat.txt v(tx) v(ant) v(rx)"]
+
+
+def check_repeat(setting, searched):
+    repeated = float(sparams.db(port_table(setting.folder / "repeat.txt", 1)[2][0]))
+    trim.check_repeat(searched, repeated)
+
+
+def figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+def measure_sparam(setting):
+    code, searched = search(setting)
+    lines = repeat(setting, code) + conditions(setting.temp, setting.vdd, code)
+    for port in PORTS:
+        lines += drive(port)
+        lines += [f"ac lin 3 {BAND[0]:g} {BAND[-1]:g}", f"wrdata band_{port}.txt v(tx) v(ant) v(rx)",
+                  "ac dec 20 10meg 60g", f"wrdata wide_{port}.txt v(tx) v(ant) v(rx)"]
+    ngspice.run(circuit(setting, "S-parameters") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sparam")
+    check_repeat(setting, searched)
+
+    band = sparams.from_drives([port_table(setting.folder / f"band_{port}.txt", 3) for port in PORTS])
+    wide = sparams.from_drives([port_table(setting.folder / f"wide_{port}.txt", None) for port in PORTS])
+    middle = BAND.index(CENTRE)
+    figures({
+        "code": code,
+        "s31_db": sparams.db(band[middle, 2, 0]),
+        "s31_max_db": trim.worst(sparams.db(band[:, 2, 0])),
+        "s32_min_db": trim.worst(sparams.db(band[:, 2, 1]), highest=False),
+        "s22_max_db": trim.worst(sparams.db(band[:, 1, 1])),
+        "s11_max_db": trim.worst(sparams.db(band[:, 0, 0])),
+        "s33_max_db": trim.worst(sparams.db(band[:, 2, 2])),
+        "s21_db": sparams.db(band[middle, 1, 0]),
+        "mu_min": sparams.mu_min(wide),
+        "mu_passive_min": sparams.mu_min(wide, sparams.passive_terminations()),
+    })
+
+
+def read_noise(path, rows):
+    names, data = ngspice.read_columns(path, rows)
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    for needed in ("inoise_spectrum", "onoise_spectrum"):
+        if needed not in columns:
+            raise ngspice.SimulationError(f"{path} has no {needed}")
+    return columns
+
+
+def measure_noise(setting):
+    code, _ = search(setting)
+    params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
+    lines = conditions(setting.temp, setting.vdd, code) + [
+        f"noise v(rx) vant lin 3 {BAND[0]:g} {BAND[-1]:g} 1", "setplot noise1", "wrdata noise.txt all"]
+    ngspice.run(circuit(setting, "noise", params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "noise")
+    columns = read_noise(setting.folder / "noise.txt", 3)
+    figure = noise.figure_db(columns["inoise_spectrum"])
+    devices = noise.device_totals({name[len("onoise_"):]: values for name, values in columns.items()
+                                   if name.startswith("onoise_") and name != "onoise_spectrum"})
+    middle = BAND.index(CENTRE)
+    rbal = noise.share({name: values[middle] for name, values in devices.items()}, columns["onoise_spectrum"][middle], ".xrbal.")
+    figures({"code": code, "nf_max_db": trim.worst(figure), "nf_centre_db": figure[middle], "rbal_noise_pct": 100 * rbal})
+
+
+def transient(setting, name, params, stop, step, probes):
+    lines = conditions(setting.temp, setting.vdd, setting.code)
+    lines += [f"save {' '.join(probes)}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+              f"linearize {' '.join(probes)}", f"wrdata {name}.txt {' '.join(probes)}"]
+    ngspice.run(circuit(setting, name, params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, name)
+    time, values = ngspice.read_table(setting.folder / f"{name}.txt", probes, complex_values=False)
+    return time, values
+
+
+def settled(time, current, start, stop):
+    """The supply current's mean over the window against the same length just before it."""
+    length = stop - start
+    now = current[(time >= start) & (time < stop)].mean()
+    before = current[(time >= start - length) & (time < start)].mean()
+    if abs(now - before) > 0.005 * abs(now):
+        raise ngspice.SimulationError(f"the supply current moved from {-before * 1e3:.3f} mA to {-now * 1e3:.3f} mA "
+                                      "between the last two windows, so it has not settled")
+
+
+def measure_tone(setting):
+    setting.code, _ = search(setting)
+    probes = ["v(ant)", "v(rx)", "i(vsupply)", Q1_CURRENT]
+    settle = 10e-9
+
+    # TX tone alone, last 100 cycles
+    cycles = 100
+    window = cycles / CENTRE
+    step = window / (cycles * 32)
+    stop = settle + window
+    stop = round(stop / step) * step
+    params = [("tx_peak", f"{tone.source_peak(TX_DBM):.6g}")]
+    time, values = transient(setting, "tone", params, stop, step, probes)
+    start = stop - window
+    settled(time, values["i(vsupply)"], start, stop)
+    antenna = tone.amplitude(time, values["v(ant)"], CENTRE, start, stop)
+    leak = tone.amplitude(time, values["v(rx)"], CENTRE, start, stop)
+    inside = (time >= start - step / 2) & (time < stop - step / 2)
+    conduction = tone.conduction_degrees(values[Q1_CURRENT][inside])
+
+    # echo under the tone, 8 ns window (193 and 192 cycles)
+    window = 8e-9
+    step = window / 6400
+    stop = settle + window
+    params += [("echo_peak", f"{tone.source_peak(ECHO_DBM):.6g}")]
+    time, values = transient(setting, "echo", params, stop, step, probes)
+    start = stop - window
+    settled(time, values["i(vsupply)"], start, stop)
+    echo = tone.amplitude(time, values["v(rx)"], 24.0e9, start, stop)
+
+    figures({"code": setting.code, "ant_dbm": tone.dbm(antenna), "tx_isolation_db": TX_DBM - tone.dbm(leak),
+             "echo_gain_db": tone.dbm(echo) - ECHO_DBM, "conduction_deg": conduction,
+             "supply_tone_ma": -1e3 * values["i(vsupply)"][time >= start].mean()})
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m aqc24.bench")
+    parser.add_argument("bench", choices=["sparam", "noise", "tone"])
+    bench = parser.parse_args(arguments).bench
+    setting = Setting()
+    try:
+        {"sparam": measure_sparam, "noise": measure_noise, "tone": measure_tone}[bench](setting)
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"aqc24.bench {bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+"""ngspice in batch mode, and the tables that our decks write with wrdata."""
+
+import pathlib
+import re
+import subprocess
+
+import numpy
+
+DONE = "aqc24 deck complete"
+
+# Lines that void a run. A failed measure is not among them, because our decks use none.
+FAULT = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+    r"unable to open|undefined parameter|could not find|singular matrix|gmin stepping failed|"
+    r"source stepping failed|is not a valid .* line|warning from checkvalid|is not available",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def control(lines):
+    """A .control block that ends by saying the deck got to its end."""
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=10", *lines, f'echo "{DONE}"', ".endc"])
+
+
+def run(deck, folder, name):
+    """Run a deck in folder and return its log. Any sign of a failed run raises SimulationError."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {path}")
+    if fault := FAULT.search(log):
+        raise SimulationError(f"{path}: {fault.group(0).strip()}")
+    if DONE not in log:
+        raise SimulationError(f"{path} stopped before its end")
+    return log
+
+
+def read_table(path, names, rows=None, complex_values=True):
+    """Read a wrdata table with vector names and one scale column.
+
+    Returns the scale and a dict of arrays, complex where complex_values. The header must name
+    exactly `names` in order, every line must be whole, and where rows is given there must be that
+    many lines, so that a cut or reordered table fails.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    width = 2 if complex_values else 1
+    expected = [name for name in names for _ in range(width)]
+    header = lines[0]
+    if header[1:] != expected:
+        raise SimulationError(f"{path} holds {header[1:]}, not {expected}")
+    body = lines[1:]
+    if rows is not None and len(body) != rows:
+        raise SimulationError(f"{path} has {len(body)} rows, not {rows}")
+    if not body:
+        raise SimulationError(f"{path} has no data")
+    try:
+        data = numpy.array([[float(word) for word in line] for line in body])
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path} has a line of the wrong width")
+    if not numpy.all(numpy.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    scale = data[:, 0]
+    if complex_values:
+        values = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
+    else:
+        values = {name: data[:, 1 + index] for index, name in enumerate(names)}
+    return scale, values
+
+
+def read_columns(path, rows=None):
+    """Read a real wrdata table of any vectors: its header names and its data, column for column."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SimulationError(f"{path} has no data")
+    header, body = lines[0], lines[1:]
+    if rows is not None and len(body) != rows:
+        raise SimulationError(f"{path} has {len(body)} rows, not {rows}")
+    if any(len(line) != len(header) for line in body):
+        raise SimulationError(f"{path} has a line of the wrong width")
+    try:
+        data = numpy.array([[float(word) for word in line] for line in body])
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if not numpy.all(numpy.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    return header, data

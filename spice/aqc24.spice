@@ -1,0 +1,30 @@
+* aqc24 active quasi-circulator, top level
+.include coil.spice
+.include balun.spice
+.include lnet.spice
+.include divider.spice
+.include combiner.spice
+
+.subckt aqc24 tx ant rx vcc gnd iref trim0 trim1 trim2
+
+xbias iref vcc gnd vbdiv vbcomb vbcasd vbcasc bias
+
+* TX tone onto both nodes in phase
+xdivider tx na nb vcc gnd vbdiv vbcasd divider
+
+* echo from NA against NB, out to RX
+xcombiner na nb rx vcc gnd vbcomb vbcasc combiner
+
+* antenna side
+xlneta ant na vcc lnet lshunt=560p wmim=10.6u
+
+* dummy-antenna side: same network, retuned for rbal's capacitance
+xlnetb rb nb vcc lnet lshunt=552p wmim=11.2u
+xrbal rb gnd trim0 trim1 trim2 rbal
+
+* supply decoupling, 4 x 3.8 pF
+xdecouple1 vcc gnd cap_cmim w=50u l=50u
+xdecouple2 vcc gnd cap_cmim w=50u l=50u
+xdecouple3 vcc gnd cap_cmim w=50u l=50u
+xdecouple4 vcc gnd cap_cmim w=50u l=50u
+.ends aqc24

@@ -1,0 +1,51 @@
+* Low-noise combiner: differential cascode pair, tail coil and balun to RX
+.subckt combiner na nb rx vcc gnd vbcomb vbcasc
+
+* pair and cascodes
+xcore b4 b5 e4 e5 c6 c7 vbcasc gnd comb_hbt
+
+* estimated wire loads on the leaf ports
+cwb4 b4 gnd 4f
+cwb5 b5 gnd 4f
+cwe4 e4 gnd 3f
+cwe5 e5 gnd 3f
+cwc6 c6 gnd 5f
+cwc7 c7 gnd 5f
+
+* DC blocks, 1.0 pF, whose 6.5 ohm at 24 GHz the base coils absorb
+xcina na ia cap_cmim w=26e-6 l=26e-6
+xcinb nb ib cap_cmim w=26e-6 l=26e-6
+
+* base coils, 0.22 nH, tune the differential input real at 20 ohm a side
+xlba ia b4 coil l=0.22n
+xlbb ib b5 coil l=0.22n
+
+* Base feed coils, 0.6 nH, resonate the pair's base-collector capacitance at the
+* base, so both modes see it tuned out and the common mode stays near 300 ohm.
+xlfa b4 fa coil l=0.6n
+xlfb b5 fb coil l=0.6n
+* feed bypass, 1.35 pF, grounds the feed coils and hides the bias resistors at RF
+xcfa fa gnd cap_cmim w=30e-6 l=30e-6
+xcfb fb gnd cap_cmim w=30e-6 l=30e-6
+* bias resistors, 1 kohm, as the bias block expects
+xrba vbcomb fa gnd rppd w=1e-6 l=3.6e-6 b=0
+xrbb vbcomb fb gnd rppd w=1e-6 l=3.6e-6 b=0
+
+* emitter coils, 20 pH, set the real part of the differential input
+xlea e4 tail coil l=20p
+xleb e5 tail coil l=20p
+* Tail coil, 1.2 nH, seen by the common mode only. Its 15 ohm series loss
+* drops about 0.1 V at 7 mA, which the pair's headroom allows.
+xlc tail gnd coil l=1.2n
+
+* cascode base bypass, 1.35 pF
+xccas vbcasc gnd cap_cmim w=30e-6 l=30e-6
+
+* primary shunt, 314 ohm differential, sets the gain and the RX match
+xrsh c6 c7 gnd rppd w=2e-6 l=2.15e-6 b=0
+
+* balun, primary centre tap on vcc
+xbal c6 vcc c7 rx gnd balun lp=2.6n ls=0.44n
+* RX shunt, 84 fF, cancels the secondary leakage inductance
+xcrx rx gnd cap_cmim w=7.45e-6 l=7.45e-6
+.ends combiner

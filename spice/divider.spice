@@ -1,0 +1,51 @@
+* aqc24 in-phase divider
+.subckt divider tx na nb vcc gnd vbdiv vbcasd
+
+* input match
+* C1 and L1 step the 50 ohm port up to 160 ohm at m, which gives Q1 enough drive for its 25 ohm
+* emitter resistor. Rsh takes the power that Q1 does not need. vcc is not used inside the block.
+* C1 89 fF, series arm of the step-up, also blocks DC at tx
+XC1 tx m cap_cmim w=7.65u l=7.65u
+* L1 414 pH, shunt arm, tuned against Q1's input susceptance
+XL1 m gnd coil l=414p
+* Rsh 240 ohm, sets the 160 ohm level at m
+XRsh m gnd gnd rppd w=2.00u l=1.58u b=0
+* C2 1 pF, DC block to the base, 7 ohm at 24 GHz
+XC2 m bs cap_cmim w=25.77u l=25.77u
+* Rbs 20 ohm base stopper, keeps Q1's input conductance positive up to 60 GHz
+XRbs bs b1 gnd rppd w=10.00u l=0.50u b=0
+
+* Q1 bias and degeneration
+* Rb 2 kohm base feed, the value the bias mirror is scaled for
+XRb vbdiv b1 gnd rppd w=1u l=7.51u b=0
+* Re 25 ohm makes Q1's transconductance mostly a resistor's, which narrows the tone power's
+* spread over the corners. The reference that drives vbdiv must carry ten times this in its emitter
+* (Nx=1 against Nx=10), or Q1 idles far below 3.4 mA.
+XRe e1 gnd gnd rppd w=14.00u l=0.70u b=0
+
+* split coils and midpoint capacitors
+* Lr 264 pH, sized so that 240 degree conduction at 3.4 mA idle gives -5 dBm per node
+XLr2 c1 e2 coil l=264p
+XLr3 c1 e3 coil l=264p
+* Cr 155 fF with the cascode's own emitter capacitance resonates with Lr, where the
+* branch currents are least sensitive to the cascodes
+XCr2 e2 gnd cap_cmim w=10.11u l=10.11u
+XCr3 e3 gnd cap_cmim w=10.11u l=10.11u
+
+* cascode base feed and bypass
+* Rbc 200 ohm hides the bias source's impedance from the cascode bases, 1 mV drop
+XRbc vbcasd vbc gnd rppd w=1.00u l=0.50u b=0
+* Cb 2 pF, 3 ohm at 24 GHz
+XCb vbc gnd cap_cmim w=36.46u l=36.46u
+
+* estimated wire loads on the cell ports
+Cwb1 b1 gnd 3f
+Cwc1 c1 gnd 3f
+Cwe1 e1 gnd 3f
+Cwe2 e2 gnd 3f
+Cwe3 e3 gnd 3f
+Cwna na gnd 3f
+Cwnb nb gnd 3f
+
+Xcore b1 c1 e1 e2 e3 vbc na nb gnd div_hbt
+.ends divider

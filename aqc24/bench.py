@@ -27,7 +27,7 @@ SOURCES = {"tx": "vtx", "ant": "vant", "rx": "vrx"}
 TX_DBM = -6.0
 ECHO_DBM = -40.0
 # Q1's collector current, for the conduction angle
-Q1_CURRENT = "@q.xdut.xdiv.xhbt.xq1.qnpn13g2[ic]"
+Q1_CURRENT = "@q.xdut.xdivider.xcore.xq1.qnpn13g2[ic]"
 
 
 class Setting:
@@ -94,7 +94,7 @@ def check_repeat(setting, searched):
 
 def figures(values):
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.8g}")
 
 
 def measure_sparam(setting):
@@ -124,22 +124,18 @@ def measure_sparam(setting):
     })
 
 
-def read_noise(path, rows):
-    names, data = ngspice.read_columns(path, rows)
-    columns = {name: data[:, index] for index, name in enumerate(names)}
-    for needed in ("inoise_spectrum", "onoise_spectrum"):
-        if needed not in columns:
-            raise ngspice.SimulationError(f"{path} has no {needed}")
-    return columns
-
-
 def measure_noise(setting):
     code, _ = search(setting)
     params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
     lines = conditions(setting.temp, setting.vdd, code) + [
-        f"noise v(rx) vant lin 3 {BAND[0]:g} {BAND[-1]:g} 1", "setplot noise1", "wrdata noise.txt all"]
+        "set filetype=ascii", f"noise v(rx) vant lin 3 {BAND[0]:g} {BAND[-1]:g} 1", "setplot noise1", "write noise.raw"]
     ngspice.run(circuit(setting, "noise", params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "noise")
-    columns = read_noise(setting.folder / "noise.txt", 3)
+    columns = ngspice.read_raw(setting.folder / "noise.raw")
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in columns:
+            raise ngspice.SimulationError(f"the noise run wrote no {needed}")
+    if len(columns["frequency"]) != len(BAND):
+        raise ngspice.SimulationError("the noise run did not cover the band's three points")
     figure = noise.figure_db(columns["inoise_spectrum"])
     devices = noise.device_totals({name[len("onoise_"):]: values for name, values in columns.items()
                                    if name.startswith("onoise_") and name != "onoise_spectrum"})

@@ -84,23 +84,36 @@ def read_table(path, names, rows=None, complex_values=True):
     return scale, values
 
 
-def read_columns(path, rows=None):
-    """Read a real wrdata table of any vectors: its header names and its data, column for column."""
+
+def read_raw(path):
+    """Read a real ASCII raw file (set filetype=ascii, write): its vectors by name.
+
+    The point count in the header must be met in full, so a cut file fails.
+    """
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise SimulationError(f"{path} has no data")
-    header, body = lines[0], lines[1:]
-    if rows is not None and len(body) != rows:
-        raise SimulationError(f"{path} has {len(body)} rows, not {rows}")
-    if any(len(line) != len(header) for line in body):
-        raise SimulationError(f"{path} has a line of the wrong width")
+    text = path.read_text()
+    head, found, values = text.partition("\nValues:\n")
+    if not found:
+        raise SimulationError(f"{path} has no values")
+    fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):\s*(.*)$", head))
     try:
-        data = numpy.array([[float(word) for word in line] for line in body])
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path} has no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationError(f"{path} is complex; read_raw takes real plots")
+    names = re.findall(r"(?m)^\t(\d+)\t(\S+)", head.partition("\nVariables:\n")[2])
+    if [int(index) for index, _ in names] != list(range(count)):
+        raise SimulationError(f"{path} lists its variables out of order")
+    words = values.split()
+    if len(words) != points * (count + 1):
+        raise SimulationError(f"{path} holds {len(words)} numbers, not {points * (count + 1)}")
+    try:
+        data = numpy.array([float(word) for word in words]).reshape(points, count + 1)[:, 1:]
     except ValueError as error:
         raise SimulationError(f"{path}: {error}") from None
     if not numpy.all(numpy.isfinite(data)):
         raise SimulationError(f"{path} holds a value that is not finite")
-    return header, data
+    return {name: data[:, index] for index, (_, name) in enumerate(names)}

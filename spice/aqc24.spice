@@ -22,6 +22,11 @@ xlneta ant na vcc lnet lshunt=560p wmim=10.6u
 xlnetb rb nb vcc lnet lshunt=552p wmim=11.2u
 xrbal rb gnd trim0 trim1 trim2 rbal
 
+* DC bleeds on the outer pins, which float behind their MIMs; 2 kohm costs 0.1 dB
+xbleedtx tx gnd gnd rppd w=1u l=7.51u b=0
+xbleedant ant gnd gnd rppd w=1u l=7.51u b=0
+xbleedrb rb gnd gnd rppd w=1u l=7.51u b=0
+
 * supply decoupling, 4 x 3.8 pF
 xdecouple1 vcc gnd cap_cmim w=50u l=50u
 xdecouple2 vcc gnd cap_cmim w=50u l=50u

@@ -18,13 +18,13 @@ XRbs bs b1 gnd rppd w=10.00u l=0.50u b=0
 * Q1 bias and degeneration
 * Rb 2 kohm base feed, the value the bias mirror is scaled for
 XRb vbdiv b1 gnd rppd w=1u l=7.51u b=0
-* Re 25 ohm makes Q1's transconductance mostly a resistor's, which narrows the tone power's
-* spread over the corners. The reference that drives vbdiv must carry ten times this in its emitter
-* (Nx=1 against Nx=10), or Q1 idles far below 3.4 mA.
+* Re 18 ohm makes Q1's transconductance mostly a resistor's, which narrows the tone power's
+* spread over the corners. The replica that drives vbdiv must carry ten times this in its emitter
+* (Nx=1 against Nx=10), or Q1 idles far below its 4.7 mA.
 XRe e1 gnd gnd rppd w=14.00u l=0.70u b=0
 
 * split coils and midpoint capacitors
-* Lr 264 pH, sized so that 240 degree conduction at 3.4 mA idle gives -5 dBm per node
+* Lr 264 pH, with Cr, sets the current step from Q1 to the cascodes
 XLr2 c1 e2 coil l=264p
 XLr3 c1 e3 coil l=264p
 * Cr 155 fF with the cascode's own emitter capacitance resonates with Lr, where the

@@ -6,10 +6,9 @@ from aqc24 import ngspice, noise
 def pad_figure(cases, folder, temperature):
     params = f".param t0_offset={noise.source_offset(temperature):.6g} out_noisy=0\n.temp {temperature}\n"
     deck = (cases / "pad_6db.cir").read_text() + params + ngspice.control(
-        ["noise v(p2) v1 lin 3 1g 3g 1", "setplot noise1", "wrdata noise.txt all"]) + "\n.end\n"
+        ["set filetype=ascii", "noise v(p2) v1 lin 3 1g 3g 1", "setplot noise1", "write noise.raw"]) + "\n.end\n"
     ngspice.run(deck, folder, "noise")
-    names, data = ngspice.read_columns(folder / "noise.txt", rows=3)
-    return noise.figure_db(data[:, names.index("inoise_spectrum")])
+    return noise.figure_db(ngspice.read_raw(folder / "noise.raw")["inoise_spectrum"])
 
 
 def test_matched_pad_at_t0_has_nf_of_its_loss(cases, tmp_path):
@@ -32,3 +31,14 @@ def test_device_totals_drop_parts():
     parts = {"r1": 2.0, "r1_thermal": 2.0, "r1_1overf": 0.0, "q.x1.q1": 3.0, "q.x1.q1_rb": 1.0}
     assert noise.device_totals(parts) == {"r1": 2.0, "q.x1.q1": 3.0}
     assert noise.share({"r.xrbal.r1": 3.0, "r2": 4.0}, 5.0, "xrbal") == pytest.approx(0.36)
+
+
+def test_cut_raw_file_fails(cases, tmp_path):
+    pad_figure(cases, tmp_path, 16.85)
+    text = (tmp_path / "noise.raw").read_text()
+    (tmp_path / "cut.raw").write_text(text[: text.rindex("\n", 0, len(text) - 40)])
+    with pytest.raises(ngspice.SimulationError, match="numbers"):
+        ngspice.read_raw(tmp_path / "cut.raw")
+    (tmp_path / "garbled.raw").write_text(text.replace("No. Points", "No Points"))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_raw(tmp_path / "garbled.raw")

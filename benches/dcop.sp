@@ -1,0 +1,33 @@
+* aqc24 DC power and every HBT's Vce, at the end of a transient from the operating point
+.include ../spice/aqc24.spice
+.include fixture.sp
+
+.tran 0.1n 200n
+
+.meas tran pdc_mw find par('-1000*v(supply)*i(vsupply)') at=200n
+.meas tran isupply_ma find par('-1000*i(vsupply)') at=200n
+
+* divider
+.meas tran vce_q1 find par('v(xdut.xdivider.c1)-v(xdut.xdivider.e1)') at=200n
+.meas tran vce_q2 find par('v(xdut.na)-v(xdut.xdivider.e2)') at=200n
+.meas tran vce_q3 find par('v(xdut.nb)-v(xdut.xdivider.e3)') at=200n
+
+* combiner
+.meas tran vce_q4 find par('v(xdut.xcombiner.xcore.x4)-v(xdut.xcombiner.e4)') at=200n
+.meas tran vce_q5 find par('v(xdut.xcombiner.xcore.x5)-v(xdut.xcombiner.e5)') at=200n
+.meas tran vce_q6 find par('v(xdut.xcombiner.c6)-v(xdut.xcombiner.xcore.x4)') at=200n
+.meas tran vce_q7 find par('v(xdut.xcombiner.c7)-v(xdut.xcombiner.xcore.x5)') at=200n
+
+* bias
+.meas tran vce_qref find par('v(xdut.xbias.ref_collector)-v(xdut.xbias.ref_emitter)') at=200n
+.meas tran vce_qhelper find par('v(xdut.xbias.helper_collector)-v(xdut.xbias.helper_emitter)') at=200n
+.meas tran vce_qcopy find par('v(xdut.xbias.copy_collector)-v(xdut.xbias.copy_emitter)') at=200n
+.meas tran vce_qrepdiv find par('v(xdut.xbias.repdiv_collector)-v(xdut.xbias.repdiv_emitter)') at=200n
+.meas tran vce_qfollowdiv find par('v(xdut.xbias.followdiv_collector)-v(xdut.vbdiv)') at=200n
+.meas tran vce_qrepcomb find par('v(xdut.xbias.repcomb_collector)-v(xdut.xbias.repcomb_emitter)') at=200n
+.meas tran vce_qfollowcomb find par('v(xdut.xbias.followcomb_collector)-v(xdut.vbcomb)') at=200n
+.meas tran vce_qsinkd find par('v(xdut.xbias.sinkd_collector)-v(xdut.xbias.sinkd_emitter)') at=200n
+.meas tran vce_qsinkc find par('v(xdut.xbias.sinkc_collector)-v(xdut.xbias.sinkc_emitter)') at=200n
+
+.meas tran vce_max_v param='max(max(max(max(vce_q1, vce_q2), max(vce_q3, vce_q4)), max(max(vce_q5, vce_q6), max(vce_q7, vce_qref))), max(max(max(vce_qhelper, vce_qcopy), max(vce_qrepdiv, vce_qfollowdiv)), max(max(vce_qrepcomb, vce_qfollowcomb), max(vce_qsinkd, vce_qsinkc))))'
+.end

@@ -1,0 +1,78 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with what caused it and what we changed.
+Figures are from the schematic at typical unless a corner is named.
+
+Models
+------
+
+**The coil model did not parse.** ngspice 45 has no ``pi`` in ``.param`` expressions, so
+``coil.spice`` stopped every deck with "Undefined parameter [pi]". The constant is now written out.
+
+**Coil loss in series collapsed the pair's bias.** With all of the Q = 12 loss as a series resistor,
+the 1.2 nH tail coil had 15 ohm at DC and carried both halves of the pair (7 mA), which pulled the
+pair far below 3.5 mA against a voltage-mode mirror. The coil model now keeps only x0/300 in series
+(0.61 ohm for the tail coil, close to a wide top-metal spiral) and puts the rest of the loss across
+the coil, with the parallel resistor chosen so that Q is exactly 12 at 24.125 GHz.
+
+Combiner
+--------
+
+**The common-mode input was far below 1 kohm.** The plan's Lb, Le and Lc alone gave ``|Zc|`` of
+70 ohm, because the pair's base-collector capacitance (72 fF a side for four Nx = 10 devices) and the
+1 kohm bias resistors shunt the common mode. Feed coils Lf from each base to a bypassed feed node
+resonate that capacitance and raise Zc to about 300 ohm. A Zc of 1 kohm is not reachable with this
+pair, so the nodes sit near 75 ohm (sqrt(Zd Zc) with Zd = 19 ohm) rather than 140 ohm, and both
+L-networks were retuned for that level.
+
+**Balun CMRR was on its limit.** With 30 fF of interwinding capacitance the CMRR was 30.0 dB. At
+20 fF it is 33 dB, which the balun file states.
+
+**Gain follows fT at the pair's low current density.** At 0.09 mA per Nx the combiner alone loses
+1.6 dB at hbt_wcs and 1.3 dB at 85 C, so S32 at slow_hot was 2.3 dB in the block's own bench. This is
+still open at the corners (see signoff/pending).
+
+Divider
+-------
+
+**Output tracked fT and temperature.** Driving Q1's base through a small capacitor moved the output
+by -2.6/+2.2 dB over the corners. A 50 to 160 ohm step-up at the input and an emitter resistor Re fixed
+most of it.
+
+**An emitter coil made the divider nearly class A.** With a coil in Q1's emitter the collector current
+stayed close to a sine (about 280 degrees at -5 dBm). A resistor keeps the clipped class-AB waveform.
+
+**Q1's input went negative above 22 GHz.** Its collector node looks inductive through Cbc, which
+gave -10 mS at 60 GHz. A 20 ohm base stopper keeps the input conductance positive to 60 GHz.
+
+**The cascodes' output conductance went negative from 22 to 54 GHz** with their bases tied straight to
+a stiff source. A 200 ohm feed with a local 2 pF bypass fixed it.
+
+**The antenna got -7.75 dBm at typical.** With the nodes at 75 ohm and the combiner taking about a
+fifth of the node power, Q1 at 3.4 mA idle was too small. Q1 now idles at 4.7 mA with Re = 18 ohm,
+which gives -4.9 dBm with a stand-in bias and keeps the conduction angle near 250 degrees.
+
+Bias
+----
+
+**A plain mirror could not make the ratio.** 3.4 mA from 100 uA needs 0.29 of a minimum device
+against Q1's Nx = 10. The first cut used a helper and follower loop, which Q1's emitter resistor then
+broke, so the outputs are now scaled replicas of their loads.
+
+**The bias loop overshot 114 %.** The pole of the reference's base resistor and its base capacitance
+rang. A 4 pF capacitor with 300 ohm in series at ``iref`` damps it.
+
+**A cascode sink sat below the model's range.** With a 2 um MOS above it, the sink HBT sat at 0.38 V
+Vce. Widening the MOS to 10 um fixed it.
+
+Whole circuit
+-------------
+
+**mu read 0.99999995 at 10 MHz.** TX and ANT are both reactive there, behind their series MIMs, and a
+trace of active coupling put mu a hair below 1. A 2 kohm bleed on each outer pin (and on rbal's side,
+to keep the nodes alike) gives the pins a DC path and lifts mu to 1.05 at typical, for 0.1 dB of loss.
+
+**The noise table lost its header.** Written with ``wrdata ... all``, the noise run's header line was
+cut off at the width ngspice allows, so the columns no longer matched their names. The noise bench now
+writes an ASCII raw file, which lists every vector on a line of its own.

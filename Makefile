@@ -6,6 +6,7 @@ CELLS := div_hbt comb_hbt rbal bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/aqc24.toml
 BENCHES := sparam noise tone dcop bias_step
+SIMTABLE := build/signoff/aqc24.sim.sparam+noise+tone+dcop+bias_step/spec/table.md
 
 .PHONY: all netlist venv sim records test check clean
 
@@ -29,7 +30,7 @@ $(PYTHON): requirements.txt
 
 # whole circuit at typical
 sim: netlist venv
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0; status=$$?; cat spec/table.md; exit $$status
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0; status=$$?; cat $(SIMTABLE); exit $$status
 
 test: venv
 	$(PYTHON) -m pytest -q tests

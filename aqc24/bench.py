@@ -165,7 +165,7 @@ def settled(time, current, start, stop):
 
 def measure_tone(setting):
     setting.code, _ = search(setting)
-    probes = ["v(ant)", "v(rx)", "i(vsupply)", Q1_CURRENT]
+    probes = ["v(ant)", "v(rx)", "v(xdut.na)", "i(vsupply)", Q1_CURRENT]
     settle = 10e-9
 
     # TX tone alone, last 100 cycles
@@ -180,6 +180,7 @@ def measure_tone(setting):
     settled(time, values["i(vsupply)"], start, stop)
     antenna = tone.amplitude(time, values["v(ant)"], CENTRE, start, stop)
     leak = tone.amplitude(time, values["v(rx)"], CENTRE, start, stop)
+    node = tone.amplitude(time, values["v(xdut.na)"], CENTRE, start, stop)
     inside = (time >= start - step / 2) & (time < stop - step / 2)
     conduction = tone.conduction_degrees(values[Q1_CURRENT][inside])
 
@@ -194,7 +195,7 @@ def measure_tone(setting):
     echo = tone.amplitude(time, values["v(rx)"], 24.0e9, start, stop)
 
     figures({"code": setting.code, "ant_dbm": tone.dbm(antenna), "tx_isolation_db": TX_DBM - tone.dbm(leak),
-             "echo_gain_db": tone.dbm(echo) - ECHO_DBM, "conduction_deg": conduction,
+             "echo_gain_db": tone.dbm(echo) - ECHO_DBM, "conduction_deg": conduction, "node_swing_v": abs(node),
              "supply_tone_ma": -1e3 * values["i(vsupply)"][time >= start].mean()})
 
 

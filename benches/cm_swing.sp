@@ -22,11 +22,16 @@ enb nb vcc tone 0 1
 rvbdiv vbdiv 0 100k
 rvbcasd vbcasd 0 100k
 
-.tran 0.5p 10n
-.meas tran tail_dc avg par('@r.xcombiner.xlc.rseries[i]') from=0 to=0.2n
-.meas tran tail_max max par('@r.xcombiner.xlc.rseries[i]') from=5.854n to=10n
-.meas tran tail_min min par('@r.xcombiner.xlc.rseries[i]') from=5.854n to=10n
-.meas tran side_dc_ma param='500*tail_dc'
-.meas tran side_peak_ma param='500*(tail_max-tail_dc)'
-.meas tran side_min_ma param='500*tail_min'
+.control
+save @r.xcombiner.xlc.rseries[i]
+tran 0.5p 10n
+let tail = @r.xcombiner.xlc.rseries[i]
+meas tran tail_dc avg tail from=0 to=0.2n
+meas tran tail_max max tail from=5.854n to=10n
+meas tran tail_min min tail from=5.854n to=10n
+let side_dc_ma = 500*tail_dc
+let side_peak_ma = 500*(tail_max - tail_dc)
+let side_min_ma = 500*tail_min
+print side_dc_ma side_peak_ma side_min_ma
+.endc
 .end

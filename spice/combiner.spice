@@ -34,8 +34,8 @@ xrbb vbcomb fb gnd rppd w=1e-6 l=3.6e-6 b=0
 * emitter coils, 20 pH, set the real part of the differential input
 xlea e4 tail coil l=20p
 xleb e5 tail coil l=20p
-* Tail coil, 1.2 nH, seen by the common mode only. Its 15 ohm series loss
-* drops about 0.1 V at 7 mA, which the pair's headroom allows.
+* Tail coil, 1.2 nH, seen by the common mode only. Its 0.61 ohm at DC carries both
+* halves (4.3 mV), which the pair's replica in the bias block copies.
 xlc tail gnd coil l=1.2n
 
 * cascode base bypass, 1.35 pF

@@ -32,6 +32,17 @@ $(PYTHON): requirements.txt
 sim: netlist venv
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0; status=$$?; cat $(SIMTABLE); exit $$status
 
+# records that no row judges, written with the command that made them
+CORNERS := tt,slow_hot,slow_cold,fast_hot,fast_cold
+records: netlist venv
+	@mkdir -p doc/records
+	{ echo "# made by make records: signoff sim $(CONFIG) rbal_admittance --corner $(CORNERS)"; \
+	  signoff sim $(CONFIG) rbal_admittance --corner $(CORNERS); } > doc/records/rbal_admittance.txt
+	{ echo "# made by make records: signoff sim $(CONFIG) cm_swing --corner $(CORNERS) --at swing=0.22,0.3"; \
+	  signoff sim $(CONFIG) cm_swing --corner $(CORNERS) --at swing=0.22,0.3; } > doc/records/cm_swing.txt
+	{ echo "# made by make records: signoff sim $(CONFIG) noise dcop --corner $(CORNERS)"; \
+	  signoff sim $(CONFIG) noise dcop --corner $(CORNERS); } > doc/records/noise_and_vce.txt
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 

@@ -29,6 +29,14 @@ L-networks were retuned for that level.
 **Balun CMRR was on its limit.** With 30 fF of interwinding capacitance the CMRR was 30.0 dB. At
 20 fF it is 33 dB, which the balun file states.
 
+**The pair's area mismatch set the isolation under mismatch.** With four Nx = 10 instances a side,
+the worst of twenty samples at typical was -12.7 dB against the -20 dB row. Runs with the mismatch
+switched on one group at a time (mm_ok on every other instance) showed the pair first (-18.6 dB worst
+of twelve), the cascodes Q6/Q7 second (-23.6 dB), and Q1, Q2/Q3 and the bias at -45 dB or better. The
+kit draws each instance's area with sigma 10 % whatever its Nx, so the pair is now twenty Nx = 2
+instances a side and the cascodes ten, with the same total area. The worst at typical is -18.6 dB,
+and the row is still open (see signoff/pending).
+
 **Gain follows fT at the pair's low current density.** At 0.09 mA per Nx the combiner alone loses
 1.6 dB at hbt_wcs and 1.3 dB at 85 C, so S32 at slow_hot was 2.3 dB in the block's own bench. This is
 still open at the corners (see signoff/pending).
@@ -58,7 +66,15 @@ Bias
 
 **A plain mirror could not make the ratio.** 3.4 mA from 100 uA needs 0.29 of a minimum device
 against Q1's Nx = 10. The first cut used a helper and follower loop, which Q1's emitter resistor then
-broke, so the outputs are now scaled replicas of their loads.
+broke, and it ignored the tail coil's DC resistance. The outputs are now scaled replicas of their
+loads (an Nx = 1 copy of Q1 with ten times its base and emitter resistors, an Nx = 1 copy of a pair
+side with forty times), each fed from an sg13_hv_pmos mirror and driven by its own beta-helper.
+
+**The hv PMOS mirror had no headroom.** At W/L = 4 it needed about 2 V of Vsg at 100 uA, so it is
+W/L = 40, for about 1.05 V.
+
+**The pair's replica loop had 39 degrees of margin.** The 40 kohm replica base feed makes a pole near
+100 MHz. A 1 pF capacitor with 2 kohm in series gives 84 to 92 degrees over the corners.
 
 **The bias loop overshot 114 %.** The pole of the reference's base resistor and its base capacitance
 rang. A 4 pF capacitor with 300 ohm in series at ``iref`` damps it.
@@ -72,6 +88,10 @@ Whole circuit
 **mu read 0.99999995 at 10 MHz.** TX and ANT are both reactive there, behind their series MIMs, and a
 trace of active coupling put mu a hair below 1. A 2 kohm bleed on each outer pin (and on rbal's side,
 to keep the nodes alike) gives the pins a DC path and lifts mu to 1.05 at typical, for 0.1 dB of loss.
+
+**A device current would not go into a .meas line.** The record of the combiner alone reads the
+tail coil's current as ``@r...rseries[i]``, which ngspice refuses inside a ``.meas`` expression and
+then runs nothing. The deck measures it from a ``.control`` block instead.
 
 **The noise table lost its header.** Written with ``wrdata ... all``, the noise run's header line was
 cut off at the width ngspice allows, so the columns no longer matched their names. The noise bench now

@@ -28,8 +28,9 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
      - serious
      - 40 ohm is the combiner's differential input. The nodes sit near sqrt(Zd Zc), which is 75 ohm
        with the Zc of 300 ohm that this pair allows, and the node swing at the tone is about 0.22 V.
-     - Record cm_swing (the combiner alone at the node swing: peak and least collector current
-       against DC); rows duplex_tt and duplex.
+     - Record cm_swing (the combiner alone at 0.22 V, the node swing that the tone bench reports at
+       typical, and at 0.30 V: each side's emitter current stays at 2.8 mA or more against 3.5 mA DC
+       at every corner); rows duplex_tt and duplex.
    * - R3
      - rbal's switches move NB's phase, and a frozen code drifts with Ron.
      - critical
@@ -64,9 +65,10 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
      - The current budget made the divider class A (360 degrees), so the class-AB technique could be
        missing from a circuit that meets every row.
      - serious
-     - Q1 idles well below the peak of its tone current, with an emitter resistor rather than a coil,
-       and the tone bench reports Q1's conduction angle (share of the period above 2 % of its peak
-       current).
+     - Q1 idles at 4.7 mA, well below the peak of its tone current, with an emitter resistor rather
+       than a coil (a coil kept it near 280 degrees). The nodes sit at 75 ohm rather than 140 ohm, so
+       Q1 needs more current than the case's 3.4 mA. The tone bench reports Q1's conduction angle (the
+       share of the period above 2 % of its peak current): 248 degrees at typical, 276 at slow_hot.
      - Row class_ab (tone.conduction_deg from 200 to 280 degrees) at every corner.
    * - S2
      - mu with the third port on 50 ohm hides the TX-to-RX gain that a reflective antenna gives.

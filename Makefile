@@ -40,6 +40,8 @@ records: netlist venv
 	  signoff sim $(CONFIG) rbal_admittance --corner $(CORNERS); } > doc/records/rbal_admittance.txt
 	{ echo "# made by make records: signoff sim $(CONFIG) cm_swing --corner $(CORNERS) --at swing=0.22,0.3"; \
 	  signoff sim $(CONFIG) cm_swing --corner $(CORNERS) --at swing=0.22,0.3; } > doc/records/cm_swing.txt
+	{ echo "# made by make records: signoff sim $(CONFIG) balun_cmrr --corner tt (a lumped model, which no corner moves)"; \
+	  signoff sim $(CONFIG) balun_cmrr --corner tt; } > doc/records/balun_cmrr.txt
 	{ echo "# made by make records: signoff sim $(CONFIG) noise dcop --corner $(CORNERS)"; \
 	  signoff sim $(CONFIG) noise dcop --corner $(CORNERS); } > doc/records/noise_and_vce.txt
 

@@ -125,11 +125,12 @@ def measure_sparam(setting):
 
 
 def measure_noise(setting):
-    code, _ = search(setting)
+    code, searched = search(setting)
     params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
-    lines = conditions(setting.temp, setting.vdd, code) + [
+    lines = repeat(setting, code) + drive(None) + conditions(setting.temp, setting.vdd, code) + [
         "set filetype=ascii", f"noise v(rx) vant lin 3 {BAND[0]:g} {BAND[-1]:g} 1", "setplot noise1", "write noise.raw"]
     ngspice.run(circuit(setting, "noise", params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "noise")
+    check_repeat(setting, searched)
     columns = ngspice.read_raw(setting.folder / "noise.raw")
     for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if needed not in columns:
@@ -145,10 +146,11 @@ def measure_noise(setting):
 
 
 def transient(setting, name, params, stop, step, probes):
-    lines = conditions(setting.temp, setting.vdd, setting.code)
+    lines = repeat(setting, setting.code) + conditions(setting.temp, setting.vdd, setting.code)
     lines += [f"save {' '.join(probes)}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
               f"linearize {' '.join(probes)}", f"wrdata {name}.txt {' '.join(probes)}"]
     ngspice.run(circuit(setting, name, params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, name)
+    check_repeat(setting, setting.searched)
     time, values = ngspice.read_table(setting.folder / f"{name}.txt", probes, complex_values=False)
     return time, values
 
@@ -164,7 +166,7 @@ def settled(time, current, start, stop):
 
 
 def measure_tone(setting):
-    setting.code, _ = search(setting)
+    setting.code, setting.searched = search(setting)
     probes = ["v(ant)", "v(rx)", "v(xdut.na)", "i(vsupply)", Q1_CURRENT]
     settle = 10e-9
 

@@ -72,7 +72,9 @@ Two commands do the work:
 - `make check` runs the product code's tests (pytest), then `signoff run signoff/aqc24.toml`.
 
 `make records` writes the records that no row judges into `doc/records/`: rbal's admittance at each
-code and corner, and the combiner alone at the TX tone's node swing.
+code and corner, the combiner alone at the TX tone's node swing, the balun's CMRR (33.2 dB at
+24.125 GHz), and the noise and DC benches at every corner with each HBT's Vce and rbal's share of the
+output noise (24 % at typical).
 
 ## Tools
 

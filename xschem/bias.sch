@@ -55,8 +55,8 @@ replica. It is 1.4 % below 87.5 uA, which
 centres the pair at tt} 3630 -870 0 0 0.22 0.22 {}
 T {Rdropcomb: 4.5 kohm drops 0.39 V, so the
 replica stays below 1.45 V at every corner} 3650 -670 0 0 0.22 0.22 {}
-T {Qrepcomb: Nx 1 replica of one pair side (4 x
-Nx 10) at the same 87.5 uA per Nx} 3650 -470 0 0 0.22 0.22 {}
+T {Qrepcomb: Nx 1 replica of one pair side (20 x
+Nx 2) at the same 87.5 uA per Nx} 3650 -470 0 0 0.22 0.22 {}
 T {Rrepcombbase: 40 kohm, 40 x (1 kohm base
 feed + 0.3 ohm feed coil)} 3650 -270 0 0 0.22 0.22 {}
 T {Rrepcombemitter: 49 ohm, 40 x 1.22 ohm. Each

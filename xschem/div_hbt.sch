@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {Nx=10, fixed with the bias ratio.} -60 340 0 0 0.25 0.25 {}
-T {About 12 mA peak at the tone,} -60 360 0 0 0.25 0.25 {}
+T {About 15 mA peak at the tone,} -60 360 0 0 0.25 0.25 {}
 T {under 3 mA per Nx.} -60 380 0 0 0.25 0.25 {}
 T {Four Nx=1 instances a side, so the} -420 60 0 0 0.25 0.25 {}
 T {area draws average down to 5 %.} -420 80 0 0 0.25 0.25 {}
 T {Nx=1 keeps na and nb near 12 fF.} -420 100 0 0 0.25 0.25 {}
-T {About 1.5 mA peak each at the tone.} -420 120 0 0 0.25 0.25 {}
+T {About 2 mA peak each at the tone.} -420 120 0 0 0.25 0.25 {}
 T {Same as Q2. Q2 and Q3 are matched.} 20 60 0 0 0.25 0.25 {}
 C {ipin.sym} -700 -200 0 0 {name=p_b1 lab=b1}
 C {iopin.sym} -700 -160 0 0 {name=p_c1 lab=c1}

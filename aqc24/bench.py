@@ -9,8 +9,6 @@ import os
 import pathlib
 import sys
 
-import numpy
-
 from . import ngspice, noise, sparams, tone, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -81,7 +79,7 @@ def search(setting):
     return code, found[code]
 
 
-def repeat(setting, code):
+def repeat(code):
     """Control lines that repeat the chosen code at the search's conditions."""
     return drive("tx") + conditions(SEARCH_TEMP, SEARCH_VDD, code) + [
         f"ac lin 1 {CENTRE:g} {CENTRE:g}", "wrdata repeat.txt v(tx) v(ant) v(rx)"]
@@ -99,7 +97,7 @@ def figures(values):
 
 def measure_sparam(setting):
     code, searched = search(setting)
-    lines = repeat(setting, code) + conditions(setting.temp, setting.vdd, code)
+    lines = repeat(code) + conditions(setting.temp, setting.vdd, code)
     for port in PORTS:
         lines += drive(port)
         lines += [f"ac lin 3 {BAND[0]:g} {BAND[-1]:g}", f"wrdata band_{port}.txt v(tx) v(ant) v(rx)",
@@ -127,7 +125,7 @@ def measure_sparam(setting):
 def measure_noise(setting):
     code, searched = search(setting)
     params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
-    lines = repeat(setting, code) + drive(None) + conditions(setting.temp, setting.vdd, code) + [
+    lines = repeat(code) + drive(None) + conditions(setting.temp, setting.vdd, code) + [
         "set filetype=ascii", f"noise v(rx) vant lin 3 {BAND[0]:g} {BAND[-1]:g} 1", "setplot noise1", "write noise.raw"]
     ngspice.run(circuit(setting, "noise", params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "noise")
     check_repeat(setting, searched)
@@ -145,12 +143,12 @@ def measure_noise(setting):
     figures({"code": code, "nf_max_db": trim.worst(figure), "nf_centre_db": figure[middle], "rbal_noise_pct": 100 * rbal})
 
 
-def transient(setting, name, params, stop, step, probes):
-    lines = repeat(setting, setting.code) + conditions(setting.temp, setting.vdd, setting.code)
+def transient(setting, code, searched, name, params, stop, step, probes):
+    lines = repeat(code) + conditions(setting.temp, setting.vdd, code)
     lines += [f"save {' '.join(probes)}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
               f"linearize {' '.join(probes)}", f"wrdata {name}.txt {' '.join(probes)}"]
     ngspice.run(circuit(setting, name, params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, name)
-    check_repeat(setting, setting.searched)
+    check_repeat(setting, searched)
     time, values = ngspice.read_table(setting.folder / f"{name}.txt", probes, complex_values=False)
     return time, values
 
@@ -166,7 +164,7 @@ def settled(time, current, start, stop):
 
 
 def measure_tone(setting):
-    setting.code, setting.searched = search(setting)
+    code, searched = search(setting)
     probes = ["v(ant)", "v(rx)", "v(xdut.na)", "i(vsupply)", Q1_CURRENT]
     settle = 10e-9
 
@@ -177,7 +175,7 @@ def measure_tone(setting):
     stop = settle + window
     stop = round(stop / step) * step
     params = [("tx_peak", f"{tone.source_peak(TX_DBM):.6g}")]
-    time, values = transient(setting, "tone", params, stop, step, probes)
+    time, values = transient(setting, code, searched, "tone", params, stop, step, probes)
     start = stop - window
     settled(time, values["i(vsupply)"], start, stop)
     antenna = tone.amplitude(time, values["v(ant)"], CENTRE, start, stop)
@@ -191,12 +189,12 @@ def measure_tone(setting):
     step = window / 6400
     stop = settle + window
     params += [("echo_peak", f"{tone.source_peak(ECHO_DBM):.6g}")]
-    time, values = transient(setting, "echo", params, stop, step, probes)
+    time, values = transient(setting, code, searched, "echo", params, stop, step, probes)
     start = stop - window
     settled(time, values["i(vsupply)"], start, stop)
     echo = tone.amplitude(time, values["v(rx)"], 24.0e9, start, stop)
 
-    figures({"code": setting.code, "ant_dbm": tone.dbm(antenna), "tx_isolation_db": TX_DBM - tone.dbm(leak),
+    figures({"code": code, "ant_dbm": tone.dbm(antenna), "tx_isolation_db": TX_DBM - tone.dbm(leak),
              "echo_gain_db": tone.dbm(echo) - ECHO_DBM, "conduction_deg": conduction, "node_swing_v": abs(node),
              "supply_tone_ma": -1e3 * values["i(vsupply)"][time >= start].mean()})
 

@@ -85,6 +85,19 @@ Vce. Widening the MOS to 10 um fixed it.
 Whole circuit
 -------------
 
+**NB's L-network needed its own MIM as well as its own coil.** rbal's 9.5 fF at mid code sits on the
+outer side of the series MIM, where retuning the coil alone left NB at a different level from NA. NB
+uses 552 pH and an 11.2 um MIM against NA's 560 pH and 10.6 um, found by sweeping both for the least
+S31 at code 3 at typical (-47 dB there).
+
+**The code steps are coarse against the circuit's gain.** The plan budgeted S21 x S32 at +4 dB. The
+divider's small-signal S21 is +2.8 dB, because a class-AB stage gains more at small signal than at its
+tone (the antenna gets -5.6 dBm from -6 dBm), and S32 is 6.0 dB, so the product is near +9 dB. One
+code step then moves S31 by about 0.09 (codes 2 and 4 give -20.9 and -22.1 dB at typical), and an
+optimum that falls between two codes leaves about -25 dB. The fast corners fall there (codes 1 and 2,
+-23.1 and -25.3 dB at 27 C), and the frozen code drifts further at -20 C. This is still open (see
+signoff/pending).
+
 **mu read 0.99999995 at 10 MHz.** TX and ANT are both reactive there, behind their series MIMs, and a
 trace of active coupling put mu a hair below 1. A 2 kohm bleed on each outer pin (and on rbal's side,
 to keep the nodes alike) gives the pins a DC path and lifts mu to 1.05 at typical, for 0.1 dB of loss.

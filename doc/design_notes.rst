@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut, with what caused it and what we changed.
-Figures are from the schematic at typical unless a corner is named.
+Every figure is from the schematic, at typical unless a corner is named. Figures of the whole circuit
+come from ``signoff sim`` or ``signoff run`` of the bench that the entry names; figures of one block
+come from that block's own decks while it was designed, which are not kept in the project.
 
 Models
 ------

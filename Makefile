@@ -32,18 +32,18 @@ $(PYTHON): requirements.txt
 sim: netlist venv
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0; status=$$?; cat $(SIMTABLE); exit $$status
 
-# records that no row judges, written with the command that made them
+# records that no row judges, each file headed by the command that made it
+comma := ,
 CORNERS := tt,slow_hot,slow_cold,fast_hot,fast_cold
+record = { echo "\# made by make records: signoff sim $(CONFIG) $(2)"; signoff sim $(CONFIG) $(2); } > doc/records/$(1).txt
+
+# the balun is a lumped model, which no corner moves
 records: netlist venv
 	@mkdir -p doc/records
-	{ echo "# made by make records: signoff sim $(CONFIG) rbal_admittance --corner $(CORNERS)"; \
-	  signoff sim $(CONFIG) rbal_admittance --corner $(CORNERS); } > doc/records/rbal_admittance.txt
-	{ echo "# made by make records: signoff sim $(CONFIG) cm_swing --corner $(CORNERS) --at swing=0.22,0.3"; \
-	  signoff sim $(CONFIG) cm_swing --corner $(CORNERS) --at swing=0.22,0.3; } > doc/records/cm_swing.txt
-	{ echo "# made by make records: signoff sim $(CONFIG) balun_cmrr --corner tt (a lumped model, which no corner moves)"; \
-	  signoff sim $(CONFIG) balun_cmrr --corner tt; } > doc/records/balun_cmrr.txt
-	{ echo "# made by make records: signoff sim $(CONFIG) noise dcop --corner $(CORNERS)"; \
-	  signoff sim $(CONFIG) noise dcop --corner $(CORNERS); } > doc/records/noise_and_vce.txt
+	$(call record,rbal_admittance,rbal_admittance --corner $(CORNERS))
+	$(call record,cm_swing,cm_swing --corner $(CORNERS) --at swing=0.22$(comma)0.3)
+	$(call record,balun_cmrr,balun_cmrr --corner tt)
+	$(call record,noise_and_vce,noise dcop --corner $(CORNERS))
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -84,7 +84,6 @@ def read_table(path, names, rows=None, complex_values=True):
     return scale, values
 
 
-
 def read_raw(path):
     """Read a real ASCII raw file (set filetype=ascii, write): its vectors by name.
 

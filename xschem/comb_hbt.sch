@@ -13,10 +13,10 @@ C {opin.sym} -500 -140 0 0 {name=p5 lab=c6}
 C {opin.sym} -500 -100 0 0 {name=p6 lab=c7}
 C {ipin.sym} -500 -60 0 0 {name=p7 lab=vbcasc}
 C {iopin.sym} -500 -20 0 0 {name=p8 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -100 100 0 0 {name=Q4[19:0]
+C {sg13g2_pr/npn13G2.sym} -100 100 0 0 {name=Q4[39:0]
 model=npn13G2
 spiceprefix=X
-Nx=2}
+Nx=1}
 N -80 70 -80 40 {lab=x4}
 C {lab_pin.sym} -80 40 0 0 {name=l1 lab=x4}
 N -120 100 -160 100 {lab=b4}
@@ -25,10 +25,10 @@ N -80 130 -80 160 {lab=e4}
 C {lab_pin.sym} -80 160 0 0 {name=l3 lab=e4}
 N -80 100 -40 100 {lab=gnd}
 C {lab_pin.sym} -40 100 0 0 {name=l4 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 100 100 0 1 {name=Q5[19:0]
+C {sg13g2_pr/npn13G2.sym} 100 100 0 1 {name=Q5[39:0]
 model=npn13G2
 spiceprefix=X
-Nx=2}
+Nx=1}
 N 80 70 80 40 {lab=x5}
 C {lab_pin.sym} 80 40 0 1 {name=l5 lab=x5}
 N 120 100 160 100 {lab=b5}
@@ -37,10 +37,10 @@ N 80 130 80 160 {lab=e5}
 C {lab_pin.sym} 80 160 0 1 {name=l7 lab=e5}
 N 80 100 40 100 {lab=gnd}
 C {lab_pin.sym} 40 100 0 1 {name=l8 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} -100 -100 0 0 {name=Q6[9:0]
+C {sg13g2_pr/npn13G2.sym} -100 -100 0 0 {name=Q6[19:0]
 model=npn13G2
 spiceprefix=X
-Nx=2}
+Nx=1}
 N -80 -130 -80 -160 {lab=c6}
 C {lab_pin.sym} -80 -160 0 0 {name=l9 lab=c6}
 N -120 -100 -160 -100 {lab=vbcasc}
@@ -49,10 +49,10 @@ N -80 -70 -80 -40 {lab=x4}
 C {lab_pin.sym} -80 -40 0 0 {name=l11 lab=x4}
 N -80 -100 -40 -100 {lab=gnd}
 C {lab_pin.sym} -40 -100 0 0 {name=l12 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 100 -100 0 1 {name=Q7[9:0]
+C {sg13g2_pr/npn13G2.sym} 100 -100 0 1 {name=Q7[19:0]
 model=npn13G2
 spiceprefix=X
-Nx=2}
+Nx=1}
 N 80 -130 80 -160 {lab=c7}
 C {lab_pin.sym} 80 -160 0 1 {name=l13 lab=c7}
 N 120 -100 160 -100 {lab=vbcasc}
@@ -61,13 +61,13 @@ N 80 -70 80 -40 {lab=x5}
 C {lab_pin.sym} 80 -40 0 1 {name=l15 lab=x5}
 N 80 -100 40 -100 {lab=gnd}
 C {lab_pin.sym} 40 -100 0 1 {name=l16 lab=gnd}
-T {20 x Nx=2 at 3.5 mA:
+T {40 x Nx=1 at 3.5 mA:
 sets the 40 ohm input. Each instance
 draws its own area (sigma 10 %),
-so twenty average it to 2.2 %} -330 150 0 0 0.25 0.25 {}
+so forty average it to 1.6 %} -330 150 0 0 0.25 0.25 {}
 T {as Q4, mirrored} 160 150 0 0 0.25 0.25 {}
-T {10 x Nx=2 at 3.5 mA:
+T {20 x Nx=1 at 3.5 mA:
 fT near 150 GHz, less
 capacitance on the balun,
-ten to average area mismatch} -330 -60 0 0 0.25 0.25 {}
+twenty to average area mismatch} -330 -60 0 0 0.25 0.25 {}
 T {as Q6, mirrored} 160 -60 0 0 0.25 0.25 {}

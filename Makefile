@@ -3,7 +3,7 @@
 PYTHON := build/venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := div_hbt comb_hbt rbal bias
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/core/core.spice
 CONFIG := signoff/aqc24.toml
 BENCHES := sparam noise tone dcop bias_step
 SIMTABLE := build/signoff/aqc24.sim.sparam+noise+tone+dcop+bias_step/spec/table.md
@@ -20,6 +20,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+build/core/core.spice: spice/core.spice build/xschem/div_hbt.spice build/xschem/comb_hbt.spice build/xschem/rbal.spice
+	@mkdir -p build/core
+	cat $^ > $@
 
 venv: $(PYTHON)
 

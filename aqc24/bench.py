@@ -25,7 +25,7 @@ SOURCES = {"tx": "vtx", "ant": "vant", "rx": "vrx"}
 TX_DBM = -6.0
 ECHO_DBM = -40.0
 # Q1's collector current, for the conduction angle
-Q1_CURRENT = "@q.xdut.xdivider.xcore.xq1.qnpn13g2[ic]"
+Q1_CURRENT = "@q.xdut.xcore.xdiv.xq1.qnpn13g2[ic]"
 
 
 class Setting:

@@ -5,7 +5,8 @@
 .param swing=0.25 ramp=0.5n
 
 xbias iref vcc 0 vbdiv vbcomb vbcasd vbcasc bias
-xcombiner na nb rx vcc 0 vbcomb vbcasc combiner
+xcombiner na nb rx vcc 0 vbcomb vbcasc b4 b5 e4 e5 c6 c7 combiner
+xpair b4 b5 e4 e5 c6 c7 vbcasc 0 x4 x5 comb_hbt
 
 vsupply supply 0 dc {vdd}
 rsupply supply vcc 0.5

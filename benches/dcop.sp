@@ -8,15 +8,15 @@
 .meas tran isupply_ma find par('-1000*i(vsupply)') at=200n
 
 * divider
-.meas tran vce_q1 find par('v(xdut.xdivider.c1)-v(xdut.xdivider.e1)') at=200n
-.meas tran vce_q2 find par('v(xdut.na)-v(xdut.xdivider.e2)') at=200n
-.meas tran vce_q3 find par('v(xdut.nb)-v(xdut.xdivider.e3)') at=200n
+.meas tran vce_q1 find par('v(xdut.c1)-v(xdut.e1)') at=200n
+.meas tran vce_q2 find par('v(xdut.na)-v(xdut.e2)') at=200n
+.meas tran vce_q3 find par('v(xdut.nb)-v(xdut.e3)') at=200n
 
 * combiner
-.meas tran vce_q4 find par('v(xdut.xcombiner.xcore.x4)-v(xdut.xcombiner.e4)') at=200n
-.meas tran vce_q5 find par('v(xdut.xcombiner.xcore.x5)-v(xdut.xcombiner.e5)') at=200n
-.meas tran vce_q6 find par('v(xdut.xcombiner.c6)-v(xdut.xcombiner.xcore.x4)') at=200n
-.meas tran vce_q7 find par('v(xdut.xcombiner.c7)-v(xdut.xcombiner.xcore.x5)') at=200n
+.meas tran vce_q4 find par('v(xdut.x4)-v(xdut.e4)') at=200n
+.meas tran vce_q5 find par('v(xdut.x5)-v(xdut.e5)') at=200n
+.meas tran vce_q6 find par('v(xdut.c6)-v(xdut.x4)') at=200n
+.meas tran vce_q7 find par('v(xdut.c7)-v(xdut.x5)') at=200n
 
 * bias
 .meas tran vce_qref find par('v(xdut.xbias.ref_collector)-v(xdut.xbias.ref_emitter)') at=200n

@@ -4,23 +4,26 @@
 .include lnet.spice
 .include divider.spice
 .include combiner.spice
+.include core.spice
 
 .subckt aqc24 tx ant rx vcc gnd iref trim0 trim1 trim2
 
 xbias iref vcc gnd vbdiv vbcomb vbcasd vbcasc bias
 
+* every HBT of the divider and the combiner, and rbal, in one drawn cell
+xcore b1 c1 e1 e2 e3 vbc na nb b4 b5 e4 e5 c6 c7 x4 x5 vbcasc rb trim0 trim1 trim2 gnd core
+
 * TX tone onto both nodes in phase
-xdivider tx na nb vcc gnd vbdiv vbcasd divider
+xdivider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc divider
 
 * echo from NA against NB, out to RX
-xcombiner na nb rx vcc gnd vbcomb vbcasc combiner
+xcombiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7 combiner
 
 * antenna side
 xlneta ant na vcc lnet lshunt=560p wmim=10.6u
 
 * dummy-antenna side: same network, retuned for rbal's capacitance
 xlnetb rb nb vcc lnet lshunt=552p wmim=11.2u
-xrbal rb gnd trim0 trim1 trim2 rbal
 
 * DC bleeds on the outer pins, which float behind their MIMs; 2 kohm costs 0.1 dB
 xbleedtx tx gnd gnd rppd w=1u l=7.51u b=0

@@ -1,8 +1,5 @@
 * Low-noise combiner: differential cascode pair, tail coil and balun to RX
-.subckt combiner na nb rx vcc gnd vbcomb vbcasc
-
-* pair and cascodes
-xcore b4 b5 e4 e5 c6 c7 vbcasc gnd comb_hbt
+.subckt combiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7
 
 * estimated wire loads on the leaf ports
 cwb4 b4 gnd 4f

@@ -1,5 +1,5 @@
 * aqc24 in-phase divider
-.subckt divider tx na nb vcc gnd vbdiv vbcasd
+.subckt divider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc
 
 * input match
 * C1 and L1 step the 50 ohm port up to 160 ohm at m, which gives Q1 enough drive for its 25 ohm
@@ -47,5 +47,4 @@ Cwe3 e3 gnd 3f
 Cwna na gnd 3f
 Cwnb nb gnd 3f
 
-Xcore b1 c1 e1 e2 e3 vbc na nb gnd div_hbt
 .ends divider

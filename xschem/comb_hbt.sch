@@ -13,6 +13,8 @@ C {opin.sym} -500 -140 0 0 {name=p5 lab=c6}
 C {opin.sym} -500 -100 0 0 {name=p6 lab=c7}
 C {ipin.sym} -500 -60 0 0 {name=p7 lab=vbcasc}
 C {iopin.sym} -500 -20 0 0 {name=p8 lab=gnd}
+C {iopin.sym} -500 20 0 0 {name=p9 lab=x4}
+C {iopin.sym} -500 60 0 0 {name=p10 lab=x5}
 C {sg13g2_pr/npn13G2.sym} -100 100 0 0 {name=Q4[39:0]
 model=npn13G2
 spiceprefix=X

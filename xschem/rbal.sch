@@ -7,25 +7,28 @@ E {}
 T {Balance resistor: 60 ohm at code 0 to 40 ohm at code 7 in equal conductance steps (trim2 is the MSB)} -120 -500 0 0 0.35 0.35 {}
 T {Rfix: 60 ohm with every switch open, wide so
 that contact spread stays small} 150 -25 0 0 0.22 0.22 {}
-T {Rbit0: with Mbit0 on, the branch adds 1
-conductance step of 1.19 mS} 800 -25 0 0 0.22 0.22 {}
-T {Mbit0: 2 fingers of 2.44 um, Ron is 0.4 of
-the branch (least frozen-code drift plus
-tilt)} 780 175 0 0 0.22 0.22 {}
+T {Rbit0: rhigh, so that its negative TC cancels
+the switch's; with Mbit0 on the branch adds 1
+conductance step of 1.13 mS} 800 -25 0 0 0.22 0.22 {}
+T {Mbit0: 2 fingers of 2.68 um, Ron is 0.37
+of the branch, where its +4600 ppm/K
+meets rhigh's -2300 ppm/K} 780 175 0 0 0.22 0.22 {}
 T {Rgate0: 10.5 kohm lets the gate float at RF,
 so the trim driver does not load the switch} 680 375 0 0 0.22 0.22 {}
-T {Rbit1: with Mbit1 on, the branch adds 2
-conductance steps of 1.19 mS} 1450 -25 0 0 0.22 0.22 {}
-T {Mbit1: 4 fingers of 2.44 um, Ron is 0.4 of
-the branch (least frozen-code drift plus
-tilt)} 1430 175 0 0 0.22 0.22 {}
+T {Rbit1: rhigh, so that its negative TC cancels
+the switch's; with Mbit1 on the branch adds 2
+conductance steps of 1.13 mS} 1450 -25 0 0 0.22 0.22 {}
+T {Mbit1: 4 fingers of 2.68 um, Ron is 0.37
+of the branch, where its +4600 ppm/K
+meets rhigh's -2300 ppm/K} 1430 175 0 0 0.22 0.22 {}
 T {Rgate1: 10.5 kohm lets the gate float at RF,
 so the trim driver does not load the switch} 1330 375 0 0 0.22 0.22 {}
-T {Rbit2: with Mbit2 on, the branch adds 4
-conductance steps of 1.19 mS} 2100 -25 0 0 0.22 0.22 {}
-T {Mbit2: 8 fingers of 2.44 um, Ron is 0.4 of
-the branch (least frozen-code drift plus
-tilt)} 2080 175 0 0 0.22 0.22 {}
+T {Rbit2: rhigh, so that its negative TC cancels
+the switch's; with Mbit2 on the branch adds 4
+conductance steps of 1.13 mS} 2100 -25 0 0 0.22 0.22 {}
+T {Mbit2: 8 fingers of 2.68 um, Ron is 0.37
+of the branch, where its +4600 ppm/K
+meets rhigh's -2300 ppm/K} 2080 175 0 0 0.22 0.22 {}
 T {Rgate2: 10.5 kohm lets the gate float at RF,
 so the trim driver does not load the switch} 1980 375 0 0 0.22 0.22 {}
 N 0 -400 -20 -400 {lab=rb}
@@ -80,10 +83,10 @@ m=1
 }
 C {lab_pin.sym} 0 -50 0 0 {name=l11 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 0 50 0 0 {name=l12 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 650 0 0 0 {name=Rbit0
-w=1u
-l=1.46u
-model=rppd
+C {sg13g2_pr/rhigh.sym} 650 0 0 0 {name=Rbit0
+w=2u
+l=0.62u
+model=rhigh
 body=gnd
 spiceprefix=X
 b=0
@@ -92,14 +95,14 @@ m=1
 C {lab_pin.sym} 650 -50 0 0 {name=l13 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 650 50 0 0 {name=l14 sig_type=std_logic lab=bit0_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 630 200 0 0 {name=Mbit0
-w=4.88u
+w=5.37u
 l=0.45u
 ng=2
 m=1
-as=1.6592p
-ad=0.9272p
-ps=11.1200u
-pd=5.6400u
+as=1.8251p
+ad=1.0199p
+ps=12.0960u
+pd=6.1280u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -119,10 +122,10 @@ m=1
 }
 C {lab_pin.sym} 530 350 0 0 {name=l19 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 530 450 0 0 {name=l20 sig_type=std_logic lab=bit0_gate}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=Rbit1
-w=2u
-l=1.45u
-model=rppd
+C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=Rbit1
+w=4u
+l=0.62u
+model=rhigh
 body=gnd
 spiceprefix=X
 b=0
@@ -131,14 +134,14 @@ m=1
 C {lab_pin.sym} 1300 -50 0 0 {name=l21 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1300 50 0 0 {name=l22 sig_type=std_logic lab=bit1_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=Mbit1
-w=9.76u
+w=10.74u
 l=0.45u
 ng=4
 m=1
-as=2.5864p
-ad=1.8544p
-ps=16.7600u
-pd=11.2800u
+as=2.8450p
+ad=2.0398p
+ps=18.2240u
+pd=12.2560u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -158,10 +161,10 @@ m=1
 }
 C {lab_pin.sym} 1180 350 0 0 {name=l27 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 1180 450 0 0 {name=l28 sig_type=std_logic lab=bit1_gate}
-C {sg13g2_pr/rppd.sym} 1950 0 0 0 {name=Rbit2
-w=4u
-l=1.47u
-model=rppd
+C {sg13g2_pr/rhigh.sym} 1950 0 0 0 {name=Rbit2
+w=8u
+l=0.62u
+model=rhigh
 body=gnd
 spiceprefix=X
 b=0
@@ -170,14 +173,14 @@ m=1
 C {lab_pin.sym} 1950 -50 0 0 {name=l29 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1950 50 0 0 {name=l30 sig_type=std_logic lab=bit2_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1930 200 0 0 {name=Mbit2
-w=19.52u
+w=21.47u
 l=0.45u
 ng=8
 m=1
-as=4.4408p
-ad=3.7088p
-ps=28.0400u
-pd=22.5600u
+as=4.8849p
+ad=4.0797p
+ps=30.4800u
+pd=24.5120u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -5,12 +5,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := div_hbt comb_hbt rbal bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/core/core.spice
 CONFIG := signoff/aqc24.toml
+CORE_CONFIG := signoff/aqc24_core.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise tone dcop bias_step
 SIMTABLE := build/signoff/aqc24.sim.sparam+noise+tone+dcop+bias_step/spec/table.md
 
-.PHONY: all netlist venv sim records test check clean
+.PHONY: all netlist venv layout layout-png sim records test check clean
 
-all: netlist venv
+all: netlist venv layout
 
 netlist: $(NETLISTS)
 
@@ -24,6 +26,20 @@ build/xschem/%.spice: xschem/%.sch
 build/core/core.spice: spice/core.spice build/xschem/div_hbt.spice build/xschem/comb_hbt.spice build/xschem/rbal.spice
 	@mkdir -p build/core
 	cat $^ > $@
+
+# Magic goes on to its prompt after a script error, so a run that wrote no GDS is caught here.
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/devices.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1; \
+	status=$$?; if [ $$status -ne 0 ] || [ ! -s $@ ] || grep -q '^Error' build/layout/core.log; then \
+		grep -i -A3 'error' build/layout/core.log | head -20; rm -f $@; echo "layout/core.tcl failed, see build/layout/core.log"; exit 1; fi
+
+layout-png: build/layout/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
+		-rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 venv: $(PYTHON)
 
@@ -52,8 +68,9 @@ records: netlist venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: test netlist
+check: test netlist layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 clean:
 	rm -rf build spec

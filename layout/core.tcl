@@ -1,0 +1,449 @@
+# aqc24 core: the divider's and combiner's HBTs and rbal, drawn as one cell.
+# Run from the project's root by make layout (magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl).
+
+# rbal sizes in um, copied from the rbal schematic
+set rbal_sizes {
+    Rfix   {w 8     l 1.64}
+    Rbit0  {w 1     l 1.46}
+    Rbit1  {w 2     l 1.45}
+    Rbit2  {w 4     l 1.47}
+    Mbit0  {w 4.88  l 0.45 ng 2}
+    Mbit1  {w 9.76  l 0.45 ng 4}
+    Mbit2  {w 19.52 l 0.45 ng 8}
+    Rgate0 {w 0.5   l 20}
+    Rgate1 {w 0.5   l 20}
+    Rgate2 {w 0.5   l 20}
+}
+
+# HBT arrays
+set pitch_x 5.8
+set pitch_y 6.21
+set columns {B A A B A B B A}
+set pair_rows 10
+set cascode_rows 5
+set track_width 1.5
+set track_end 25.0
+set ground_x 23.2
+
+# rbal's corner on NB's side, and its dummy's on NA's side
+set rbal_x 28.0
+set rbal_y 13.0
+
+set out_dir build/layout
+file mkdir $out_dir
+
+proc size {device key} {
+    return [dict get [dict get $::rbal_sizes $device] $key]
+}
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# kit devices
+
+set specs [list "npn_nx1 npn13G2 Nx=1" "npn_nx10 npn13G2 Nx=10"]
+foreach device [dict keys $rbal_sizes] {
+    set cell [string tolower $device]
+    if {[string match M* $device]} {
+        lappend specs "$cell nmosHV w=[size $device w]u l=[size $device l]u ng=[size $device ng]"
+    } else {
+        lappend specs "$cell rppd w=[size $device w]u l=[size $device l]u b=0"
+    }
+}
+set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+exec klayout -zz -r layout/devices.py -rd out=$out_dir/devices.gds -rd cells=[join $specs ";"] >@ stdout 2>@ stderr
+
+gds readonly true
+gds read $out_dir/devices.gds
+cellname create core
+load core
+
+# Drawing primitives. Local coordinates go through an offset and a mirror in x, so that rbal's
+# wiring can be drawn again as its dummy; with devices off, only metal and vias are painted.
+
+set origin_x 0.0
+set origin_y 0.0
+set mirror 1
+set devices on
+
+proc frame {x y m d} {
+    set ::origin_x $x
+    set ::origin_y $y
+    set ::mirror $m
+    set ::devices $d
+}
+
+proc box_at {x1 y1 x2 y2} {
+    set xa [snap [expr {$::origin_x + $::mirror * $x1}]]
+    set xb [snap [expr {$::origin_x + $::mirror * $x2}]]
+    set ya [snap [expr {$::origin_y + $y1}]]
+    set yb [snap [expr {$::origin_y + $y2}]]
+    if {$xa > $xb} {lassign [list $xb $xa] xa xb}
+    if {$ya > $yb} {lassign [list $yb $ya] ya yb}
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$::devices eq "off" && $layer in {poly pc psc}} return
+    box_at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc place {cell x y} {
+    if {$::devices eq "off"} return
+    set gx [snap [expr {$::origin_x + $::mirror * $x}]]
+    set gy [snap [expr {$::origin_y + $y}]]
+    box ${gx}um ${gy}um ${gx}um ${gy}um
+    getcell $cell child 0 0
+}
+
+proc pin {name layer x y} {
+    if {$::devices eq "off"} return
+    box_at [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make
+}
+
+# a via of one layer over the overlap of two wires, inset so both metals enclose it
+proc via {layer x1 y1 x2 y2 {inset 0.05}} {
+    rect $layer [expr {min($x1,$x2) + $inset}] [expr {min($y1,$y2) + $inset}] \
+        [expr {max($x1,$x2) - $inset}] [expr {max($y1,$y2) - $inset}]
+}
+
+# Tracks: horizontal Metal3 buses across the arrays. A crossed pair swaps its two tracks at the
+# antenna axis, so the NA net's bus is the mirror image of the NB net's (less the Metal4 bridge).
+
+proc track {name y} {
+    set half [expr {$::track_width / 2}]
+    rect metal3 -$::track_end [expr {$y - $half}] $::track_end [expr {$y + $half}]
+    pin $name metal3 [expr {-$::track_end + 0.5}] $y
+    set ::track_of($name) [list $y $y]
+}
+
+proc crossed_pair {na_net nb_net low high} {
+    set w $::track_width
+    set half 0.5
+    set gap 0.85
+    set end $::track_end
+
+    rect metal3 -$end [expr {$low - $half}] $half [expr {$low + $half}]
+    rect metal3 -$half [expr {$low - $half}] $half [expr {$high + $half}]
+    rect metal3 -$half [expr {$high - $half}] $end [expr {$high + $half}]
+
+    rect metal3 -$end [expr {$high - $half}] -$gap [expr {$high + $half}]
+    rect metal4 [expr {-$gap - $w}] [expr {$high - $half}] [expr {$gap + $w}] [expr {$high + $half}]
+    rect metal4 $gap [expr {$low - $half}] [expr {$gap + $w}] [expr {$high + $half}]
+    rect metal3 $gap [expr {$low - $half}] $end [expr {$low + $half}]
+    via via3 [expr {-$gap - $w}] [expr {$high - $half}] -$gap [expr {$high + $half}] 0.1
+    via via3 $gap [expr {$low - $half}] [expr {$gap + $w}] [expr {$low + $half}] 0.1
+
+    pin $na_net metal3 [expr {-$end + 0.5}] $low
+    pin $nb_net metal3 [expr {$end - 0.5}] $low
+    set ::track_of($na_net) [list $low $high]
+    set ::track_of($nb_net) [list $high $low]
+}
+
+# the y of a net's track at x (left or right of the axis)
+proc track_y {net x} {
+    lassign $::track_of($net) left right
+    return [expr {$x < 0 ? $left : $right}]
+}
+
+# a column line meets its net's track
+proc tap {net xa xb} {
+    set y [track_y $net [expr {($xa + $xb) / 2}]]
+    set half [expr {$::track_width / 2}]
+    via via2 $xa [expr {$y - $half + 0.05}] $xb [expr {$y + $half - 0.05}]
+}
+
+proc track_bottom {net} {
+    return [expr {min([lindex $::track_of($net) 0], [lindex $::track_of($net) 1]) - $::track_width / 2}]
+}
+
+proc track_top {net} {
+    return [expr {max([lindex $::track_of($net) 0], [lindex $::track_of($net) 1]) + $::track_width / 2}]
+}
+
+# HBT columns. Every column carries three Metal2 lines: emitter in the middle over the cells'
+# plates, collector on the side away from the axis and base on the side toward it, so a column
+# and its mirror are wired alike.
+
+proc column_x {k} {
+    return [expr {($k - ([llength $::columns] - 1) / 2.0) * $::pitch_x}]
+}
+
+proc side {x} {
+    return [expr {$x < 0 ? -1 : 1}]
+}
+
+proc collector_line {x} {
+    set s [side $x]
+    return [list [expr {$x + $s * 1.2}] [expr {$x + $s * 2.1}]]
+}
+
+proc base_line {x} {
+    set s [side $x]
+    return [list [expr {$x - $s * 1.2}] [expr {$x - $s * 2.1}]]
+}
+
+proc emitter_line {x} {
+    return [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
+}
+
+# One Nx=1 HBT. The cell brings its emitter up to a Metal2 plate; collector and base go out
+# sideways on Metal1 to lines that pass beside the plates.
+proc hbt {x y} {
+    set s [side $x]
+    place npn_nx1 $x $y
+    rect metal1 [expr {$x + $s * 0.75}] [expr {$y + 1.01}] [expr {$x + $s * 2.1}] [expr {$y + 1.7}]
+    via via1 [expr {$x + $s * 1.45}] [expr {$y + 1.15}] [expr {$x + $s * 1.85}] [expr {$y + 1.6}] 0
+    rect metal1 [expr {$x - $s * 0.75}] [expr {$y - 1.7}] [expr {$x - $s * 2.1}] [expr {$y - 1.01}]
+    via via1 [expr {$x - $s * 1.45}] [expr {$y - 1.6}] [expr {$x - $s * 1.85}] [expr {$y - 1.15}] 0
+}
+
+# Substrate ties: contacts and Metal1 along every ring segment of an array (the rings of
+# neighbouring HBTs overlap at this pitch), all on gnd.
+proc ring_ties {xs ys} {
+    set x1 [lindex $xs 0]
+    set x2 [lindex $xs end]
+    set y1 [lindex $ys 0]
+    set y2 [lindex $ys end]
+    foreach x $xs {
+        rect psc [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+        rect metal1 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    }
+    foreach y $ys {
+        rect psc [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+        rect metal1 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# rows of HBTs at y0, y0 + pitch_y, ...; returns the ring centre lines
+proc hbt_array {y0 rows} {
+    set ys {}
+    for {set r 0} {$r < $rows} {incr r} {
+        foreach k [lsearch -all $::columns *] {
+            hbt [column_x $k] [expr {$y0 + $r * $::pitch_y}]
+        }
+        lappend ys [expr {$y0 + $r * $::pitch_y - 2.88}]
+    }
+    lappend ys [expr {$y0 + ($rows - 1) * $::pitch_y + 3.33}]
+    set xs {}
+    for {set k 0} {$k <= [llength $::columns]} {incr k} {
+        lappend xs [expr {[column_x $k] - $::pitch_x / 2}]
+    }
+    ring_ties $xs $ys
+}
+
+# the nets of a column type: {collector base emitter}
+proc column_nets {type names} {
+    return [dict get $names $type]
+}
+
+# common centroid check: types alternate under the mirror and share one centroid
+set sum(A) 0.0
+set sum(B) 0.0
+set count [llength $columns]
+for {set k 0} {$k < $count} {incr k} {
+    set type [lindex $columns $k]
+    set sum($type) [expr {$sum($type) + [column_x $k]}]
+    if {$type eq [lindex $columns [expr {$count - 1 - $k}]]} {
+        error "column $k and its mirror are of one type"
+    }
+}
+if {abs($sum(A) - $sum(B)) > 1e-6} {
+    error "columns A and B do not share a centroid"
+}
+
+frame 0 0 1 on
+
+# Q1, Nx=10, centred on the antenna axis; its emitters share one Metal2 plate in the cell
+
+set q1_x [expr {-4.5 * 1.85}]
+place npn_nx10 $q1_x 0
+rect metal1 [expr {$q1_x - 0.925}] 1.01 [expr {-$q1_x + 0.925}] 2.2
+rect metal2 [expr {$q1_x - 0.925}] 1.1 [expr {-$q1_x + 0.925}] 2.2
+via via1 [expr {$q1_x - 0.7}] 1.3 [expr {-$q1_x + 0.7}] 1.9 0
+rect metal1 [expr {$q1_x - 0.975}] -2.2 [expr {-$q1_x + 0.975}] -1.01
+rect metal2 [expr {$q1_x - 0.975}] -2.2 [expr {-$q1_x + 0.975}] -1.1
+via via1 [expr {$q1_x - 0.7}] -1.9 [expr {-$q1_x + 0.7}] -1.3 0
+pin e1 metal2 0 0
+pin c1 metal2 0 1.6
+pin b1 metal2 0 -1.6
+set q1_ring [expr {-$q1_x + 3.15 - 0.25}]
+ring_ties [list -$q1_ring $q1_ring] {-2.88 3.33}
+rect metal1 -[expr {$ground_x + 0.15}] -3.03 [expr {$ground_x + 0.15}] -2.73
+
+# Q2/Q3: one row, collectors up to the na/nb pair, bases and emitters down
+
+track vbc 5.5
+crossed_pair e2 e3 7.5 9.5
+set row_y 14.13
+crossed_pair na nb 19.5 21.5
+
+hbt_array $row_y 1
+set names {A {na vbc e2} B {nb vbc e3}}
+foreach k [lsearch -all $columns *] {
+    set x [column_x $k]
+    lassign [column_nets [lindex $columns $k] $names] collector base emitter
+    lassign [collector_line $x] xa xb
+    rect metal2 $xa [expr {$row_y + 1.1}] $xb [track_top na]
+    tap $collector $xa $xb
+    lassign [base_line $x] xa xb
+    rect metal2 $xa [expr {$row_y - 1.1}] $xb [track_bottom vbc]
+    tap $base $xa $xb
+    lassign [emitter_line $x] xa xb
+    rect metal2 $xa $row_y $xb [track_bottom e2]
+    tap $emitter $xa $xb
+}
+
+# Q4/Q5 below, Q6/Q7 above; a column's collector line climbs to its cascode's emitter
+
+crossed_pair b4 b5 24.0 26.0
+crossed_pair e4 e5 28.0 30.0
+set pair_y 34.63
+set pair_top [expr {$pair_y + ($pair_rows - 1) * $pitch_y}]
+crossed_pair x4 x5 96.0 98.0
+set cascode_y 102.63
+set cascode_top [expr {$cascode_y + ($cascode_rows - 1) * $pitch_y}]
+crossed_pair c6 c7 133.0 135.0
+track vbcasc 137.0
+
+hbt_array $pair_y $pair_rows
+hbt_array $cascode_y $cascode_rows
+set names {A {x4 b4 e4 c6} B {x5 b5 e5 c7}}
+set jog 99.15
+foreach k [lsearch -all $columns *] {
+    set x [column_x $k]
+    lassign [column_nets [lindex $columns $k] $names] middle base emitter collector
+
+    lassign [base_line $x] xa xb
+    rect metal2 $xa [expr {$pair_top - 1.1}] $xb [track_bottom b4]
+    tap $base $xa $xb
+    lassign [emitter_line $x] xa xb
+    rect metal2 $xa $pair_top $xb [track_bottom e4]
+    tap $emitter $xa $xb
+
+    lassign [collector_line $x] xa xb
+    rect metal2 $xa [expr {$pair_y + 1.1}] $xb [expr {$jog + 0.25}]
+    tap $middle $xa $xb
+    lassign [emitter_line $x] ea eb
+    rect metal2 [expr {min($xa, $xb, $ea, $eb)}] [expr {$jog - 0.25}] [expr {max($xa, $xb, $ea, $eb)}] [expr {$jog + 0.25}]
+    rect metal2 $ea [expr {$jog - 0.25}] $eb $cascode_top
+
+    lassign [collector_line $x] xa xb
+    rect metal2 $xa [expr {$cascode_y + 1.1}] $xb [track_top c6]
+    tap $collector $xa $xb
+    lassign [base_line $x] xa xb
+    rect metal2 $xa [expr {$cascode_y - 1.65}] $xb [track_top vbcasc]
+    tap vbcasc $xa $xb
+}
+
+# gnd: Metal1 down both sides of the arrays
+set top [expr {$cascode_top + 3.33}]
+rect metal1 [expr {-$ground_x - 0.15}] -3.03 [expr {-$ground_x + 0.15}] [expr {$top + 0.15}]
+rect metal1 [expr {$ground_x - 0.15}] -3.03 [expr {$ground_x + 0.15}] [expr {$top + 0.15}]
+pin gnd metal1 -$ground_x 0
+
+# rbal: Rfix and three branches side by side under one rb bus, each branch an Rbit over its
+# switch, with the gate resistor hanging below. In local um, y = 0 at the switches' diffusion.
+
+proc rbal_branch_x {} {
+    set x [expr {[size Rfix w] + 2.5}]
+    set xs {}
+    foreach bit {0 1 2} {
+        lappend xs $x
+        set fingers [size Mbit$bit ng]
+        set width [expr {max($fingers * 0.83 + 0.3, [size Rbit$bit w])}]
+        set x [expr {$x + $width + 2.5}]
+    }
+    return [list $xs [expr {$x - 2.5}]]
+}
+
+proc rbal {} {
+    set top 6.0
+    lassign [rbal_branch_x] branch_x right
+
+    # rb bus over the resistors' upper contacts, gnd band over the switches
+    rect metal2 -2.0 [expr {$top + 0.13}] $right [expr {$top + 2.6}]
+    pin rb metal2 -1.5 [expr {$top + 1.3}]
+    rect metal2 -2.0 0.5 [expr {$right + 2.0}] 1.94
+
+    # Rfix straight from rb to gnd
+    set w [size Rfix w]
+    place rfix 0 [expr {$top - [size Rfix l]}]
+    rect metal1 0.02 [expr {$top + 0.13}] [expr {$w - 0.02}] [expr {$top + 0.43}]
+    via via1 0.07 [expr {$top + 0.18}] [expr {$w - 0.07}] [expr {$top + 0.38}] 0
+    rect metal1 0.02 0.6 [expr {$w - 0.02}] [expr {$top - [size Rfix l] - 0.13}]
+    via via1 0.2 0.7 [expr {$w - 0.2}] 1.74 0
+
+    foreach bit {0 1 2} x0 $branch_x {
+        set fingers [size Mbit$bit ng]
+        set w [size Rbit$bit w]
+        set y0 [expr {$top - [size Rbit$bit l]}]
+
+        place rbit$bit $x0 $y0
+        rect metal1 [expr {$x0 + 0.02}] [expr {$top + 0.13}] [expr {$x0 + $w - 0.02}] [expr {$top + 0.43}]
+        via via1 [expr {$x0 + 0.07}] [expr {$top + 0.18}] [expr {$x0 + $w - 0.07}] [expr {$top + 0.38}] 0
+
+        # switch: sources to the gnd band, drains up to Rbit
+        place mbit$bit $x0 0
+        set last_drain 0
+        for {set f 0} {$f <= $fingers} {incr f} {
+            set cx [expr {$x0 + 0.15 + $f * 0.83}]
+            if {$f % 2 == 0} {
+                rect metal1 [expr {$cx - 0.15}] 0.55 [expr {$cx + 0.15}] 1.89
+                via via1 [expr {$cx - 0.1}] 0.6 [expr {$cx + 0.1}] 1.84 0
+            } else {
+                rect metal1 [expr {$cx - 0.08}] 2.3 [expr {$cx + 0.08}] 3.3
+                set last_drain $cx
+            }
+        }
+        rect metal1 [expr {$x0 + 0.02}] 2.9 [expr {max($last_drain + 0.08, $x0 + $w - 0.02)}] 3.3
+        rect metal1 [expr {$x0 + 0.02}] 2.9 [expr {$x0 + $w - 0.02}] [expr {$y0 - 0.13}]
+
+        # gates: each finger to a poly contact below, one Metal1 bar to Rgate
+        for {set g 0} {$g < $fingers} {incr g} {
+            set gx [expr {$x0 + 0.565 + $g * 0.83}]
+            rect poly [expr {$gx - 0.225}] -0.95 [expr {$gx + 0.225}] -0.1
+            rect pc [expr {$gx - 0.18}] -0.9 [expr {$gx + 0.18}] -0.54
+        }
+        rect metal1 [expr {$x0 + 0.02}] -0.9 [expr {$gx + 0.18}] -0.54
+
+        # Rgate hangs below, its far end to the trim pin
+        set yg [expr {-1.3 - [size Rgate$bit l] - 0.61}]
+        place rgate$bit $x0 $yg
+        rect metal1 [expr {$x0 + 0.02}] [expr {$yg + [size Rgate$bit l] + 0.13}] [expr {$x0 + 0.48}] -0.54
+        rect metal1 [expr {$x0 + 0.02}] [expr {$yg - 0.43}] [expr {$x0 + 0.48}] [expr {$yg - 0.13}]
+        via via1 [expr {$x0 + 0.15}] [expr {$yg - 0.38}] [expr {$x0 + 0.35}] [expr {$yg - 0.18}] 0
+        rect metal2 $x0 [expr {$yg - 0.13}] [expr {$x0 + 0.5}] [expr {$yg - 2.0}]
+        pin trim$bit metal2 [expr {$x0 + 0.25}] [expr {$yg - 1.8}]
+
+        # substrate tie left of the switch
+        rect psc [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] 2.44
+        rect metal1 [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] 2.44
+        via via1 [expr {$x0 - 1.12}] 0.6 [expr {$x0 - 0.92}] 1.84 0
+    }
+    rect psc [expr {$right + 0.84}] 0 [expr {$right + 1.2}] 2.44
+    rect metal1 [expr {$right + 0.84}] 0 [expr {$right + 1.2}] 2.44
+    via via1 [expr {$right + 0.92}] 0.6 [expr {$right + 1.12}] 1.84 0
+    rect psc -1.2 0 -0.84 2.44
+    rect metal1 -1.2 0 -0.84 2.44
+    via via1 -1.12 0.6 -0.92 1.84 0
+
+    # gnd band across to the arrays' gnd line
+    set reach [expr {$::rbal_x - $::ground_x + 0.15}]
+    rect metal2 -2.0 0.5 -$reach 1.94
+    via via1 [expr {-$reach + 0.05}] 0.6 [expr {-$reach + 0.25}] 1.84 0
+}
+
+frame $rbal_x $rbal_y 1 on
+rbal
+frame -$rbal_x $rbal_y -1 off
+rbal
+frame 0 0 1 on
+
+select top cell
+gds write $out_dir/core.gds
+quit -noprompt

@@ -21,6 +21,9 @@ set pitch_y 6.21
 set columns {B A A B A B B A}
 set pair_rows 10
 set cascode_rows 5
+set line_inner 1.75
+set line_outer 2.25
+set emitter_half 0.3
 set track_width 1.5
 set track_end 25.0
 set ground_x 23.2
@@ -123,13 +126,14 @@ proc track {name y} {
 
 proc crossed_pair {na_net nb_net low high} {
     set w $::track_width
-    set half 0.5
-    set gap 0.85
+    set half [expr {$w / 2}]
+    set jog 0.4
+    set gap 0.65
     set end $::track_end
 
-    rect metal3 -$end [expr {$low - $half}] $half [expr {$low + $half}]
-    rect metal3 -$half [expr {$low - $half}] $half [expr {$high + $half}]
-    rect metal3 -$half [expr {$high - $half}] $end [expr {$high + $half}]
+    rect metal3 -$end [expr {$low - $half}] $jog [expr {$low + $half}]
+    rect metal3 -$jog [expr {$low - $half}] $jog [expr {$high + $half}]
+    rect metal3 -$jog [expr {$high - $half}] $end [expr {$high + $half}]
 
     rect metal3 -$end [expr {$high - $half}] -$gap [expr {$high + $half}]
     rect metal4 [expr {-$gap - $w}] [expr {$high - $half}] [expr {$gap + $w}] [expr {$high + $half}]
@@ -179,27 +183,28 @@ proc side {x} {
 
 proc collector_line {x} {
     set s [side $x]
-    return [list [expr {$x + $s * 1.2}] [expr {$x + $s * 2.1}]]
+    return [list [expr {$x + $s * $::line_inner}] [expr {$x + $s * $::line_outer}]]
 }
 
 proc base_line {x} {
     set s [side $x]
-    return [list [expr {$x - $s * 1.2}] [expr {$x - $s * 2.1}]]
+    return [list [expr {$x - $s * $::line_inner}] [expr {$x - $s * $::line_outer}]]
 }
 
 proc emitter_line {x} {
-    return [list [expr {$x - 0.5}] [expr {$x + 0.5}]]
+    return [list [expr {$x - $::emitter_half}] [expr {$x + $::emitter_half}]]
 }
 
 # One Nx=1 HBT. The cell brings its emitter up to a Metal2 plate; collector and base go out
 # sideways on Metal1 to lines that pass beside the plates.
 proc hbt {x y} {
     set s [side $x]
+    set middle [expr {($::line_inner + $::line_outer) / 2}]
     place npn_nx1 $x $y
-    rect metal1 [expr {$x + $s * 0.75}] [expr {$y + 1.01}] [expr {$x + $s * 2.1}] [expr {$y + 1.7}]
-    via via1 [expr {$x + $s * 1.45}] [expr {$y + 1.15}] [expr {$x + $s * 1.85}] [expr {$y + 1.6}] 0
-    rect metal1 [expr {$x - $s * 0.75}] [expr {$y - 1.7}] [expr {$x - $s * 2.1}] [expr {$y - 1.01}]
-    via via1 [expr {$x - $s * 1.45}] [expr {$y - 1.6}] [expr {$x - $s * 1.85}] [expr {$y - 1.15}] 0
+    rect metal1 [expr {$x + $s * 0.75}] [expr {$y + 1.01}] [expr {$x + $s * ($::line_outer + 0.05)}] [expr {$y + 1.7}]
+    via via1 [expr {$x + $s * ($middle - 0.2)}] [expr {$y + 1.15}] [expr {$x + $s * ($middle + 0.2)}] [expr {$y + 1.6}] 0
+    rect metal1 [expr {$x - $s * 0.75}] [expr {$y - 1.7}] [expr {$x - $s * ($::line_outer + 0.05)}] [expr {$y - 1.01}]
+    via via1 [expr {$x - $s * ($middle - 0.2)}] [expr {$y - 1.6}] [expr {$x - $s * ($middle + 0.2)}] [expr {$y - 1.15}] 0
 }
 
 # Substrate ties: contacts and Metal1 along every ring segment of an array (the rings of

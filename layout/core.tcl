@@ -15,7 +15,8 @@ set rbal_sizes {
     Rgate2 {w 0.5   l 20}
 }
 
-# HBT arrays
+# HBT arrays. A is the NA side's device of a pair (Q2, Q4, Q6) and B the NB side's; the column
+# pattern swaps A and B under the mirror and puts both centroids on the antenna axis.
 set pitch_x 5.8
 set pitch_y 6.21
 set columns {B A A B A B B A}
@@ -224,7 +225,7 @@ proc ring_ties {xs ys} {
     }
 }
 
-# rows of HBTs at y0, y0 + pitch_y, ...; returns the ring centre lines
+# rows of HBTs from y0 up, with their substrate ties
 proc hbt_array {y0 rows} {
     set ys {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -241,11 +242,6 @@ proc hbt_array {y0 rows} {
     ring_ties $xs $ys
 }
 
-# the nets of a column type: {collector base emitter}
-proc column_nets {type names} {
-    return [dict get $names $type]
-}
-
 # common centroid check: types alternate under the mirror and share one centroid
 set sum(A) 0.0
 set sum(B) 0.0
@@ -260,6 +256,8 @@ for {set k 0} {$k < $count} {incr k} {
 if {abs($sum(A) - $sum(B)) > 1e-6} {
     error "columns A and B do not share a centroid"
 }
+
+# Rows and tracks are placed from the bottom up, in um; tracks are 1.5 um wide on a 2 um pitch.
 
 frame 0 0 1 on
 
@@ -291,7 +289,7 @@ hbt_array $row_y 1
 set names {A {na vbc e2} B {nb vbc e3}}
 foreach k [lsearch -all $columns *] {
     set x [column_x $k]
-    lassign [column_nets [lindex $columns $k] $names] collector base emitter
+    lassign [dict get $names [lindex $columns $k]] collector base emitter
     lassign [collector_line $x] xa xb
     rect metal2 $xa [expr {$row_y + 1.1}] $xb [track_top na]
     tap $collector $xa $xb
@@ -321,7 +319,7 @@ set names {A {x4 b4 e4 c6} B {x5 b5 e5 c7}}
 set jog 99.15
 foreach k [lsearch -all $columns *] {
     set x [column_x $k]
-    lassign [column_nets [lindex $columns $k] $names] middle base emitter collector
+    lassign [dict get $names [lindex $columns $k]] middle base emitter collector
 
     lassign [base_line $x] xa xb
     rect metal2 $xa [expr {$pair_top - 1.1}] $xb [track_bottom b4]
@@ -371,8 +369,8 @@ proc rbal {} {
     lassign [rbal_branch_x] branch_x right
 
     # rb bus over the resistors' upper contacts, gnd band over the switches
-    rect metal2 -2.0 [expr {$top + 0.13}] $right [expr {$top + 2.6}]
-    pin rb metal2 -1.5 [expr {$top + 1.3}]
+    rect metal2 -2.0 [expr {$top + 0.13}] $right [expr {$top + 1.13}]
+    pin rb metal2 -1.5 [expr {$top + 0.63}]
     rect metal2 -2.0 0.5 [expr {$right + 2.0}] 1.94
 
     # Rfix straight from rb to gnd

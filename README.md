@@ -18,8 +18,9 @@ echo arrives at NA alone and is amplified to RX as a differential signal.
 
 The supply is 2.5 V ±5 % and the temperature range is -20 to 85 °C. Leaf cells (div_hbt, comb_hbt,
 rbal, bias) are xschem schematics in `xschem/`; the blocks above them and the top cell are SPICE in
-`spice/`. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The design is a first
-cut at schematic level: nothing is drawn yet, and there is no Verilog-A model yet.
+`spice/`. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The core (the HBTs
+of div_hbt and comb_hbt, and rbal) is drawn as one cell in Magic; bias is not drawn yet, and there is
+no Verilog-A model yet.
 
 ## Ports
 
@@ -64,12 +65,51 @@ alone. Rows that are not met are in `signoff/pending` with their figures.
 The model agreement row (model_s31) has no model to judge yet. The stretch rows are printed only:
 NF ≤ 9 dB is met at every corner (7.8 dB at worst), and S31 ≤ -35 dB at typical is met (-46.0 dB).
 
+## Layout
+
+![The core as drawn](doc/core_layout.png)
+
+The core is one Magic cell, drawn by `layout/core.tcl` from the kit's PCells (npn13G2, rppd and
+nmosHV, made in KLayout by `layout/devices.py` and read in read-only). Q1 is on the antenna axis at
+the bottom. Above it, on one grid of eight columns, are the Q2/Q3 row, the Q4/Q5 pair (ten rows)
+and the Q6/Q7 cascodes (five rows). Each column holds one side's devices, in the order
+B A A B | A B B A (A on NA's side), so each pair is mirrored about the axis and its two halves share
+one centroid. A column's collector line climbs from the pair straight to its cascode's emitters.
+The two buses of a pair swap tracks at the axis, so NA's bus is the mirror image of NB's. rbal is on
+NB's side, and a copy of its metal, without devices, on NA's side. Every port is labelled on metal
+in the top cell; the buses carry NA's net at the left end and NB's at the right.
+
+rbal's sizes sit in one table at the top of the script, copied from `xschem/rbal.sch`, so a change
+of size must be made in both.
+
+From `signoff run signoff/aqc24_core.toml` (extracted core; bias is simulated from its schematic,
+so the row is judged as a schematic item):
+
+| Check or figure | Result |
+|---|---|
+| DRC (kit deck), LVS | pass |
+| Q5 instance left out (planted fault) | caught by LVS |
+| Area | 17 251 µm² |
+| Wiring capacitance | 486 fF |
+| S31 at 24.125 GHz, limit ≤ -25 dB | tt -25.7, slow_hot -28.9, slow_cold -29.5, fast_hot -22.9, fast_cold -20.0 dB |
+
+The same bench on the schematic (`signoff sim signoff/aqc24_core.toml sparam --schematic` at the five
+corners) gives tt -44.1, slow_hot -38.5, slow_cold -25.6, fast_hot -30.5 and fast_cold -20.6 dB.
+The extracted wiring is far above the estimates in the block files (b4/b5 63 fF, e4/e5 59 fF,
+x4/x5 82 fF, c6/c7 36 fF against 3 to 5 fF), which detunes the combiner (S32 falls from 5.8 to
+2.2 dB at tt). rb also carries 4.4 fF to gnd with no counterpart on NA's side, and rbal's trim,
+a conductance, cannot balance it.
+
 ## Using it
 
 Two commands do the work:
 
 - `make sim` runs the whole circuit at the typical corner and prints the table of rows.
-- `make check` runs the product code's tests (pytest), then `signoff run signoff/aqc24.toml`.
+- `make check` runs the product code's tests (pytest), then `signoff run signoff/aqc24.toml` and
+  `signoff run signoff/aqc24_core.toml`.
+
+`make layout` draws the core into `build/layout/core.gds` (the default build does too), and
+`make layout-png` plots it into `doc/core_layout.png`.
 
 `make records` writes the records that no row judges into `doc/records/`: rbal's admittance at each
 code and corner, the combiner alone at the TX tone's node swing, the balun's CMRR (33.2 dB at
@@ -78,7 +118,7 @@ output noise (24 % at typical).
 
 ## Tools
 
-The build needs ngspice 45, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages
+The build needs ngspice 45, xschem, Magic 8.3, KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages
 in `requirements.txt` (installed into `build/venv` by make), and **signoff**, the project's sign-off
 command, which runs the benches at every corner and holds each figure to the specification's limits.
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -90,6 +130,7 @@ means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `xschem/` | leaf cells |
 | `spice/` | divider, combiner, lnet, top level, coil and balun models |
+| `layout/` | the core's Magic script, its kit PCells (KLayout) and the plot script |
 | `benches/` | ngspice decks and the fixture that puts the IP on its ports |
 | `aqc24/` | product code: S-parameters, µ, noise figure, tone power, trim search, command benches |
 | `tests/` | pytest cases (`tests/cases/`), planted faults (`tests/faults/`) |

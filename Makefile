@@ -32,10 +32,11 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl layout/devices.py
 	@mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1; \
-	status=$$?; if [ $$status -ne 0 ] || [ ! -s $@ ] || grep -q '^Error' build/layout/core.log; then \
-		grep -i -A3 'error' build/layout/core.log | head -20; rm -f $@; echo "layout/core.tcl failed, see build/layout/core.log"; exit 1; fi
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@if [ ! -s $@ ] || grep -q '^Error' build/layout/core.log; then \
+		grep -i -A3 error build/layout/core.log | head -20; rm -f $@; \
+		echo "layout/core.tcl failed, see build/layout/core.log"; exit 1; fi
 
 layout-png: build/layout/core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \

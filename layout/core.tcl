@@ -351,27 +351,48 @@ pin gnd metal1 -$ground_x 0
 
 # rbal: Rfix and three branches side by side under one rb bus, each branch an Rbit over its
 # switch, with the gate resistor hanging below. In local um, y = 0 at the switches' diffusion.
+# The nmosHV cell puts its first gate 0.34 um in and its fingers l + 0.38 um apart.
+
+proc finger {bit} {
+    return [expr {[size Mbit$bit w] / [size Mbit$bit ng]}]
+}
+
+proc finger_pitch {bit} {
+    return [expr {[size Mbit$bit l] + 0.38}]
+}
 
 proc rbal_branch_x {} {
     set x [expr {[size Rfix w] + 2.5}]
     set xs {}
     foreach bit {0 1 2} {
         lappend xs $x
-        set fingers [size Mbit$bit ng]
-        set width [expr {max($fingers * 0.83 + 0.3, [size Rbit$bit w])}]
+        set width [expr {max([size Mbit$bit ng] * [finger_pitch $bit] + 0.3, [size Rbit$bit w])}]
         set x [expr {$x + $width + 2.5}]
     }
     return [list $xs [expr {$x - 2.5}]]
 }
 
 proc rbal {} {
-    set top 6.0
     lassign [rbal_branch_x] branch_x right
+
+    # Each Rbit clears its switch's thick-oxide edge by 0.5 um; the gnd band must fit the
+    # narrowest finger.
+    set top 0
+    set narrowest 1e9
+    foreach bit {0 1 2} {
+        set top [expr {max($top, [finger $bit] + 1.63 + [size Rbit$bit l])}]
+        set narrowest [expr {min($narrowest, [finger $bit])}]
+    }
+    set top [expr {ceil($top * 20) / 20.0}]
+    if {$narrowest < 1.5} {
+        error "rbal: switch fingers of [format %.2f $narrowest] um leave no room for the gnd band"
+    }
+    set band [expr {$narrowest - 0.5}]
 
     # rb bus over the resistors' upper contacts, gnd band over the switches
     rect metal2 -2.0 [expr {$top + 0.13}] $right [expr {$top + 1.13}]
     pin rb metal2 -1.5 [expr {$top + 0.63}]
-    rect metal2 -2.0 0.5 [expr {$right + 2.0}] 1.94
+    rect metal2 -2.0 0.5 [expr {$right + 2.0}] $band
 
     # Rfix straight from rb to gnd
     set w [size Rfix w]
@@ -379,10 +400,12 @@ proc rbal {} {
     rect metal1 0.02 [expr {$top + 0.13}] [expr {$w - 0.02}] [expr {$top + 0.43}]
     via via1 0.07 [expr {$top + 0.18}] [expr {$w - 0.07}] [expr {$top + 0.38}] 0
     rect metal1 0.02 0.6 [expr {$w - 0.02}] [expr {$top - [size Rfix l] - 0.13}]
-    via via1 0.2 0.7 [expr {$w - 0.2}] 1.74 0
+    via via1 0.2 0.7 [expr {$w - 0.2}] [expr {$band - 0.2}] 0
 
     foreach bit {0 1 2} x0 $branch_x {
         set fingers [size Mbit$bit ng]
+        set pitch [finger_pitch $bit]
+        set height [finger $bit]
         set w [size Rbit$bit w]
         set y0 [expr {$top - [size Rbit$bit l]}]
 
@@ -394,51 +417,53 @@ proc rbal {} {
         place mbit$bit $x0 0
         set last_drain 0
         for {set f 0} {$f <= $fingers} {incr f} {
-            set cx [expr {$x0 + 0.15 + $f * 0.83}]
+            set cx [expr {$x0 + 0.15 + $f * $pitch}]
             if {$f % 2 == 0} {
-                rect metal1 [expr {$cx - 0.15}] 0.55 [expr {$cx + 0.15}] 1.89
-                via via1 [expr {$cx - 0.1}] 0.6 [expr {$cx + 0.1}] 1.84 0
+                rect metal1 [expr {$cx - 0.15}] 0.55 [expr {$cx + 0.15}] [expr {$band - 0.05}]
+                via via1 [expr {$cx - 0.1}] 0.6 [expr {$cx + 0.1}] [expr {$band - 0.1}] 0
             } else {
-                rect metal1 [expr {$cx - 0.08}] 2.3 [expr {$cx + 0.08}] 3.3
+                rect metal1 [expr {$cx - 0.08}] [expr {$height - 0.14}] [expr {$cx + 0.08}] [expr {$height + 0.86}]
                 set last_drain $cx
             }
         }
-        rect metal1 [expr {$x0 + 0.02}] 2.9 [expr {max($last_drain + 0.08, $x0 + $w - 0.02)}] 3.3
-        rect metal1 [expr {$x0 + 0.02}] 2.9 [expr {$x0 + $w - 0.02}] [expr {$y0 - 0.13}]
+        set bar [expr {$height + 0.46}]
+        rect metal1 [expr {$x0 + 0.02}] $bar [expr {max($last_drain + 0.08, $x0 + $w - 0.02)}] [expr {$bar + 0.4}]
+        rect metal1 [expr {$x0 + 0.02}] $bar [expr {$x0 + $w - 0.02}] [expr {$y0 - 0.13}]
 
         # gates: each finger to a poly contact below, one Metal1 bar to Rgate
         for {set g 0} {$g < $fingers} {incr g} {
-            set gx [expr {$x0 + 0.565 + $g * 0.83}]
+            set gx [expr {$x0 + 0.34 + [size Mbit$bit l] / 2 + $g * $pitch}]
             rect poly [expr {$gx - 0.225}] -0.95 [expr {$gx + 0.225}] -0.1
             rect pc [expr {$gx - 0.18}] -0.9 [expr {$gx + 0.18}] -0.54
         }
         rect metal1 [expr {$x0 + 0.02}] -0.9 [expr {$gx + 0.18}] -0.54
 
         # Rgate hangs below, its far end to the trim pin
-        set yg [expr {-1.3 - [size Rgate$bit l] - 0.61}]
+        set length [size Rgate$bit l]
+        set width [size Rgate$bit w]
+        set yg [expr {-1.3 - $length - 0.61}]
         place rgate$bit $x0 $yg
-        rect metal1 [expr {$x0 + 0.02}] [expr {$yg + [size Rgate$bit l] + 0.13}] [expr {$x0 + 0.48}] -0.54
-        rect metal1 [expr {$x0 + 0.02}] [expr {$yg - 0.43}] [expr {$x0 + 0.48}] [expr {$yg - 0.13}]
-        via via1 [expr {$x0 + 0.15}] [expr {$yg - 0.38}] [expr {$x0 + 0.35}] [expr {$yg - 0.18}] 0
-        rect metal2 $x0 [expr {$yg - 0.13}] [expr {$x0 + 0.5}] [expr {$yg - 2.0}]
-        pin trim$bit metal2 [expr {$x0 + 0.25}] [expr {$yg - 1.8}]
+        rect metal1 [expr {$x0 + 0.02}] [expr {$yg + $length + 0.13}] [expr {$x0 + $width - 0.02}] -0.54
+        rect metal1 [expr {$x0 + 0.02}] [expr {$yg - 0.43}] [expr {$x0 + $width - 0.02}] [expr {$yg - 0.13}]
+        via via1 [expr {$x0 + $width / 2 - 0.1}] [expr {$yg - 0.38}] [expr {$x0 + $width / 2 + 0.1}] [expr {$yg - 0.18}] 0
+        rect metal2 $x0 [expr {$yg - 0.13}] [expr {$x0 + $width}] [expr {$yg - 2.0}]
+        pin trim$bit metal2 [expr {$x0 + $width / 2}] [expr {$yg - 1.8}]
 
         # substrate tie left of the switch
-        rect psc [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] 2.44
-        rect metal1 [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] 2.44
-        via via1 [expr {$x0 - 1.12}] 0.6 [expr {$x0 - 0.92}] 1.84 0
+        rect psc [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] [expr {$band + 0.5}]
+        rect metal1 [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] [expr {$band + 0.5}]
+        via via1 [expr {$x0 - 1.12}] 0.6 [expr {$x0 - 0.92}] [expr {$band - 0.1}] 0
     }
-    rect psc [expr {$right + 0.84}] 0 [expr {$right + 1.2}] 2.44
-    rect metal1 [expr {$right + 0.84}] 0 [expr {$right + 1.2}] 2.44
-    via via1 [expr {$right + 0.92}] 0.6 [expr {$right + 1.12}] 1.84 0
-    rect psc -1.2 0 -0.84 2.44
-    rect metal1 -1.2 0 -0.84 2.44
-    via via1 -1.12 0.6 -0.92 1.84 0
+    foreach x [list [expr {$right + 0.84}] -1.2] {
+        rect psc $x 0 [expr {$x + 0.36}] [expr {$band + 0.5}]
+        rect metal1 $x 0 [expr {$x + 0.36}] [expr {$band + 0.5}]
+        via via1 [expr {$x + 0.08}] 0.6 [expr {$x + 0.28}] [expr {$band - 0.1}] 0
+    }
 
     # gnd band across to the arrays' gnd line
     set reach [expr {$::rbal_x - $::ground_x + 0.15}]
-    rect metal2 -2.0 0.5 -$reach 1.94
-    via via1 [expr {-$reach + 0.05}] 0.6 [expr {-$reach + 0.25}] 1.84 0
+    rect metal2 -2.0 0.5 -$reach $band
+    via via1 [expr {-$reach + 0.05}] 0.6 [expr {-$reach + 0.25}] [expr {$band - 0.1}] 0
 }
 
 frame $rbal_x $rbal_y 1 on

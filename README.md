@@ -90,8 +90,8 @@ so the row is judged as a schematic item):
 | DRC (kit deck), LVS | pass |
 | Q5 instance left out (planted fault) | caught by LVS |
 | Area | 17 251 µm² |
-| Wiring capacitance | 486 fF |
-| S31 at 24.125 GHz, limit ≤ -25 dB | tt -25.7, slow_hot -28.9, slow_cold -29.5, fast_hot -22.9, fast_cold -20.0 dB |
+| Wiring capacitance | 485 fF |
+| S31 at 24.125 GHz, limit ≤ -25 dB | tt -25.8, slow_hot -28.9, slow_cold -29.6, fast_hot -23.0, fast_cold -20.1 dB |
 
 The same bench on the schematic (`signoff sim signoff/aqc24_core.toml sparam --schematic` at the five
 corners) gives tt -44.1, slow_hot -38.5, slow_cold -25.6, fast_hot -30.5 and fast_cold -20.6 dB.

@@ -50,6 +50,10 @@ set specs [list "npn_nx1 npn13G2 Nx=1" "npn_nx10 npn13G2 Nx=10"]
 foreach device [dict keys $rbal_sizes] {
     set cell [string tolower $device]
     if {[string match M* $device]} {
+        set finger [expr {[size $device w] / [size $device ng]}]
+        if {abs($finger * 100 - round($finger * 100)) > 1e-6} {
+            error "$device: a finger of $finger um is no multiple of 10 nm, and the PCell would draw it without contacts"
+        }
         lappend specs "$cell nmosHV w=[size $device w]u l=[size $device l]u ng=[size $device ng]"
     } else {
         lappend specs "$cell rppd w=[size $device w]u l=[size $device l]u b=0"

@@ -3,16 +3,16 @@
 
 # rbal sizes in um, copied from the rbal schematic
 set rbal_sizes {
-    Rfix   {w 8     l 1.64}
-    Rbit0  {w 1     l 1.46}
-    Rbit1  {w 2     l 1.45}
-    Rbit2  {w 4     l 1.47}
-    Mbit0  {w 4.88  l 0.45 ng 2}
-    Mbit1  {w 9.76  l 0.45 ng 4}
-    Mbit2  {w 19.52 l 0.45 ng 8}
-    Rgate0 {w 0.5   l 20}
-    Rgate1 {w 0.5   l 20}
-    Rgate2 {w 0.5   l 20}
+    Rfix   {w 8     l 1.64 model rppd}
+    Rbit0  {w 2     l 0.62 model rhigh}
+    Rbit1  {w 4     l 0.62 model rhigh}
+    Rbit2  {w 8     l 0.62 model rhigh}
+    Mbit0  {w 5.36  l 0.45 ng 2}
+    Mbit1  {w 10.72 l 0.45 ng 4}
+    Mbit2  {w 21.44 l 0.45 ng 8}
+    Rgate0 {w 0.5   l 20 model rppd}
+    Rgate1 {w 0.5   l 20 model rppd}
+    Rgate2 {w 0.5   l 20 model rppd}
 }
 
 # HBT arrays. A is the NA side's device of a pair (Q2, Q4, Q6) and B the NB side's; the column
@@ -56,7 +56,7 @@ foreach device [dict keys $rbal_sizes] {
         }
         lappend specs "$cell nmosHV w=[size $device w]u l=[size $device l]u ng=[size $device ng]"
     } else {
-        lappend specs "$cell rppd w=[size $device w]u l=[size $device l]u b=0"
+        lappend specs "$cell [size $device model] w=[size $device w]u l=[size $device l]u b=0"
     }
 }
 set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

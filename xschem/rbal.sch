@@ -95,14 +95,14 @@ m=1
 C {lab_pin.sym} 650 -50 0 0 {name=l13 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 650 50 0 0 {name=l14 sig_type=std_logic lab=bit0_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 630 200 0 0 {name=Mbit0
-w=5.37u
+w=5.36u
 l=0.45u
 ng=2
 m=1
-as=1.8251p
-ad=1.0199p
-ps=12.0960u
-pd=6.1280u
+as=1.8224p
+ad=1.0184p
+ps=12.0800u
+pd=6.1200u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -134,14 +134,14 @@ m=1
 C {lab_pin.sym} 1300 -50 0 0 {name=l21 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1300 50 0 0 {name=l22 sig_type=std_logic lab=bit1_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=Mbit1
-w=10.74u
+w=10.72u
 l=0.45u
 ng=4
 m=1
-as=2.8450p
-ad=2.0398p
-ps=18.2240u
-pd=12.2560u
+as=2.8408p
+ad=2.0368p
+ps=18.2000u
+pd=12.2400u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -173,14 +173,14 @@ m=1
 C {lab_pin.sym} 1950 -50 0 0 {name=l29 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1950 50 0 0 {name=l30 sig_type=std_logic lab=bit2_drain}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1930 200 0 0 {name=Mbit2
-w=21.47u
+w=21.44u
 l=0.45u
 ng=8
 m=1
-as=4.8849p
-ad=4.0797p
-ps=30.4800u
-pd=24.5120u
+as=4.8776p
+ad=4.0736p
+ps=30.4400u
+pd=24.4800u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -23,7 +23,7 @@ xcombiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7 combiner
 xlneta ant na vcc lnet lshunt=560p wmim=10.6u
 
 * dummy-antenna side: same network, retuned for rbal's capacitance
-xlnetb rb nb vcc lnet lshunt=563p wmim=11.42u
+xlnetb rb nb vcc lnet lshunt=545p wmim=11.9u
 
 * DC bleeds on the outer pins, which float behind their MIMs; 2 kohm costs 0.1 dB
 xbleedtx tx gnd gnd rppd w=1u l=7.51u b=0

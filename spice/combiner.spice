@@ -1,14 +1,6 @@
 * Low-noise combiner: differential cascode pair, tail coil and balun to RX
 .subckt combiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7
 
-* estimated wire loads on the leaf ports
-cwb4 b4 gnd 4f
-cwb5 b5 gnd 4f
-cwe4 e4 gnd 3f
-cwe5 e5 gnd 3f
-cwc6 c6 gnd 5f
-cwc7 c7 gnd 5f
-
 * DC blocks, 1.0 pF, whose 6.5 ohm at 24 GHz the base coils absorb
 xcina na ia cap_cmim w=26e-6 l=26e-6
 xcinb nb ib cap_cmim w=26e-6 l=26e-6
@@ -19,8 +11,8 @@ xlbb ib b5 coil l=0.22n
 
 * Base feed coils, 0.6 nH, resonate the pair's base-collector capacitance at the
 * base, so both modes see it tuned out and the common mode stays near 300 ohm.
-xlfa b4 fa coil l=0.6n
-xlfb b5 fb coil l=0.6n
+xlfa b4 fa coil l=0.4n
+xlfb b5 fb coil l=0.4n
 * feed bypass, 1.35 pF, grounds the feed coils and hides the bias resistors at RF
 xcfa fa gnd cap_cmim w=30e-6 l=30e-6
 xcfb fb gnd cap_cmim w=30e-6 l=30e-6
@@ -42,7 +34,7 @@ xccas vbcasc gnd cap_cmim w=30e-6 l=30e-6
 xrsh c6 c7 gnd rppd w=2e-6 l=2.15e-6 b=0
 
 * balun, primary centre tap on vcc
-xbal c6 vcc c7 rx gnd balun lp=2.6n ls=0.44n
+xbal c6 vcc c7 rx gnd balun lp=1.7n ls=0.54n
 * RX shunt, 84 fF, cancels the secondary leakage inductance
 xcrx rx gnd cap_cmim w=7.45e-6 l=7.45e-6
 .ends combiner

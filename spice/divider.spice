@@ -38,13 +38,5 @@ XRbc vbcasd vbc gnd rppd w=1.00u l=0.50u b=0
 * Cb 2 pF, 3 ohm at 24 GHz
 XCb vbc gnd cap_cmim w=36.46u l=36.46u
 
-* estimated wire loads on the cell ports
-Cwb1 b1 gnd 3f
-Cwc1 c1 gnd 3f
-Cwe1 e1 gnd 3f
-Cwe2 e2 gnd 3f
-Cwe3 e3 gnd 3f
-Cwna na gnd 3f
-Cwnb nb gnd 3f
 
 .ends divider

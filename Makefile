@@ -17,9 +17,13 @@ netlist: $(NETLISTS)
 # xschem exits 0 on some failures, so an empty or headless netlist is caught here.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[pwd]/xschem' \
 		-o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* lacks a subcell"; rm -f $@; exit 1; }
+
+# the bias cell closes its replica loops around bias_body, which the loop testbench opens
+build/xschem/bias.spice: xschem/bias_body.sch xschem/bias_body.sym
 
 build/core/core.spice: spice/core.spice build/xschem/div_hbt.spice build/xschem/comb_hbt.spice build/xschem/rbal.spice
 	@mkdir -p build/core

@@ -81,8 +81,32 @@ W/L = 40, for about 1.05 V.
 **The bias loop overshot 114 %.** The pole of the reference's base resistor and its base capacitance
 rang. A 4 pF capacitor with 300 ohm in series at ``iref`` damps it.
 
-**A cascode sink sat below the model's range.** With a 2 um MOS above it, the sink HBT sat at 0.38 V
-Vce. Widening the MOS to 10 um fixed it.
+**The cascode bases followed vcc, so the CE devices took the whole supply spread.** Each base sat
+0.45 V below vcc, and under the -6 dBm tone the pair reached 1.76 V of peak Vce at fast_hot (Q1
+1.60 V). A base that is a fixed voltage above ground does not work either. At a fast corner the
+cascode's own Vce must stay near 1.4 V or less (its collector swings about 0.2 V), so Q1's collector
+must sit near 1.3 V at 2.625 V. At slow_cold and 2.375 V the same 1.3 V plus the cascode's 0.95 V Vbe
+leaves the base source about 0.1 V below vcc, and rppd's ±10 % or a Vbe multiplier's temperature
+slope would take that away. Each base is now a diode-connected HBT, fed with 200 uA from the PMOS
+mirror, sitting on the tap of an rppd divider across the supply. The diode stands for the cascode's
+Vbe, so the CE collector sits at the tap, which is 0.3 of vcc plus the 200 uA across the divider's
+2.8 kohm. Q1 and the pair then hold 1.12 to 1.18 V and 1.17 to 1.22 V of Vce at their corners'
+own supply and move about 0.1 V from 2.375 to 2.625 V, and the largest peak under the tone is 1.56 V
+(Q6 at fast_cold), from the tone bench's deck with every HBT's Vce probed. DC figures are from
+``signoff sim signoff/aqc24.toml dcop`` at the five corners. The old sinks and their MOS are gone, and with them the sink that sat at 0.415 V.
+
+**V(iref) reached 1.77 V at slow_cold.** The pin sits at the helper's Vbe, the reference's Vbe and the
+ballast drop. The helper now carries about 11 uA (80 kohm bleed) in place of 45 uA, as it only
+feeds two bases now that the sinks are gone, and the ballast resistors are 500 ohm. V(iref) is 1.69 V at
+slow_cold, which leaves the host 0.69 V at 2.375 V.
+
+**The replica loops need a place to be opened.** The loop testbench has to open each loop without
+moving its operating point, and a deck cannot reach inside a cell. The bias cell is therefore a
+wrapper around ``bias_body``, whose sense pins (the replicas' base feeds) the wrapper ties to vbdiv and
+vbcomb. The testbench puts a series source in each tie and reads the loop gain as the ratio of the
+follower's emitter to the sense pin. The phase margins are 98 to 104 degrees for Q1's loop and 84
+to 91 degrees for the pair's, with unity gain at 320 to 590 MHz and 160 to 280 MHz (``signoff sim signoff/aqc24.toml loop`` at the
+five corners).
 
 Whole circuit
 -------------

@@ -24,8 +24,31 @@ SOURCES = {"tx": "vtx", "ant": "vant", "rx": "vrx"}
 
 TX_DBM = -6.0
 ECHO_DBM = -40.0
+TONE_SAMPLES = 32
+NODE_A = "xdut.na"
 # Q1's collector current, for the conduction angle
 Q1_CURRENT = "@q.xdut.xcore.xdiv.xq1.qnpn13g2[ic]"
+
+# collector and emitter net of every HBT, as in benches/dcop.sp; the core's are its port nets,
+# which survive extraction
+HBT_NETS = {
+    "q1": ("xdut.c1", "xdut.e1"),
+    "q2": ("xdut.na", "xdut.e2"),
+    "q3": ("xdut.nb", "xdut.e3"),
+    "q4": ("xdut.x4", "xdut.e4"),
+    "q5": ("xdut.x5", "xdut.e5"),
+    "q6": ("xdut.c6", "xdut.x4"),
+    "q7": ("xdut.c7", "xdut.x5"),
+    "qref": ("xdut.xbias.ref_collector", "xdut.xbias.ref_emitter"),
+    "qhelper": ("xdut.xbias.helper_collector", "xdut.xbias.helper_emitter"),
+    "qcopy": ("xdut.xbias.copy_collector", "xdut.xbias.copy_emitter"),
+    "qrepdiv": ("xdut.xbias.repdiv_collector", "xdut.xbias.repdiv_emitter"),
+    "qfollowdiv": ("xdut.xbias.followdiv_collector", "xdut.vbdiv"),
+    "qrepcomb": ("xdut.xbias.repcomb_collector", "xdut.xbias.repcomb_emitter"),
+    "qfollowcomb": ("xdut.xbias.followcomb_collector", "xdut.vbcomb"),
+    "qsinkd": ("xdut.xbias.sinkd_collector", "xdut.xbias.sinkd_emitter"),
+    "qsinkc": ("xdut.xbias.sinkc_collector", "xdut.xbias.sinkc_emitter"),
+}
 
 
 class Setting:
@@ -90,7 +113,7 @@ def check_repeat(setting, searched):
     trim.check_repeat(searched, repeated)
 
 
-def figures(values):
+def print_figures(values):
     for name, value in values.items():
         print(f"{name} = {value:.8g}")
 
@@ -107,19 +130,7 @@ def measure_sparam(setting):
 
     band = sparams.from_drives([port_table(setting.folder / f"band_{port}.txt", 3) for port in PORTS])
     wide = sparams.from_drives([port_table(setting.folder / f"wide_{port}.txt", None) for port in PORTS])
-    middle = BAND.index(CENTRE)
-    figures({
-        "code": code,
-        "s31_db": sparams.db(band[middle, 2, 0]),
-        "s31_max_db": trim.worst(sparams.db(band[:, 2, 0])),
-        "s32_min_db": trim.worst(sparams.db(band[:, 2, 1]), highest=False),
-        "s22_max_db": trim.worst(sparams.db(band[:, 1, 1])),
-        "s11_max_db": trim.worst(sparams.db(band[:, 0, 0])),
-        "s33_max_db": trim.worst(sparams.db(band[:, 2, 2])),
-        "s21_db": sparams.db(band[middle, 1, 0]),
-        "mu_min": sparams.mu_min(wide),
-        "mu_passive_min": sparams.mu_min(wide, sparams.passive_terminations()),
-    })
+    print_figures({"code": code, **sparams.figures(band, wide, BAND.index(CENTRE))})
 
 
 def measure_noise(setting):
@@ -140,7 +151,7 @@ def measure_noise(setting):
                                    if name.startswith("onoise_") and name != "onoise_spectrum"})
     middle = BAND.index(CENTRE)
     rbal = noise.share({name: values[middle] for name, values in devices.items()}, columns["onoise_spectrum"][middle], ".xrbal.")
-    figures({"code": code, "nf_max_db": trim.worst(figure), "nf_centre_db": figure[middle], "rbal_noise_pct": 100 * rbal})
+    print_figures({"code": code, "nf_max_db": trim.worst(figure), "nf_centre_db": figure[middle], "rbal_noise_pct": 100 * rbal})
 
 
 def transient(setting, code, searched, name, params, stop, step, probes):
@@ -165,26 +176,31 @@ def settled(time, current, start, stop):
 
 def measure_tone(setting):
     code, searched = search(setting)
-    probes = ["v(ant)", "v(rx)", "v(xdut.na)", "i(vsupply)", Q1_CURRENT]
     settle = 10e-9
 
     # TX tone alone, last 100 cycles
+    nets = list(dict.fromkeys(net for pair in HBT_NETS.values() for net in pair if net != NODE_A))
+    probes = ["v(ant)", "v(rx)", f"v({NODE_A})", "i(vsupply)", Q1_CURRENT, *(f"v({net})" for net in nets)]
     cycles = 100
     window = cycles / CENTRE
-    step = window / (cycles * 32)
+    step = window / (cycles * TONE_SAMPLES)
     stop = settle + window
     stop = round(stop / step) * step
     params = [("tx_peak", f"{tone.source_peak(TX_DBM):.6g}")]
     time, values = transient(setting, code, searched, "tone", params, stop, step, probes)
     start = stop - window
     settled(time, values["i(vsupply)"], start, stop)
+    inside = tone.window(time, CENTRE, start, stop)
     antenna = tone.amplitude(time, values["v(ant)"], CENTRE, start, stop)
     leak = tone.amplitude(time, values["v(rx)"], CENTRE, start, stop)
-    node = tone.amplitude(time, values["v(xdut.na)"], CENTRE, start, stop)
-    inside = (time >= start - step / 2) & (time < stop - step / 2)
-    conduction = tone.conduction_degrees(values[Q1_CURRENT][inside])
+    node = tone.amplitude(time, values[f"v({NODE_A})"], CENTRE, start, stop)
+    conduction = tone.conduction_degrees(time, values[Q1_CURRENT], CENTRE, start, stop)
+    supply = -1e3 * values["i(vsupply)"][inside].mean()
+    peaks = tone.peak_differences({net: values[f"v({net})"][inside] for net in [NODE_A, *nets]}, HBT_NETS)
+    print("peak Vce under the tone: " + ", ".join(f"{name} {value:.3f} V" for name, value in peaks.items()), file=sys.stderr)
 
     # echo under the tone, 8 ns window (193 and 192 cycles)
+    probes = ["v(rx)", "i(vsupply)"]
     window = 8e-9
     step = window / 6400
     stop = settle + window
@@ -194,9 +210,9 @@ def measure_tone(setting):
     settled(time, values["i(vsupply)"], start, stop)
     echo = tone.amplitude(time, values["v(rx)"], 24.0e9, start, stop)
 
-    figures({"code": code, "ant_dbm": tone.dbm(antenna), "tx_isolation_db": TX_DBM - tone.dbm(leak),
-             "echo_gain_db": tone.dbm(echo) - ECHO_DBM, "conduction_deg": conduction, "node_swing_v": abs(node),
-             "supply_tone_ma": -1e3 * values["i(vsupply)"][time >= start].mean()})
+    print_figures({"code": code, "ant_dbm": tone.dbm(antenna), "tx_isolation_db": TX_DBM - tone.dbm(leak),
+                   "echo_gain_db": tone.dbm(echo) - ECHO_DBM, "conduction_deg": conduction,
+                   "node_swing_v": abs(node), "supply_tone_ma": supply, "vce_peak_v": trim.worst(peaks.values())})
 
 
 def main(arguments=None):

@@ -6,9 +6,18 @@ CELLS := div_hbt comb_hbt rbal bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/core/core.spice
 CONFIG := signoff/aqc24.toml
 BENCHES := sparam noise tone dcop bias_step
-SIMTABLE := build/signoff/aqc24.sim.sparam+noise+tone+dcop+bias_step/spec/table.md
 
 .PHONY: all netlist venv sim records test check clean
+
+# the tests need no kit, every other target does
+ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set. Export it as the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
+$(error There is no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT)))
+endif
+endif
 
 all: netlist venv
 
@@ -32,9 +41,11 @@ $(PYTHON): requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# whole circuit at typical
+# whole circuit at typical, each row printed once. Only the sparam bench has a sampled row, and
+# --samples would run every bench listed that many times, so it runs on its own.
 sim: netlist venv
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0; status=$$?; cat $(SIMTABLE); exit $$status
+	signoff sim $(CONFIG) $(filter-out sparam,$(BENCHES)) --corner tt --samples 0; first=$$?; \
+		signoff sim $(CONFIG) sparam --corner tt --samples 20 && exit $$first
 
 # records that no row judges, each file headed by the command that made it
 comma := ,

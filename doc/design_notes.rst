@@ -111,3 +111,28 @@ then runs nothing. The deck measures it from a ``.control`` block instead.
 **The noise table lost its header.** Written with ``wrdata ... all``, the noise run's header line was
 cut off at the width ngspice allows, so the columns no longer matched their names. The noise bench now
 writes an ASCII raw file, which lists every vector on a line of its own.
+
+Benches
+-------
+
+**The conduction angle moved in 11.25 degree steps.** The tone bench counted the samples above 2 % of
+Q1's peak current, at 32 samples a cycle, and the hot exponential tail of the current counted too,
+which put slow_hot close to the 280 degree limit. It now takes the ratio of the current's
+fundamental to its mean, above its least value, from a DFT over the last 100 cycles, and reports the
+angle of the clipped sine with the same ratio. A clipped sine of 240 degrees reads 240 at 32 and at
+128 samples a cycle. On the schematic, Q1 reads 240.7 degrees at typical and 251.8 at slow_hot at 32
+samples a cycle, and 239.7 and 250.4 at 128 (``signoff sim signoff/aqc24.toml tone --corner
+tt,slow_hot --samples 0``, then again with TONE_SAMPLES in aqc24/bench.py set to 128).
+
+**mu was set by the bleeds.** At the bottom of the sweep the outer pins see little but their 2 kohm
+bleeds, and the least mu is then 1/\|S11\| of a bleed (1/0.951 = 1.051 at typical), so the mu rows
+show nothing of the active devices' margin. The sparam bench now prints the largest \|S11\|, \|S22\| and
+\|S33\| from 10 MHz to 60 GHz, and rows s11_wide, s22_wide and s33_wide hold each below 1 (0.951,
+0.951 and 0.890 at typical, ``signoff sim signoff/aqc24.toml sparam --corner tt --samples 0``).
+
+**The DC Vce row misses the tone.** Row vce reads each HBT at its operating point, while the -6 dBm
+tone swings the divider's and the pair's collectors. The tone bench reads v(c) - v(e) of every HBT
+over the last 100 cycles of the tone, from the core's port nets and the bias block's nets that the
+dcop deck uses, and row vce_tone holds the largest below 1.6 V. At typical the largest is Q4's
+1.49 V (schematic, ``signoff sim signoff/aqc24.toml tone --corner tt --samples 0``).
+

@@ -68,11 +68,13 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
      - Q1 idles at 4.7 mA, well below the peak of its tone current, with an emitter resistor rather
        than a coil (a coil kept it near 280 degrees). The nodes sit at 75 ohm rather than 140 ohm, so
        Q1 needs more current than the case's 3.4 mA. The tone bench reports Q1's conduction angle (the
-       share of the period above 2 % of its peak current): 248 degrees at typical, 276 at slow_hot.
+       clipped sine's angle whose fundamental over mean matches Q1's collector current above its
+       least value): 240.7 degrees at typical and 251.8 at slow_hot (schematic,
+       ``signoff sim signoff/aqc24.toml tone --corner tt,slow_hot --samples 0``).
      - Row class_ab (tone.conduction_deg from 200 to 280 degrees) at every corner.
    * - S2
      - mu with the third port on 50 ohm hides the TX-to-RX gain that a reflective antenna gives.
      - serious
-     - The same three-port data also give each pair's mu with the third port on passive terminations
-       over the whole disc, its rim included.
+     - The same three-port data also give each pair's mu with the third port on 73 sampled
+       reflections (the centre, and 24 angles at \|gamma\| of 0.5, 0.9 and 1).
      - Row mu_passive (sparam.mu_passive_min) at every corner.

@@ -51,7 +51,7 @@ alone. Rows that are not met are in `signoff/pending` with their figures.
 | S32, least across the band | ≥ 3 dB | 6.0 dB | 3.6 dB (slow_hot) |
 | S22, worst across the band | ≤ -8 dB | -20.1 dB | -17.3 dB (slow_hot) |
 | µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz | ≥ 1 | 1.051 | 1.046 (slow_hot) |
-| µ, third port on any passive load (own row) | ≥ 1 | 1.051 | 1.046 (slow_hot) |
+| µ, third port on 73 sampled reflections (own row) | ≥ 1 | 1.051 | 1.046 (slow_hot) |
 | NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.4 dB | 7.8 dB (slow_hot) |
 | Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -5.6 dBm | -8.0 dBm (slow_hot), pending |
 | TX tone at RX, below the available TX power | ≥ 22 dB | 41.3 dB | 24.2 dB (fast_cold) |
@@ -66,10 +66,12 @@ NF ≤ 9 dB is met at every corner (7.8 dB at worst), and S31 ≤ -35 dB at typi
 
 ## Using it
 
-Two commands do the work:
+Three commands do the work:
 
-- `make sim` runs the whole circuit at the typical corner and prints the table of rows.
-- `make check` runs the product code's tests (pytest), then `signoff run signoff/aqc24.toml`.
+- `make test` runs the product code's tests (pytest), which need ngspice but not the kit.
+- `make sim` runs the whole circuit at the typical corner, the 20 mismatch samples of S31 included,
+  and prints each row once.
+- `make check` runs the tests, then `signoff run signoff/aqc24.toml`.
 
 `make records` writes the records that no row judges into `doc/records/`: rbal's admittance at each
 code and corner, the combiner alone at the TX tone's node swing, the balun's CMRR (33.2 dB at

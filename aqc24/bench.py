@@ -179,8 +179,8 @@ def measure_tone(setting):
     settle = 10e-9
 
     # TX tone alone, last 100 cycles
-    nets = list(dict.fromkeys(net for pair in HBT_NETS.values() for net in pair if net != NODE_A))
-    probes = ["v(ant)", "v(rx)", f"v({NODE_A})", "i(vsupply)", Q1_CURRENT, *(f"v({net})" for net in nets)]
+    nets = list(dict.fromkeys(["ant", "rx", NODE_A, *(net for pair in HBT_NETS.values() for net in pair)]))
+    probes = [*(f"v({net})" for net in nets), "i(vsupply)", Q1_CURRENT]
     cycles = 100
     window = cycles / CENTRE
     step = window / (cycles * TONE_SAMPLES)
@@ -196,7 +196,7 @@ def measure_tone(setting):
     node = tone.amplitude(time, values[f"v({NODE_A})"], CENTRE, start, stop)
     conduction = tone.conduction_degrees(time, values[Q1_CURRENT], CENTRE, start, stop)
     supply = -1e3 * values["i(vsupply)"][inside].mean()
-    peaks = tone.peak_differences({net: values[f"v({net})"][inside] for net in [NODE_A, *nets]}, HBT_NETS)
+    peaks = tone.peak_differences({net: values[f"v({net})"][inside] for net in nets}, HBT_NETS)
     print("peak Vce under the tone: " + ", ".join(f"{name} {value:.3f} V" for name, value in peaks.items()), file=sys.stderr)
 
     # echo under the tone, 8 ns window (193 and 192 cycles)

@@ -55,7 +55,7 @@ def test_complex_bilateral_mu_worked_by_hand():
     # |S11|^2 = 0.25, S12 S21 = 0.2j and S11 S22 = 0.16 - 0.02j, so delta = 0.16 - 0.22j
     # delta conj(S11) = -0.04 - 0.13j, so |S22 - delta conj(S11)| = |0.2 - 0.15j| = 0.25
     # mu = (1 - 0.25) / (0.25 + 0.2) = 5/3
-    # delta's sign flipped reads 1.586, conj dropped 1.566, |S22| - |delta conj(S11)| 2.5,
+    # delta's sign flipped reads 1.586, conj dropped 1.566, |S22| - |delta conj(S11)| 1.941,
     # and the source-side mu' 1.390
     network = numpy.array([[0.3 + 0.4j, 0.1], [2j, 0.16 - 0.28j]])
     assert sparams.mu(network) == pytest.approx(5 / 3, rel=1e-9)

@@ -8,9 +8,18 @@ CONFIG := signoff/aqc24.toml
 CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise tone dcop bias_step
-SIMTABLE := build/signoff/aqc24.sim.sparam+noise+tone+dcop+bias_step/spec/table.md
 
 .PHONY: all netlist venv layout layout-png sim records test check clean
+
+# the tests need no kit, every other target does
+ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set. Export it as the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
+$(error There is no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT)))
+endif
+endif
 
 all: netlist venv layout
 
@@ -53,9 +62,11 @@ $(PYTHON): requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# whole circuit at typical
+# whole circuit at typical, each row printed once. Only the sparam bench has a sampled row, and
+# --samples would run every bench listed that many times, so it runs on its own.
 sim: netlist venv
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0; status=$$?; cat $(SIMTABLE); exit $$status
+	signoff sim $(CONFIG) $(filter-out sparam,$(BENCHES)) --corner tt --samples 0; first=$$?; \
+		signoff sim $(CONFIG) sparam --corner tt --samples 20 && exit $$first
 
 # records that no row judges, each file headed by the command that made it
 comma := ,

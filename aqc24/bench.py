@@ -27,7 +27,6 @@ ECHO_DBM = -40.0
 TONE_SAMPLES = 32
 NODE_A = "xdut.na"
 # Q1's collector current, for the conduction angle
-Q1_CURRENT = "@q.xdut.xcore.xdiv.xq1.qnpn13g2[ic]"
 
 # collector and emitter net of every HBT, as in benches/dcop.sp; the core's are its port nets,
 # which survive extraction
@@ -39,15 +38,15 @@ HBT_NETS = {
     "q5": ("xdut.x5", "xdut.e5"),
     "q6": ("xdut.c6", "xdut.x4"),
     "q7": ("xdut.c7", "xdut.x5"),
-    "qref": ("xdut.xbias.ref_collector", "xdut.xbias.ref_emitter"),
-    "qhelper": ("xdut.xbias.helper_collector", "xdut.xbias.helper_emitter"),
-    "qcopy": ("xdut.xbias.copy_collector", "xdut.xbias.copy_emitter"),
-    "qrepdiv": ("xdut.xbias.repdiv_collector", "xdut.xbias.repdiv_emitter"),
-    "qfollowdiv": ("xdut.xbias.followdiv_collector", "xdut.vbdiv"),
-    "qrepcomb": ("xdut.xbias.repcomb_collector", "xdut.xbias.repcomb_emitter"),
-    "qfollowcomb": ("xdut.xbias.followcomb_collector", "xdut.vbcomb"),
-    "qsinkd": ("xdut.xbias.sinkd_collector", "xdut.xbias.sinkd_emitter"),
-    "qsinkc": ("xdut.xbias.sinkc_collector", "xdut.xbias.sinkc_emitter"),
+    "qref": ("xdut.xbias.xbody.ref_collector", "xdut.xbias.xbody.ref_emitter"),
+    "qhelper": ("xdut.xbias.xbody.helper_collector", "xdut.xbias.xbody.helper_emitter"),
+    "qcopy": ("xdut.xbias.xbody.copy_collector", "xdut.xbias.xbody.copy_emitter"),
+    "qrepdiv": ("xdut.xbias.xbody.repdiv_collector", "xdut.xbias.xbody.repdiv_emitter"),
+    "qfollowdiv": ("xdut.xbias.xbody.followdiv_collector", "xdut.vbdiv"),
+    "qrepcomb": ("xdut.xbias.xbody.repcomb_collector", "xdut.xbias.xbody.repcomb_emitter"),
+    "qfollowcomb": ("xdut.xbias.xbody.followcomb_collector", "xdut.vbcomb"),
+    "qcasd": ("xdut.vbcasd", "xdut.xbias.xbody.tapd"),
+    "qcasc": ("xdut.vbcasc", "xdut.xbias.xbody.tapc"),
 }
 
 
@@ -150,7 +149,9 @@ def measure_noise(setting):
     devices = noise.device_totals({name[len("onoise_"):]: values for name, values in columns.items()
                                    if name.startswith("onoise_") and name != "onoise_spectrum"})
     middle = BAND.index(CENTRE)
-    rbal = noise.share({name: values[middle] for name, values in devices.items()}, columns["onoise_spectrum"][middle], ".xrbal.")
+    rbal_devices = ngspice.subckt_instances(setting.netlist, "core", ("rb", "xrbal"))
+    rbal = noise.share({name: values[middle] for name, values in devices.items()}, columns["onoise_spectrum"][middle],
+                       tuple(f".xcore.{instance}." for instance in rbal_devices))
     print_figures({"code": code, "nf_max_db": trim.worst(figure), "nf_centre_db": figure[middle], "rbal_noise_pct": 100 * rbal})
 
 
@@ -180,7 +181,8 @@ def measure_tone(setting):
 
     # TX tone alone, last 100 cycles
     nets = list(dict.fromkeys(["ant", "rx", NODE_A, *(net for pair in HBT_NETS.values() for net in pair)]))
-    probes = [*(f"v({net})" for net in nets), "i(vsupply)", Q1_CURRENT]
+    q1_current = f"@q.xdut.xcore.{ngspice.instance_path(setting.netlist, 'core', 'xdiv.xq1')}.qnpn13g2[ic]"
+    probes = [*(f"v({net})" for net in nets), "i(vsupply)", q1_current]
     cycles = 100
     window = cycles / CENTRE
     step = window / (cycles * TONE_SAMPLES)
@@ -194,7 +196,7 @@ def measure_tone(setting):
     antenna = tone.amplitude(time, values["v(ant)"], CENTRE, start, stop)
     leak = tone.amplitude(time, values["v(rx)"], CENTRE, start, stop)
     node = tone.amplitude(time, values[f"v({NODE_A})"], CENTRE, start, stop)
-    conduction = tone.conduction_degrees(time, values[Q1_CURRENT], CENTRE, start, stop)
+    conduction = tone.conduction_degrees(time, values[q1_current], CENTRE, start, stop)
     supply = -1e3 * values["i(vsupply)"][inside].mean()
     peaks = tone.peak_differences({net: values[f"v({net})"][inside] for net in nets}, HBT_NETS)
     print("peak Vce under the tone: " + ", ".join(f"{name} {value:.3f} V" for name, value in peaks.items()), file=sys.stderr)

@@ -27,9 +27,13 @@ def figure_db(input_noise, source_ohms=50.0):
     return 10 * numpy.log10(density ** 2 / (4 * BOLTZMANN * T0 * source_ohms))
 
 
-def share(contributions, total, pattern):
-    """Share (0 to 1) of the total output noise power from the devices whose names hold pattern."""
-    power = sum(float(value) ** 2 for name, value in contributions.items() if pattern in name)
+def share(contributions, total, patterns):
+    """Share (0 to 1) of the total output noise power from the devices whose names hold any of patterns."""
+    if isinstance(patterns, str):
+        patterns = (patterns,)
+    if not patterns:
+        raise ValueError("no device pattern to share the noise by")
+    power = sum(float(value) ** 2 for name, value in contributions.items() if any(pattern in name for pattern in patterns))
     return power / float(total) ** 2
 
 

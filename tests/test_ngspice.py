@@ -43,3 +43,52 @@ def test_run_with_error_fails(cases, tmp_path):
     deck = (cases / "pad_6db.cir").read_text() + ngspice.control(["ac lin 3 1g 3g", "print v(nowhere)"]) + "\n.end\n"
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, tmp_path, "error")
+
+
+SCHEMATIC_CORE = """.subckt core b1 c1 rb trim0 gnd
+xdiv b1 c1 gnd div_hbt
+xrbal rb gnd trim0 rbal
+.ends
+.subckt rbal rb gnd trim0
+XRfix rb gnd gnd rppd w=8u l=1.64u
+.ends
+"""
+
+EXTRACTED_CORE = """.subckt core b1 c1 rb trim0 gnd
+Xdiv_XQ1 c1 b1 e1 gnd npn13g2 nx=10
+X0 xrbal_bit0_gate trim0 gnd rppd l=20u
++ w=0.5u b=0
+X5 rb gnd gnd rppd l=1.64u w=8u b=0
+X7 x4 b4 e4 gnd npn13g2 nx=1
+C3 rb gnd 5f
+.ends
+"""
+
+
+def test_rbal_instances_of_a_schematic_and_an_extracted_core(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_CORE)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED_CORE)
+    assert ngspice.subckt_instances(schematic, "core", ("rb", "xrbal")) == ["xrbal"]
+    assert ngspice.subckt_instances(extracted, "core", ("rb", "xrbal")) == ["x0", "x5"]
+
+
+def test_no_rbal_instance_fails(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt core a b\nX1 a b gnd npn13g2\n.ends\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.subckt_instances(netlist, "core", ("rb", "xrbal"))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.subckt_instances(tmp_path / "missing.spice", "core", ("rb",))
+
+
+def test_q1_path_follows_the_netlist(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_CORE)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED_CORE)
+    assert ngspice.instance_path(schematic, "core", "xdiv.xq1") == "xdiv.xq1"
+    assert ngspice.instance_path(extracted, "core", "xdiv.xq1") == "xdiv_xq1"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.instance_path(schematic, "core", "xcomb.xq4")

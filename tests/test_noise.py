@@ -31,6 +31,9 @@ def test_device_totals_drop_parts():
     parts = {"r1": 2.0, "r1_thermal": 2.0, "r1_1overf": 0.0, "q.x1.q1": 3.0, "q.x1.q1_rb": 1.0}
     assert noise.device_totals(parts) == {"r1": 2.0, "q.x1.q1": 3.0}
     assert noise.share({"r.xrbal.r1": 3.0, "r2": 4.0}, 5.0, "xrbal") == pytest.approx(0.36)
+    assert noise.share({"r.x0.r1": 3.0, "r.x5.r1": 4.0, "q.x7": 1.0}, 6.0, (".x0.", ".x5.")) == pytest.approx(25 / 36)
+    with pytest.raises(ValueError):
+        noise.share({"r.x0.r1": 3.0}, 5.0, ())
 
 
 def test_cut_raw_file_fails(cases, tmp_path):

@@ -47,6 +47,8 @@ HBT_NETS = {
     "qfollowcomb": ("xdut.xbias.xbody.followcomb_collector", "xdut.vbcomb"),
     "qcasd": ("xdut.vbcasd", "xdut.xbias.xbody.tapd"),
     "qcasc": ("xdut.vbcasc", "xdut.xbias.xbody.tapc"),
+    "qptatd": ("xdut.xbias.xbody.ptat_diode", "xdut.xbias.xbody.ptat_sil"),
+    "qptato": ("xdut.xbias.xbody.ptat_collector", "xdut.xbias.xbody.ptat_ppd"),
 }
 
 

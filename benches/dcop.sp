@@ -30,7 +30,9 @@
 .meas tran vce_qfollowcomb find par('v(xdut.xbias.xbody.followcomb_collector)-v(xdut.vbcomb)') at=200n
 .meas tran vce_qcasd find par('v(xdut.vbcasd)-v(xdut.xbias.xbody.tapd)') at=200n
 .meas tran vce_qcasc find par('v(xdut.vbcasc)-v(xdut.xbias.xbody.tapc)') at=200n
+.meas tran vce_qptatd find par('v(xdut.xbias.xbody.ptat_diode)-v(xdut.xbias.xbody.ptat_sil)') at=200n
+.meas tran vce_qptato find par('v(xdut.xbias.xbody.ptat_collector)-v(xdut.xbias.xbody.ptat_ppd)') at=200n
 
-.meas tran vce_max_v param='max(max(max(max(vce_q1, vce_q2), max(vce_q3, vce_q4)), max(max(vce_q5, vce_q6), max(vce_q7, vce_qref))), max(max(max(vce_qhelper, vce_qcopy), max(vce_qrepdiv, vce_qfollowdiv)), max(max(vce_qrepcomb, vce_qfollowcomb), max(vce_qcasd, vce_qcasc))))'
-.meas tran vce_min_v param='min(min(min(min(vce_q1, vce_q2), min(vce_q3, vce_q4)), min(min(vce_q5, vce_q6), min(vce_q7, vce_qref))), min(min(min(vce_qhelper, vce_qcopy), min(vce_qrepdiv, vce_qfollowdiv)), min(min(vce_qrepcomb, vce_qfollowcomb), min(vce_qcasd, vce_qcasc))))'
+.meas tran vce_max_v param='max(max(max(max(vce_q1, vce_q2), max(vce_q3, vce_q4)), max(max(vce_q5, vce_q6), max(vce_q7, vce_qref))), max(max(max(vce_qhelper, vce_qcopy), max(vce_qrepdiv, vce_qfollowdiv)), max(max(vce_qrepcomb, vce_qfollowcomb), max(max(vce_qcasd, vce_qcasc), max(vce_qptatd, vce_qptato)))))'
+.meas tran vce_min_v param='min(min(min(min(vce_q1, vce_q2), min(vce_q3, vce_q4)), min(min(vce_q5, vce_q6), min(vce_q7, vce_qref))), min(min(min(vce_qhelper, vce_qcopy), min(vce_qrepdiv, vce_qfollowdiv)), min(min(vce_qrepcomb, vce_qfollowcomb), min(min(vce_qcasd, vce_qcasc), min(vce_qptatd, vce_qptato)))))'
 .end

@@ -334,8 +334,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 N 3520 -770 3520 -750 {lab=comb_node}
 C {lab_pin.sym} 3520 -750 0 0 {name=l64 sig_type=std_logic lab=comb_node}
-N 3480 -800 3460 -800 {lab=mirror_gate}
-C {lab_pin.sym} 3460 -800 0 0 {name=l65 sig_type=std_logic lab=mirror_gate}
+N 3480 -800 3460 -800 {lab=comb_gate}
+C {lab_pin.sym} 3460 -800 0 0 {name=l65 sig_type=std_logic lab=comb_gate}
 N 3520 -830 3520 -850 {lab=vcc}
 C {lab_pin.sym} 3520 -850 0 0 {name=l66 sig_type=std_logic lab=vcc}
 N 3520 -800 3540 -800 {lab=vcc}
@@ -595,3 +595,121 @@ C {lab_pin.sym} 5600 -70 0 0 {name=l112 sig_type=std_logic lab=tapc}
 N 5600 10 5600 30 {lab=gnd}
 C {lab_pin.sym} 5600 30 0 0 {name=l113 sig_type=std_logic lab=gnd}
 T {Rbotc: 3.2 kohm} 5660 -40 0 0 0.2 0.2 {}
+T {Pair current rising with temperature} 6240 -1000 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6300 -800 0 0 {name=Mcopyc
+w=40.00u
+l=1.0u
+ng=8
+m=1
+as=9.1000p
+ad=7.6000p
+ps=53.6400u
+pd=43.0400u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 6320 -770 6320 -750 {lab=ptat_diode}
+C {lab_pin.sym} 6320 -750 0 0 {name=l901 sig_type=std_logic lab=ptat_diode}
+N 6280 -800 6260 -800 {lab=mirror_gate}
+C {lab_pin.sym} 6260 -800 0 0 {name=l902 sig_type=std_logic lab=mirror_gate}
+N 6320 -830 6320 -850 {lab=vcc}
+C {lab_pin.sym} 6320 -850 0 0 {name=l903 sig_type=std_logic lab=vcc}
+N 6320 -800 6340 -800 {lab=vcc}
+C {lab_pin.sym} 6340 -800 0 1 {name=l904 sig_type=std_logic lab=vcc}
+T {Mcopyc: a copy of IREF into the diode} 6360 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 6300 -540 0 0 {name=Qptatd
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+N 6320 -570 6320 -590 {lab=ptat_diode}
+C {lab_pin.sym} 6320 -590 0 0 {name=l905 sig_type=std_logic lab=ptat_diode}
+N 6280 -540 6260 -540 {lab=ptat_diode}
+C {lab_pin.sym} 6260 -540 0 0 {name=l906 sig_type=std_logic lab=ptat_diode}
+N 6320 -510 6320 -490 {lab=ptat_sil}
+C {lab_pin.sym} 6320 -490 0 0 {name=l907 sig_type=std_logic lab=ptat_sil}
+N 6320 -540 6340 -540 {lab=gnd}
+C {lab_pin.sym} 6340 -540 0 1 {name=l908 sig_type=std_logic lab=gnd}
+T {Qptatd: its Vbe cancels Qptato's} 6360 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 6300 -280 0 0 {name=Rptatsil
+w=0.5u
+l=141.6u
+model=rsil
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+N 6300 -310 6300 -330 {lab=ptat_sil}
+C {lab_pin.sym} 6300 -330 0 0 {name=l909 sig_type=std_logic lab=ptat_sil}
+N 6300 -250 6300 -230 {lab=gnd}
+C {lab_pin.sym} 6300 -230 0 0 {name=l910 sig_type=std_logic lab=gnd}
+T {Rptatsil: 2 kohm of rsil, +3100 ppm/K, 0.2 V at IREF} 6360 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 6800 -540 0 0 {name=Qptato
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+N 6820 -570 6820 -590 {lab=ptat_collector}
+C {lab_pin.sym} 6820 -590 0 0 {name=l911 sig_type=std_logic lab=ptat_collector}
+N 6780 -540 6760 -540 {lab=ptat_diode}
+C {lab_pin.sym} 6760 -540 0 0 {name=l912 sig_type=std_logic lab=ptat_diode}
+N 6820 -510 6820 -490 {lab=ptat_ppd}
+C {lab_pin.sym} 6820 -490 0 0 {name=l913 sig_type=std_logic lab=ptat_ppd}
+N 6820 -540 6840 -540 {lab=gnd}
+C {lab_pin.sym} 6840 -540 0 1 {name=l914 sig_type=std_logic lab=gnd}
+T {Qptato: carries IREF x Rptatsil / Rptatppd} 6860 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6800 -280 0 0 {name=Rptatppd
+w=0.5u
+l=3.58u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+N 6800 -310 6800 -330 {lab=ptat_ppd}
+C {lab_pin.sym} 6800 -330 0 0 {name=l915 sig_type=std_logic lab=ptat_ppd}
+N 6800 -250 6800 -230 {lab=gnd}
+C {lab_pin.sym} 6800 -230 0 0 {name=l916 sig_type=std_logic lab=gnd}
+T {Rptatppd: 2 kohm of rppd, +100 ppm/K} 6860 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6800 -800 0 0 {name=Mdiodec
+w=40.00u
+l=1.0u
+ng=8
+m=1
+as=9.1000p
+ad=7.6000p
+ps=53.6400u
+pd=43.0400u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+N 6820 -770 6820 -750 {lab=comb_gate}
+C {lab_pin.sym} 6820 -750 0 0 {name=l917 sig_type=std_logic lab=comb_gate}
+N 6780 -800 6760 -800 {lab=comb_gate}
+C {lab_pin.sym} 6760 -800 0 0 {name=l918 sig_type=std_logic lab=comb_gate}
+N 6820 -830 6820 -850 {lab=vcc}
+C {lab_pin.sym} 6820 -850 0 0 {name=l919 sig_type=std_logic lab=vcc}
+N 6820 -800 6840 -800 {lab=vcc}
+C {lab_pin.sym} 6840 -800 0 1 {name=l920 sig_type=std_logic lab=vcc}
+T {Mdiodec: the pair mirror's diode, as Mdiode} 6860 -820 0 0 0.2 0.2 {}
+T {The pair's mirror runs from IREF x Rsil/Rppd, which rises about 3000 ppm/K, so the pair's gm
+holds over temperature where a constant current would lose 3 dB from -20 to 85 C. Q1 stays on
+the constant copy, because its class-AB angle grows with its idle current.} 6240 -1200 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 7300 -540 0 0 {name=Rptatdrop
+w=0.5u
+l=3.58u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+N 7300 -570 7300 -590 {lab=comb_gate}
+C {lab_pin.sym} 7300 -590 0 0 {name=l990 sig_type=std_logic lab=comb_gate}
+N 7300 -510 7300 -490 {lab=ptat_collector}
+C {lab_pin.sym} 7300 -490 0 0 {name=l991 sig_type=std_logic lab=ptat_collector}
+T {Rptatdrop: 2 kohm keeps Qptato below 1.45 V} 7360 -560 0 0 0.2 0.2 {}

@@ -187,8 +187,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 N 2120 -770 2120 -750 {lab=div_node}
 C {lab_pin.sym} 2120 -750 0 0 {name=l38 sig_type=std_logic lab=div_node}
-N 2080 -800 2060 -800 {lab=mirror_gate}
-C {lab_pin.sym} 2060 -800 0 0 {name=l39 sig_type=std_logic lab=mirror_gate}
+N 2080 -800 2060 -800 {lab=comb_gate}
+C {lab_pin.sym} 2060 -800 0 0 {name=l39 sig_type=std_logic lab=comb_gate}
 N 2120 -830 2120 -850 {lab=vcc}
 C {lab_pin.sym} 2120 -850 0 0 {name=l40 sig_type=std_logic lab=vcc}
 N 2120 -800 2140 -800 {lab=vcc}
@@ -595,7 +595,7 @@ C {lab_pin.sym} 5600 -70 0 0 {name=l112 sig_type=std_logic lab=tapc}
 N 5600 10 5600 30 {lab=gnd}
 C {lab_pin.sym} 5600 30 0 0 {name=l113 sig_type=std_logic lab=gnd}
 T {Rbotc: 3.2 kohm} 5660 -40 0 0 0.2 0.2 {}
-T {Pair current rising with temperature} 6240 -1000 0 0 0.4 0.4 {}
+T {Currents rising with temperature} 6240 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6300 -800 0 0 {name=Mcopyc
 w=40.00u
 l=1.0u
@@ -695,10 +695,10 @@ N 6820 -830 6820 -850 {lab=vcc}
 C {lab_pin.sym} 6820 -850 0 0 {name=l919 sig_type=std_logic lab=vcc}
 N 6820 -800 6840 -800 {lab=vcc}
 C {lab_pin.sym} 6840 -800 0 1 {name=l920 sig_type=std_logic lab=vcc}
-T {Mdiodec: the pair mirror's diode, as Mdiode} 6860 -820 0 0 0.2 0.2 {}
-T {The pair's mirror runs from IREF x Rsil/Rppd, which rises about 3000 ppm/K, so the pair's gm
-holds over temperature where a constant current would lose 3 dB from -20 to 85 C. Q1 stays on
-the constant copy, because its class-AB angle grows with its idle current.} 6240 -1200 0 0 0.25 0.25 {}
+T {Mdiodec: the replica mirrors' diode, as Mdiode} 6860 -820 0 0 0.2 0.2 {}
+T {The pair's and Q1's mirrors run from IREF x Rsil/Rppd, which rises about 3000 ppm/K, so gm
+holds over temperature where a constant current would lose 3 dB from -20 to 85 C. For Q1 this
+also keeps the antenna power at 85 C, at a class-AB angle of about 265 degrees there.} 6240 -1200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 7300 -540 0 0 {name=Rptatdrop
 w=0.5u
 l=3.58u

@@ -100,6 +100,7 @@ def search(setting):
     found = {code: float(sparams.db(port_table(setting.folder / f"search{code}.txt", 1)[2][0])) for code in trim.CODES}
     code = trim.best_code(found)
     print(f"trim search: code {code}, " + ", ".join(f"{key}: {value:.2f} dB" for key, value in found.items()), file=sys.stderr)
+    setting.next_code = trim.neighbour(found, code)
     return code, found[code]
 
 
@@ -126,12 +127,19 @@ def measure_sparam(setting):
         lines += drive(port)
         lines += [f"ac lin 3 {BAND[0]:g} {BAND[-1]:g}", f"wrdata band_{port}.txt v(tx) v(ant) v(rx)",
                   "ac dec 20 10meg 60g", f"wrdata wide_{port}.txt v(tx) v(ant) v(rx)"]
+
+    # the code beside, for a part whose balance falls between the two
+    lines += drive("tx") + conditions(setting.temp, setting.vdd, setting.next_code) + [
+        f"ac lin 1 {CENTRE:g} {CENTRE:g}", "wrdata next.txt v(tx) v(ant) v(rx)"]
     ngspice.run(circuit(setting, "S-parameters") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sparam")
     check_repeat(setting, searched)
 
     band = sparams.from_drives([port_table(setting.folder / f"band_{port}.txt", 3) for port in PORTS])
     wide = sparams.from_drives([port_table(setting.folder / f"wide_{port}.txt", None) for port in PORTS])
-    print_figures({"code": code, **sparams.figures(band, wide, BAND.index(CENTRE))})
+    chosen = band[BAND.index(CENTRE), 2, 0]
+    beside = port_table(setting.folder / "next.txt", 1)[2][0]
+    print_figures({"code": code, **sparams.figures(band, wide, BAND.index(CENTRE)), "next_code": setting.next_code,
+                   "s31_next_db": float(sparams.db(beside)), "s31_half_step_db": trim.half_step_db(chosen, beside)})
 
 
 def measure_noise(setting):

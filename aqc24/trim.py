@@ -36,3 +36,19 @@ def worst(values, highest=True):
     if not values or not all(math.isfinite(value) for value in values):
         raise ValueError("no finite figures to take the worst of")
     return max(values) if highest else min(values)
+
+
+def neighbour(s31_db, code):
+    """The code next to the chosen one on the far side of the ideal balance: the neighbour of lower S31."""
+    beside = [other for other in (code - 1, code + 1) if other in CODES]
+    if code not in CODES or not beside or any(other not in s31_db for other in beside):
+        raise ValueError(f"no neighbour of code {code} in the search")
+    return min(beside, key=lambda other: (s31_db[other], other))
+
+
+def half_step_db(chosen, next_code):
+    """S31 half way between two codes, from their complex S31: what a part whose balance falls there gets."""
+    value = abs(complex(next_code) - complex(chosen)) / 2
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError("the two codes give the same S31")
+    return 20 * math.log10(value)

@@ -4,7 +4,6 @@
 .include lnet.spice
 .include divider.spice
 .include combiner.spice
-.include core.spice
 
 .subckt aqc24 tx ant rx vcc gnd iref trim0 trim1 trim2
 

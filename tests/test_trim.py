@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from aqc24 import trim
@@ -37,3 +39,25 @@ def test_worst_is_the_same_in_either_order():
 def test_bits_put_trim2_as_msb():
     assert trim.bits(4) == [0, 0, 1]
     assert trim.bits(3) == [1, 1, 0]
+
+
+def test_neighbour_is_the_lower_side_whatever_the_order():
+    assert trim.neighbour({2: -20.0, 3: -40.0, 4: -25.0}, 3) == 4
+    assert trim.neighbour({2: -25.0, 3: -40.0, 4: -20.0}, 3) == 2
+    assert trim.neighbour({0: -30.0, 1: -20.0}, 0) == 1
+    assert trim.neighbour({6: -20.0, 7: -30.0}, 7) == 6
+
+
+def test_neighbour_needs_the_codes_beside():
+    with pytest.raises(ValueError):
+        trim.neighbour({3: -40.0}, 3)
+    with pytest.raises(ValueError):
+        trim.neighbour({3: -40.0, 4: -20.0}, 8)
+
+
+def test_half_step_of_a_known_pair():
+    # 0.1 and -0.1: a step of 0.2, half of it 0.1, -20 dB
+    assert trim.half_step_db(0.1, -0.1) == pytest.approx(-20.0)
+    assert trim.half_step_db(0.01j, 0.05j) == pytest.approx(20 * math.log10(0.02))
+    with pytest.raises(ValueError):
+        trim.half_step_db(0.1, 0.1)

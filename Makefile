@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise tone dcop bias_step
 
-.PHONY: all netlist venv layout layout-png sim records test check clean
+.PHONY: all netlist venv layout layout-png sim records crossings test check clean
 
 # the tests need no kit, every other target does
 ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
@@ -71,15 +71,31 @@ sim: netlist venv
 # records that no row judges, each file headed by the command that made it
 comma := ,
 CORNERS := tt,slow_hot,slow_cold,fast_hot,fast_cold
+# The combiner-alone transient crawls at slow_hot (self-heating, see the design notes), so that
+# corner is left out of its record; the whole circuit's tone bench runs there.
+CM_SWING_CORNERS := tt,slow_cold,fast_hot,fast_cold
 record = { echo "\# made by make records: signoff sim $(CONFIG) $(2)"; signoff sim $(CONFIG) $(2); } > doc/records/$(1).txt
 
 # the balun is a lumped model, which no corner moves
 records: netlist venv
 	@mkdir -p doc/records
 	$(call record,rbal_admittance,rbal_admittance --corner $(CORNERS))
-	$(call record,cm_swing,cm_swing --corner $(CORNERS) --at swing=0.22$(comma)0.3)
+	$(call record,cm_swing,cm_swing --corner $(CM_SWING_CORNERS) --at swing=0.22$(comma)0.3)
 	$(call record,balun_cmrr,balun_cmrr --corner tt)
 	$(call record,noise_and_vce,noise dcop --corner $(CORNERS))
+	$(call record,alignment,sparam --corner $(CORNERS) --samples 0)
+	$(call record,bias_loops,loop bias_step --corner $(CORNERS))
+	@test -s build/signoff/aqc24/spec/table.md || { echo "no signoff run to record: run make check first"; exit 1; }
+	{ echo "# the table of the last run of: signoff run $(CONFIG) (commit $$(git rev-parse --short HEAD))"; \
+		cat build/signoff/aqc24/spec/table.md; } > doc/records/signoff_run.md
+
+# each block's shortest benches at the crossings of the specification's ranges, once, outside CI
+CROSSINGS := slow_cold,fast_hot_low,rc_fast_hbt_slow,rc_slow_hbt_fast
+crossings: netlist venv layout
+	@mkdir -p doc/records
+	{ echo "\# made by make crossings: signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0"; \
+		signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0; } \
+		> doc/records/crossings.txt
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,8 @@
 
 xbias iref vcc 0 vbdiv vbcomb vbcasd vbcasc bias
 xcombiner na nb rx vcc 0 vbcomb vbcasc b4 b5 e4 e5 c6 c7 combiner
-xpair b4 b5 e4 e5 c6 c7 vbcasc 0 x4 x5 comb_hbt
+* the pair and its cascodes, from the core, whose other pins are grounded
+xcore 0 0 0 0 0 0 0 0 b4 b5 e4 e5 c6 c7 x4 x5 vbcasc 0 0 0 0 0 core
 
 vsupply supply 0 dc {vdd}
 rsupply supply vcc 0.5
@@ -25,6 +26,7 @@ rvbcasd vbcasd 0 100k
 
 .control
 save @r.xcombiner.xlc.rseries[i]
+option method=gear
 tran 0.5p 10n
 let tail = @r.xcombiner.xlc.rseries[i]
 meas tran tail_dc avg tail from=0 to=0.2n

@@ -1,10 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with what caused it and what we changed.
-Every figure is from the schematic, at typical unless a corner is named. Figures of the whole circuit
-come from ``signoff sim`` or ``signoff run`` of the bench that the entry names; figures of one block
-come from that block's own decks while it was designed, which are not kept in the project.
+Each entry is a failure met while building the design, with what caused it and what we changed.
+Entries up to "Benches" were met on the schematic of the first cut; later ones on the drawn core,
+whose extracted netlist every locked row runs on. Figures are at typical unless a corner is named.
+Figures of the whole circuit come from ``signoff sim`` or ``signoff run`` of the bench that the
+entry names; figures of one block come from that block's own decks while it was designed, which
+are not kept in the project. "Extracted" means the extracted core with the bias leaf from its
+schematic, which is what ``signoff sim signoff/aqc24.toml`` runs now.
 
 Models
 ------
@@ -35,13 +38,13 @@ L-networks were retuned for that level.
 the worst of twenty samples at typical was -12.7 dB against the -20 dB row. Runs with the mismatch
 switched on one group at a time (mm_ok on every other instance) showed the pair first (-18.6 dB worst
 of twelve), the cascodes Q6/Q7 second (-23.6 dB), and Q1, Q2/Q3 and the bias at -45 dB or better. The
-kit draws each instance's area with sigma 10 % whatever its Nx, so the pair is now twenty Nx = 2
-instances a side and the cascodes ten, with the same total area. The worst at typical is -18.6 dB,
-and the row is still open (see signoff/pending).
+kit draws each instance's area with sigma 10 % whatever its Nx, so the pair became twenty Nx = 2
+instances a side and the cascodes ten (worst -18.6 dB at typical), and then forty and twenty Nx = 1,
+which took the worst at typical to -21.0 dB on the schematic before the corner work below.
 
 **Gain follows fT at the pair's low current density.** At 0.09 mA per Nx the combiner alone loses
-1.6 dB at hbt_wcs and 1.3 dB at 85 C, so S32 at slow_hot was 2.3 dB in the block's own bench. This is
-still open at the corners (see signoff/pending).
+1.6 dB at hbt_wcs and 1.3 dB at 85 C, so S32 at slow_hot was 2.3 dB in the block's own bench. The
+corner work below (a bias that holds gm, and more pair current) took S32 at slow_hot to 5.1 dB.
 
 Divider
 -------
@@ -79,7 +82,10 @@ W/L = 40, for about 1.05 V.
 100 MHz. A 1 pF capacitor with 2 kohm in series gives 84 to 92 degrees over the corners.
 
 **The bias loop overshot 114 %.** The pole of the reference's base resistor and its base capacitance
-rang. A 4 pF capacitor with 300 ohm in series at ``iref`` damps it.
+rang. A 4 pF capacitor with 300 ohm in series at ``iref`` damped it at first. Once each replica loop
+had its own compensation (the 1 pF and 2 kohm above) the damper did nothing, and it was taken out:
+the supply current's overshoot after a 10 % step of IREF is 0.2 % or less at every corner and
+crossing (``make records``, record bias_loops).
 
 **The cascode bases followed vcc, so the CE devices took the whole supply spread.** Each base sat
 0.45 V below vcc, and under the -6 dBm tone the pair reached 1.76 V of peak Vce at fast_hot (Q1
@@ -112,17 +118,17 @@ Whole circuit
 -------------
 
 **NB's L-network needed its own MIM as well as its own coil.** rbal's 9.5 fF at mid code sits on the
-outer side of the series MIM, where retuning the coil alone left NB at a different level from NA. NB
-uses 552 pH and an 11.2 um MIM against NA's 560 pH and 10.6 um, found by sweeping both for the least
-S31 at code 3 at typical (-47 dB there).
+outer side of the series MIM, where retuning the coil alone left NB at a different level from NA. On
+the first cut NB used 552 pH and an 11.2 um MIM against NA's 560 pH and 10.6 um. It is now tuned
+against the extracted core (see Corners).
 
 **The code steps are coarse against the circuit's gain.** The plan budgeted S21 x S32 at +4 dB. The
 divider's small-signal S21 is +2.8 dB, because a class-AB stage gains more at small signal than at its
 tone (the antenna gets -5.6 dBm from -6 dBm), and S32 is 6.0 dB, so the product is near +9 dB. One
 code step then moves S31 by about 0.09 (codes 2 and 4 give -20.9 and -22.1 dB at typical), and an
-optimum that falls between two codes leaves about -25 dB. The fast corners fall there (codes 1 and 2,
--23.1 and -25.3 dB at 27 C), and the frozen code drifts further at -20 C. This is still open (see
-signoff/pending).
+optimum that falls between two codes leaves about -25 dB. The fast corners fell there (codes 1 and 2,
+-23.1 and -25.3 dB at 27 C), and the frozen code drifted further at -20 C. See Corners for how the
+rows were closed.
 
 **mu read 0.99999995 at 10 MHz.** TX and ANT are both reactive there, behind their series MIMs, and a
 trace of active coupling put mu a hair below 1. A 2 kohm bleed on each outer pin (and on rbal's side,
@@ -160,3 +166,88 @@ over the last 100 cycles of the tone, from the core's port nets and the bias blo
 dcop deck uses, and row vce_tone holds the largest below 1.6 V. At typical the largest is Q4's
 1.49 V (schematic, ``signoff sim signoff/aqc24.toml tone --corner tt --samples 0``).
 
+
+Corners
+-------
+
+The first cut met every row at typical, and S31 failed at the corners because S21 x S32 spread from
++3.7 dB (slow_hot) to +13.3 dB (fast_cold): one code step is worth about S21 x S32 - 30 dB of S31
+everywhere. Taking the spread apart on the schematic, one kit corner at a time at 27 C, gave these
+shares of the slow-to-fast swing of S21 x S32: HBT corner 5.7 dB, temperature (gm at a fixed current
+goes as 1/T) about 2.5 dB, resistor and capacitor corners under 1 dB each. These decks are not kept.
+
+**A switched rppd branch drifted by up to 0.84 code.** The switch's Ron rises about 27 % from 27 to
+85 C at 2.375 V, and it was 0.44 of its branch. At 0.3 of the branch it still drifted 0.63 code,
+because the branch's rppd hardly moves. Each switched branch is now an rhigh resistor (-2300 ppm/K)
+with the switch at 0.37 of the branch (+4600 ppm/K with the gate drive), so the two cancel. The
+frozen code's drift from -20 to 85 C, in steps of the 27 C table, is in the rbal_admittance record
+for every code and corner; at the codes that the corners choose it is 0.15 code or less. rhigh
+spreads ±25 % with process, so the step is 0.96 mS at wcs and 1.37 mS at bcs against 1.13 mS at tt.
+
+**The corners' balances fell between codes.** With the first cut's NB network the ideal balance x*
+was 3.2 at typical, 5.0 at the slow corners and 1.5 at the fast ones, so the fast corners were half
+a step off where the step is largest. The spacing between the corners' x* comes from the rppd and
+rhigh spreads and can't be set freely. NB's network was swept for the least floor with the fast
+corners on a code, which leaves typical 0.4 code and the slow corners 0.3 code away, where the step
+is smaller (scratch decks of the trim search at three corners, on the extracted core).
+
+**The drawn core detuned the combiner.** The extracted wiring is far above the block files'
+estimates: 63 fF on b4 and b5, 59 fF on e4 and e5, 82 fF on x4 and x5, 36 fF on c6 and c7, and 17 fF
+from each base to its emitter. On the extracted core S32 fell to 0.1 dB at slow_hot and S31's floor
+(the part no code reaches) rose to -21 dB at typical. The estimated wire loads were taken out, the
+feed coils Lf went from 0.6 to 0.4 nH, the balun from 2.6 nH and 0.44 nH to 1.7 nH and 0.54 nH
+(S33 back to -19 dB), and NB's network to 545 pH and an 11.9 um MIM, all found by sweeps on the
+extracted netlist. rb carries 5.3 fF in the core with nothing like it on the antenna side; NB's
+network absorbs it.
+
+**Three attempts at a flatter gain, and what was kept.**
+
+1. Resistive degeneration of the pair (about 10 ohm an emitter, with 1.5 times the current so that
+   the gain stays): S32's spread over the HBT corners fell from 3.3 to 2.5 dB, but the node voltage,
+   which the pair's input impedance sets, spread more, S22 lost 8 dB of margin and NF rose 0.6 dB.
+   Not kept.
+2. A bias that holds gm over temperature. The replica mirrors of the pair and of Q1 run from a copy of
+   IREF scaled by Rsil/Rppd, whose ratio rises about 3000 ppm/K (Vbe-cancelled, so the ratio is the
+   resistors'). S32 at slow_hot went from 2.5 to 3.7 dB and S21 x S32 at fast_cold from 12.4 to
+   11.0 dB (extracted). Kept. Q1's idle rises 19 % at 85 C, which keeps the antenna power there
+   (-6.4 dBm at slow_hot, from -7.3 dBm) at a conduction angle of 264 degrees.
+3. More degeneration and more drive in the divider (Re from 18 to 24 ohm, Rsh from 240 to 320 and
+   400 ohm): S21 at fast_cold fell 0.3 to 0.9 dB but the antenna power at slow_hot fell with it
+   (-7.6 to -7.9 dBm), and Rsh of 320 ohm or more with Re of 18 ohm left the trim search's operating
+   point singular at slow_hot. Not kept.
+
+After these the small-signal S21 x S32 runs from +6.6 dB (slow_hot) to +11.9 dB (fast_cold) on the
+extracted core, a spread of 5.3 dB against the first cut's 9.6 dB, and not the +4 to +6.5 dB that
+the plan asked for. The rows that the spread threatened are met at every corner: S31 -27.9 dB at
+worst, across the band -27.6 dB, and the worst of 20 mismatch samples is given in the README. What
+the spread still costs is a part between corners: half a step from its code a fast part gets -23 to
+-24 dB (the alignment record), so a part whose balance lies there can miss -25 dB. The HBT corner
+is the part of the spread that no resistor ratio removed here; it enters through the pair's input
+impedance, which sets both nodes' voltage, and through Q1's input.
+
+**A crossing of the ranges failed S32.** With fast passives and slow HBTs at 27 C (res and cap bcs,
+hbt wcs) S32 was 2.5 dB and the echo gain under the tone 1.5 dB, against 3 dB for both
+(``make crossings``). The pair's replica mirror went from 86 to 108 uA, so each pair side carries
+4.3 mA at 27 C: S32 there rose by about 1.2 dB, and by as much at every corner.
+
+**cm_swing stalls at slow_hot.** In the transient of the combiner alone the self-heating limiter of
+an HBT receives NaN, and the run crawls (0.3 ns of 10 ns took 45 s). Gear integration, a looser
+reltol and interpolated output did not help. The record leaves slow_hot out and says so; the tone
+bench, which runs the whole circuit under the same tone, passes there, and the record's four other
+corners keep each pair side at 3.1 mA or more against its DC under 0.22 V of common-mode swing.
+
+Benches on the drawn core
+-------------------------
+
+**rbal's share of the noise read 0 %.** The noise bench picked rbal's devices by the ``.xrbal.`` in
+their names, which the extracted core does not keep (its devices are X0, X5 ...). The bench now
+finds them in the netlist by the nets they sit on (rb, or a net with the flattened ``xrbal_``
+prefix), which works for the schematic and the extracted core alike.
+
+**Q1's current probe had another name on the extracted core.** signoff flattens the core and joins
+levels with ``_``, so Q1 is ``xdiv_xq1`` there. The tone bench asks the netlist which of the two
+names it holds.
+
+**The top level brought in the schematic core as well.** spice/aqc24.spice included core.spice, so
+every run defined ``core`` twice and ngspice kept the first (the extracted one) with a warning. The
+include is gone; the core comes from the netlist that signoff hands over, like every listed cell.

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reviewers who saw only the specification and the
-plan and worked each case by hand. A second review of the plan added two cases (S1 and S2). The table
-keeps every case, its fix and what covers it now. "Row" means a row of signoff/aqc24.toml or of the
+plan and worked each case by hand. A second review of the plan added two cases (S1 and S2). The first
+cut was then reviewed from its netlists, benches and records, with its benches rerun at the corners
+(F0 to F10), and the plan revised after it was reviewed once more (V1 to V5). The tables keep every
+case, its fix and what covers it now. "Row" means a row of signoff/aqc24.toml or of the
 locked limits it includes; a record is a bench that no row judges, run by ``make records``.
 
 .. list-table::
@@ -34,8 +36,9 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
    * - R3
      - rbal's switches move NB's phase, and a frozen code drifts with Ron.
      - critical
-     - rbal is sized as a complex admittance per code, with Ron at 0.4 of each branch, where drift and
-       susceptance tilt are least together; NB's L-network is tuned apart from NA's.
+     - rbal is sized as a complex admittance per code. Each switched branch is an rhigh resistor
+       (-2300 ppm/K) and a switch at 0.37 of the branch (+4600 ppm/K), so that their drifts cancel;
+       NB's L-network is tuned apart from NA's, against the extracted core.
      - Record rbal_admittance at each code and corner; rows s31 and s31_band at every corner.
    * - R4
      - The S31 budget assumed less gain than the plan's own targets.
@@ -45,8 +48,8 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
    * - R5
      - One HBT a side cannot reach Zd, and single instances fail the mismatch row.
      - serious
-     - Every matched device is four or more repeated instances a side (Q2/Q3 four Nx = 1, Q4/Q5 four
-       Nx = 10, Q6/Q7 two Nx = 10).
+     - Every matched device is repeated Nx = 1 instances: Q2/Q3 four a side, Q4/Q5 forty, Q6/Q7
+       twenty, interleaved about the antenna axis in the drawn core.
      - Row s31_mismatch (20 seeded samples, each at its own code) at every corner.
    * - R6
      - A model built from one combiner run, with fixed node voltages, reads 8 dB low and cannot do
@@ -78,3 +81,126 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
      - The same three-port data also give each pair's mu with the third port on 73 sampled
        reflections (the centre, and 24 angles at \|gamma\| of 0.5, 0.9 and 1).
      - Row mu_passive (sparam.mu_passive_min) at every corner.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F0
+     - S21 x S32 spread 9.6 dB over the corners (+3.7 dB slow_hot to +13.3 dB fast_cold), so one code
+       step at fast_cold was worth -15.9 dB of S31 and the corner failed on quantisation alone.
+     - critical
+     - The pair's and Q1's replica mirrors run from IREF x Rsil/Rppd, which rises about 3000 ppm/K,
+       so gm holds over temperature. NB's L-network places the corners' balances near codes 1, 3 and
+       4 (fast, typical, slow). The spread is now 5.3 dB, not the +4 to +6.5 dB window, and the S31
+       rows are met at every corner (see the design notes, Corners).
+     - Rows s31, s31_band and s31_mismatch; figure sparam.s21s32_db at every corner; record
+       alignment (S31 half a step from the chosen code).
+   * - F1
+     - Under the tone the pair reached 1.76 V of peak Vce at fast_hot, because the cascode bases
+       followed vcc.
+     - serious
+     - Each cascode base is a diode-connected HBT on the tap of an rppd divider, so the CE collectors
+       sit at 0.3 of vcc plus a fixed drop and move about 0.1 V over the supply range. A base wholly
+       on ground does not fit the headroom at slow_cold (design notes, Bias).
+     - Own row vce_tone (tone.vce_peak_v at most 1.6 V) at every corner.
+   * - F2
+     - The conduction angle moved in 11.25 degree steps and counted the hot tail of Q1's current.
+     - serious
+     - The angle of the clipped sine whose fundamental over mean matches Q1's current, from a DFT
+       over 100 cycles; 32 and 128 samples a cycle agree within 2 degrees.
+     - Row class_ab; pytest cases of clipped sines of known angle.
+   * - F3
+     - mu_min was 1/\|S11\| of the 2 kohm bleeds and said nothing of the active devices.
+     - serious
+     - The sparam bench prints the largest \|S11\|, \|S22\| and \|S33\| from 10 MHz to 60 GHz.
+     - Own rows s11_wide, s22_wide and s33_wide (below 1) at every corner.
+   * - F4
+     - The replica loops' stability was not shown.
+     - serious
+     - A loop deck opens each loop at the replica's sense pin and prints its phase margin.
+     - Own row loop_phase_margin (45 degrees or more) at every corner; bias_step kept.
+   * - F5
+     - V(iref) reached 1.77 V at slow_cold and the sink HBTs sat at 0.415 V.
+     - minor
+     - The sinks are gone, the helper runs at 11 uA and the ballasts are 500 ohm.
+     - Own row vce_min (0.5 V or more); dcop prints v_iref_v and every HBT's Vce (record
+       noise_and_vce).
+   * - F6
+     - The balun carried all of its loss in series, 16 ohm a primary half at DC.
+     - minor
+     - Only x/300 of each primary half's loss is there at DC; the rest is shunted at DC by a coil
+       that is open at 24 GHz. The secondary keeps its loss in series, so that RX is no lossless short
+       at low frequency.
+     - Record balun_cmrr.
+   * - F7
+     - The product code's figures were untested where it matters (S13 printed as s31 passed).
+     - serious
+     - Figures are tested functions; a three-port with every entry different, a bilateral mu worked
+       by hand, a reactive termination that pulls mu below 1, NaN raises.
+     - pytest.
+   * - F8
+     - The tail-coil fault claimed that the common mode reaches RX.
+     - minor
+     - The fault is now a unit slip (Lc written 1.2p for 1.2n), whose comment says what it breaks:
+       the pair's common-mode input collapses and loads both nodes.
+     - Fault tail_coil_pico, caught by row s22.
+   * - F9
+     - Stale documents: the removed damper, the R5 sizes, the S32 note, a column with no record.
+     - minor
+     - Corrected; ``make records`` also writes the table of the last ``signoff run`` with its
+       commit.
+     - This table; record signoff_run.
+   * - F10
+     - The README lacked ``make test``; ``make sim`` printed twice and never the tt mismatch row; an
+       unset PDK_ROOT gave a bare error.
+     - minor
+     - Each fixed.
+     - ``make sim``, ``make test`` and ``make`` without PDK_ROOT, run by hand.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - fT of slow_hot against fast_cold differs about 5 dB at any current density, so current
+       density cannot flatten the gain.
+     - critical
+     - Current density was dropped as a lever; the bias holds gm over temperature instead.
+     - Figure sparam.s21s32_db at every corner.
+   * - V2
+     - The +5 to +8 dB window does not close; the ceiling is about +6 dB.
+     - critical
+     - The window is +4 to +6.5 dB, with the tilt in quadrature and the worst alignment recorded.
+     - Record alignment (S31 half a step away at every corner).
+   * - V3
+     - Forty Nx = 1 a side at 0.3 mA each would take 75 mW.
+     - serious
+     - Nx = 1 is kept for mismatch only; the pair runs at 4.3 mA a side at 27 C.
+     - Row pdc.
+   * - V4
+     - rbal's drift is the switch, not rppd.
+     - minor
+     - Switch near a third of its branch, against rhigh of opposite slope.
+     - Record rbal_admittance (drift of each frozen code from -20 to 85 C).
+   * - V5
+     - Stale lines in the plan.
+     - minor
+     - Corrected in the plan.
+     - None needed.

@@ -320,14 +320,14 @@ C {lab_pin.sym} 2800 290 0 0 {name=l63 sig_type=std_logic lab=gnd}
 T {Ccompdiv: 1 pF dominant pole} 2860 220 0 0 0.2 0.2 {}
 T {Pair replica loop} 3440 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -800 0 0 {name=Mcomb
-w=34.50u
+w=43.20u
 l=1.0u
-ng=7
+ng=9
 m=1
-as=7.2943p
-ad=7.2943p
-ps=42.3886u
-pd=42.3886u
+as=8.9280p
+ad=8.9280p
+ps=51.7200u
+pd=51.7200u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -340,7 +340,7 @@ N 3520 -830 3520 -850 {lab=vcc}
 C {lab_pin.sym} 3520 -850 0 0 {name=l66 sig_type=std_logic lab=vcc}
 N 3520 -800 3540 -800 {lab=vcc}
 C {lab_pin.sym} 3540 -800 0 1 {name=l67 sig_type=std_logic lab=vcc}
-T {Mcomb: 6.9 fingers' width, 86 uA} 3560 -820 0 0 0.2 0.2 {}
+T {Mcomb: 9 fingers of 4.8 um, 108 uA into the pair's replica, 4.3 mA a side at 27 C} 3560 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3500 -540 0 0 {name=Rdropcomb
 w=0.5u
 l=8.49u

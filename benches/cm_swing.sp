@@ -26,7 +26,6 @@ rvbcasd vbcasd 0 100k
 
 .control
 save @r.xcombiner.xlc.rseries[i]
-option method=gear
 tran 0.5p 10n
 let tail = @r.xcombiner.xlc.rseries[i]
 meas tran tail_dc avg tail from=0 to=0.2n

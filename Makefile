@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/core/core.spice
 CONFIG := signoff/aqc24.toml
 CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := sparam noise tone dcop bias_step
+BENCHES := sparam noise tone dcop bias_step loop
 
 .PHONY: all netlist venv layout layout-png sim records crossings test check clean
 
@@ -93,7 +93,7 @@ records: netlist venv
 CROSSINGS := slow_cold,fast_hot_low,rc_fast_hbt_slow,rc_slow_hbt_fast
 crossings: netlist venv layout
 	@mkdir -p doc/records
-	{ echo "\# made by make crossings: signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0"; \
+	{ echo "# made by make crossings: signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0"; \
 		signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0; } \
 		> doc/records/crossings.txt
 

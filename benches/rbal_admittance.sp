@@ -20,7 +20,6 @@ let supply = v(level)
 set supply = "$&supply"
 
 * each code is chosen at 27 C and 2.5 V, then held at the corner's supply from -20 to 85 C
-set worst = 0
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
@@ -52,12 +51,10 @@ foreach b2 0 1
       ac lin 1 24.125g 24.125g
       let hot = real(-i(vdrive))*1000 - $g
       set hot = "$&hot"
-      let worst = max($worst, max(abs($cold), abs($hot)))
-      set worst = "$&worst"
+      let drift = max(abs($cold), abs($hot))
+      set drift$code = "$&drift"
       echo "g_ms_$code = $g"
       echo "b_ms_$code = $b"
-      echo "drift_cold_ms_$code = $cold"
-      echo "drift_hot_ms_$code = $hot"
       if $code = 0
         set first = $g
       end
@@ -68,9 +65,26 @@ foreach b2 0 1
   end
 end
 
-* drift of the worst frozen code, in steps of the code table at 27 C
+* drift of each frozen code from -20 to 85 C, in steps of the code table at 27 C
 let step_ms = ($last - $first)/7
-let drift_max_code = $worst/step_ms
-print step_ms drift_max_code
+echo "step_ms = $&step_ms"
+let drift = $drift0/step_ms
+echo "drift_code_0 = $&drift"
+let drift = $drift1/step_ms
+echo "drift_code_1 = $&drift"
+let drift = $drift2/step_ms
+echo "drift_code_2 = $&drift"
+let drift = $drift3/step_ms
+echo "drift_code_3 = $&drift"
+let drift = $drift4/step_ms
+echo "drift_code_4 = $&drift"
+let drift = $drift5/step_ms
+echo "drift_code_5 = $&drift"
+let drift = $drift6/step_ms
+echo "drift_code_6 = $&drift"
+let drift = $drift7/step_ms
+echo "drift_code_7 = $&drift"
+let drift_max_code = max(max(max($drift0, $drift1), max($drift2, $drift3)), max(max($drift4, $drift5), max($drift6, $drift7)))/step_ms
+echo "drift_max_code = $&drift_max_code"
 .endc
 .end

@@ -181,8 +181,10 @@ goes as 1/T) about 2.5 dB, resistor and capacitor corners under 1 dB each. These
 because the branch's rppd hardly moves. Each switched branch is now an rhigh resistor (-2300 ppm/K)
 with the switch at 0.37 of the branch (+4600 ppm/K with the gate drive), so the two cancel. The
 frozen code's drift from -20 to 85 C, in steps of the 27 C table, is in the rbal_admittance record
-for every code and corner; at the codes that the corners choose it is 0.15 code or less. rhigh
-spreads ±25 % with process, so the step is 0.96 mS at wcs and 1.37 mS at bcs against 1.13 mS at tt.
+for every code and corner, on the extracted core. At the codes that the corners choose it is 0.12
+code or less (slow, code 4), with 0.22 code at code 7 of the slow corners, which no corner chooses.
+rhigh spreads ±25 % with process, so the step is 0.92 mS at wcs and 1.35 mS at bcs against 1.10 mS
+at tt.
 
 **The corners' balances fell between codes.** With the first cut's NB network the ideal balance x*
 was 3.2 at typical, 5.0 at the slow corners and 1.5 at the fast ones, so the fast corners were half

@@ -18,9 +18,15 @@ echo arrives at NA alone and is amplified to RX as a differential signal.
 
 The supply is 2.5 V ±5 % and the temperature range is -20 to 85 °C. Leaf cells (div_hbt, comb_hbt,
 rbal, bias) are xschem schematics in `xschem/`; the blocks above them and the top cell are SPICE in
-`spice/`. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The core (the HBTs
-of div_hbt and comb_hbt, and rbal) is drawn as one cell in Magic; bias is not drawn yet, and there is
-no Verilog-A model yet.
+`spice/`. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The core, which
+holds the HBTs of div_hbt and comb_hbt and the rbal array, is drawn as one cell in Magic, and every
+row of the sign-off runs on its extracted netlist. The bias block is not drawn and runs from its
+schematic. There is no Verilog-A model yet.
+
+The bias block mirrors IREF into scaled replicas of Q1 and of one pair side. Both replica mirrors
+run from a copy of IREF scaled by an rsil over an rppd resistor, which rises about 3000 ppm/K, so the
+transconductances hold over temperature. The cascode bases are diodes on a tap of the supply, so
+the CE devices keep their Vce and the cascodes take the supply's spread.
 
 ## Ports
 
@@ -34,36 +40,55 @@ no Verilog-A model yet.
 | trim0, trim1, trim2 | static trim code of rbal (trim2 the MSB), 0 or vcc |
 
 The trim code is chosen per process corner at 27 °C and 2.5 V by the code of least S31 at
-24.125 GHz, then held over supply and temperature. Code 0 is 60 Ω and code 7 is 40 Ω, in equal
-conductance steps.
+24.125 GHz, then held over supply and temperature. Code 0 is 59.5 Ω and code 7 is 40.5 Ω at
+typical, in equal conductance steps of 1.13 mS. The switched branches are rhigh against the
+switches' own temperature slope, so a frozen code moves little from -20 to 85 °C (record
+rbal_admittance). The corners choose codes 1 (fast), 3 (typical) and 4 (slow).
 
 ## Results
 
-Schematic level, every leaf cell as transistors, from `signoff run signoff/aqc24.toml` on the commit
-that carries this table (the run that `make check` makes). The tt column is the typical corner
-(tt, 2.5 V, 27 °C); the last column is the worst of the five corners. `make sim` prints the tt rows
-alone. Rows that are not met are in `signoff/pending` with their figures.
+Every row runs on the extracted core, with the bias block from its schematic, so signoff reports
+each as "met on the schematic" (the bias block has no layout). The figures below are from
+`signoff run signoff/aqc24.toml`, the run that `make check` makes; `make records` keeps its whole
+table, with the commit it ran on, in `doc/records/signoff_run.md`. The tt column is the typical
+corner (tt, 2.5 V, 27 °C) and the last column the worst of the five corners. Nothing here comes from
+a model.
 
 | Figure | Limit | tt | Worst of five corners |
 |---|---|---|---|
-| S31 at 24.125 GHz, own code | ≤ -25 dB | -46.0 dB (code 3) | -20.3 dB (fast_cold), pending |
-| S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -43.5 dB | -20.2 dB (fast_cold), pending |
-| S31, worst of 20 mismatch samples, each at its own code | ≤ -20 dB | -18.6 dB | -14.7 dB (fast_cold), pending |
-| S32, least across the band | ≥ 3 dB | 6.0 dB | 3.6 dB (slow_hot) |
-| S22, worst across the band | ≤ -8 dB | -20.1 dB | -17.3 dB (slow_hot) |
+| S31 at 24.125 GHz, own code | ≤ -25 dB | -28.8 dB (code 3) | -27.9 dB (slow_cold) |
+| S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -28.3 dB | -27.6 dB (slow_cold) |
+| S31, worst of 20 mismatch samples, each at its own code | ≤ -20 dB | -24.2 dB | -20.9 dB (fast_hot) |
+| S32, least across the band | ≥ 3 dB | 6.4 dB | 5.1 dB (slow_hot) |
+| S22, worst across the band | ≤ -8 dB | -22.7 dB | -21.0 dB (fast_hot) |
 | µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz | ≥ 1 | 1.051 | 1.046 (slow_hot) |
 | µ, third port on 73 sampled reflections (own row) | ≥ 1 | 1.051 | 1.046 (slow_hot) |
-| NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.4 dB | 7.8 dB (slow_hot) |
-| Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -5.6 dBm | -8.0 dBm (slow_hot), pending |
-| TX tone at RX, below the available TX power | ≥ 22 dB | 41.3 dB | 24.2 dB (fast_cold) |
-| Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 5.0 dB | 3.05 dB (slow_hot) |
-| Q1 conduction angle at the TX tone (own row) | 200 to 280° | 248° | 276° (slow_hot) |
-| DC power | ≤ 70 mW | 32.0 mW | (typical only) |
-| Largest HBT Vce at 2.625 V | ≤ 1.6 V | 1.36 V | 1.46 V (fast_hot) |
-| Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.18 % | 0.53 % (fast_hot) |
+| Largest \|S11\|, \|S22\|, \|S33\|, 10 MHz to 60 GHz (own rows) | < 1 | 0.951, 0.951, 0.921 | 0.956, 0.956, 0.934 (slow_hot) |
+| NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.6 dB | 7.9 dB (slow_hot) |
+| Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -5.1 dBm | -6.5 dBm (slow_cold) |
+| TX tone at RX, below the available TX power | ≥ 22 dB | 32.4 dB | 30.6 dB (slow_cold) |
+| Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 5.9 dB | 4.9 dB (slow_hot) |
+| Q1 conduction angle at the TX tone (own row) | 200 to 280° | 241° | 227° (fast_cold) to 264° (slow_hot) |
+| Largest peak HBT Vce under the TX tone (own row) | ≤ 1.6 V | 1.44 V | 1.56 V (fast_hot) |
+| DC power | ≤ 70 mW | 37.8 mW | (typical only) |
+| Largest DC HBT Vce at 2.625 V | ≤ 1.6 V | 1.37 V | 1.40 V (fast_hot) |
+| Least DC HBT Vce (own row) | ≥ 0.5 V | 0.79 V | 0.58 V (slow_hot) |
+| Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.09 % (slow_cold) |
+| Phase margin of the bias replica loops (own row) | ≥ 45° | 84° | 83° (fast_cold) |
 
-The model agreement row (model_s31) has no model to judge yet. The stretch rows are printed only:
-NF ≤ 9 dB is met at every corner (7.8 dB at worst), and S31 ≤ -35 dB at typical is met (-46.0 dB).
+The model agreement row (model_s31) has no model to judge yet, and it is the one item that keeps the
+run at SIGNOFF OPEN. The stretch rows are printed only: NF ≤ 9 dB is met at every corner (7.9 dB at
+worst), and S31 ≤ -35 dB at typical is not (-28.8 dB).
+
+Small-signal S21·S32 (sparam.s21s32_db) runs from +6.6 dB at slow_hot to +11.9 dB at fast_cold. One
+code step moves S31 by about S21·S32 - 30 dB, so a part whose balance falls half a step from a code
+gets -23 to -24 dB at the fast corners (`doc/records/alignment.txt`, figure s31_half_step_db). The
+corners themselves sit close to their codes. The design notes (Corners) say how the spread was
+brought down from 9.6 dB and what is left of it.
+
+The same benches at the crossings of the ranges (slow and cold, fast and hot at 2.375 V, fast
+passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`:
+every locked row is met there.
 
 ## Layout
 
@@ -79,26 +104,25 @@ The two buses of a pair swap tracks at the axis, so NA's bus is the mirror image
 NB's side, and a copy of its metal, without devices, on NA's side. Every port is labelled on metal
 in the top cell; the buses carry NA's net at the left end and NB's at the right.
 
-rbal's sizes sit in one table at the top of the script, copied from `xschem/rbal.sch`, so a change
-of size must be made in both.
+rbal's sizes and resistor types sit in one table at the top of the script, copied from
+`xschem/rbal.sch`, so a change of size must be made in both.
 
-From `signoff run signoff/aqc24_core.toml` (extracted core; bias is simulated from its schematic,
-so the row is judged as a schematic item):
+From `signoff run signoff/aqc24_core.toml` (its own configuration, kind analog, with the five corners
+of the sign-off; the bias leaf comes in as a model file, as the blocks above the core come in
+through the bench's decks):
 
 | Check or figure | Result |
 |---|---|
 | DRC (kit deck), LVS | pass |
 | Q5 instance left out (planted fault) | caught by LVS |
-| Area | 17 251 µm² |
-| Wiring capacitance | 485 fF |
-| S31 at 24.125 GHz, limit ≤ -25 dB | tt -25.8, slow_hot -28.9, slow_cold -29.6, fast_hot -23.0, fast_cold -20.1 dB |
+| Area | 17 691 µm² |
+| Wiring capacitance (extracted) | 489 fF |
+| S31 at 24.125 GHz on the extracted core, limit ≤ -25 dB | tt -28.8, slow_hot -30.8, slow_cold -27.9, fast_hot -31.5, fast_cold -38.9 dB |
 
-The same bench on the schematic (`signoff sim signoff/aqc24_core.toml sparam --schematic` at the five
-corners) gives tt -44.1, slow_hot -38.5, slow_cold -25.6, fast_hot -30.5 and fast_cold -20.6 dB.
-The extracted wiring is far above the estimates in the block files (b4/b5 63 fF, e4/e5 59 fF,
-x4/x5 82 fF, c6/c7 36 fF against 3 to 5 fF), which detunes the combiner (S32 falls from 5.8 to
-2.2 dB at tt). rb also carries 4.4 fF to gnd with no counterpart on NA's side, and rbal's trim,
-a conductance, cannot balance it.
+The extracted wiring is far above the estimates that the block files carried while the core was a
+schematic (b4/b5 63 fF, e4/e5 59 fF, x4/x5 82 fF, c6/c7 36 fF against 3 to 5 fF), so the estimates
+are gone and the combiner's feed coils, the balun and NB's L-network are tuned against the
+extracted core (design notes, Corners).
 
 ## Using it
 
@@ -113,16 +137,20 @@ Three commands do the work:
 `make layout` draws the core into `build/layout/core.gds` (the default build does too), and
 `make layout-png` plots it into `doc/core_layout.png`.
 
-`make records` writes the records that no row judges into `doc/records/`: rbal's admittance at each
-code and corner, the combiner alone at the TX tone's node swing, the balun's CMRR (33.2 dB at
-24.125 GHz), and the noise and DC benches at every corner with each HBT's Vce and rbal's share of the
-output noise (24 % at typical).
+`make records` writes the records that no row judges into `doc/records/`, each headed by the
+command that made it: rbal's admittance at each code and corner with the drift of each frozen code
+from -20 to 85 °C, the combiner alone at the TX tone's node swing, the balun's CMRR, the noise and
+DC benches at every corner with each HBT's Vce and rbal's share of the output noise, S31 half a step
+from each corner's code, the bias loops, and the table of the last `signoff run` (run `make check`
+first). `make crossings` runs the benches once at the crossings of the ranges, outside CI, into
+`doc/records/crossings.txt`.
 
 ## Tools
 
-The build needs ngspice 45, xschem, Magic 8.3, KLayout 0.30, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages
-in `requirements.txt` (installed into `build/venv` by make), and **signoff**, the project's sign-off
-command, which runs the benches at every corner and holds each figure to the specification's limits.
+The build needs ngspice 45, xschem, Magic 8.3, KLayout 0.30, Netgen, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with the packages in `requirements.txt` (installed into `build/venv` by make),
+and **signoff**, the project's sign-off command, which runs the benches at every corner, extracts
+the drawn core and checks its DRC and LVS, and holds each figure to the specification's limits.
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
@@ -136,5 +164,5 @@ means that everything that failed is listed in `signoff/pending`.
 | `benches/` | ngspice decks and the fixture that puts the IP on its ports |
 | `aqc24/` | product code: S-parameters, µ, noise figure, tone power, trim search, command benches |
 | `tests/` | pytest cases (`tests/cases/`), planted faults (`tests/faults/`) |
-| `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `signoff/` | sign-off configurations (the whole IP, the drawn core, the crossings), the locked limits, the pending list |
 | `doc/` | design review, design notes, records |

@@ -31,8 +31,9 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
      - 40 ohm is the combiner's differential input. The nodes sit near sqrt(Zd Zc), which is 75 ohm
        with the Zc of 300 ohm that this pair allows, and the node swing at the tone is about 0.22 V.
      - Record cm_swing (the combiner alone at 0.22 V, the node swing that the tone bench reports at
-       typical, and at 0.30 V: each side's emitter current stays at 2.8 mA or more against 3.5 mA DC
-       at every corner); rows duplex_tt and duplex.
+       typical, and at 0.30 V: each side's emitter current stays at 3.0 mA or more against 3.6 to
+       4.8 mA DC at tt, slow_cold, fast_hot and fast_cold; slow_hot stalls, see the design notes);
+       rows duplex_tt and duplex.
    * - R3
      - rbal's switches move NB's phase, and a frozen code drifts with Ron.
      - critical
@@ -72,8 +73,9 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
        than a coil (a coil kept it near 280 degrees). The nodes sit at 75 ohm rather than 140 ohm, so
        Q1 needs more current than the case's 3.4 mA. The tone bench reports Q1's conduction angle (the
        clipped sine's angle whose fundamental over mean matches Q1's collector current above its
-       least value): 240.7 degrees at typical and 251.8 at slow_hot (schematic,
-       ``signoff sim signoff/aqc24.toml tone --corner tt,slow_hot --samples 0``).
+       least value): 241 degrees at typical and 227 to 264 degrees over the corners, on the extracted
+       core (``signoff run signoff/aqc24.toml``, record signoff_run). Q1's idle now rises with
+       temperature, 19 % at 85 C, which the 264 degrees at slow_hot reflect.
      - Row class_ab (tone.conduction_deg from 200 to 280 degrees) at every corner.
    * - S2
      - mu with the third port on 50 ohm hides the TX-to-RX gain that a reflective antenna gives.

@@ -88,7 +88,8 @@ brought down from 9.6 dB and what is left of it.
 
 The same benches at the crossings of the ranges (slow and cold, fast and hot at 2.375 V, fast
 passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`:
-every locked row is met there.
+every locked row is met there. Fast passives with slow HBTs once failed S32, and it is now a sixth
+corner of the sign-off run (rc_fast_hbt_slow), which the table above leaves out.
 
 ## Layout
 

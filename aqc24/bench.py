@@ -26,7 +26,6 @@ TX_DBM = -6.0
 ECHO_DBM = -40.0
 TONE_SAMPLES = 32
 NODE_A = "xdut.na"
-# Q1's collector current, for the conduction angle
 
 # collector and emitter net of every HBT, as in benches/dcop.sp; the core's are its port nets,
 # which survive extraction
@@ -91,7 +90,7 @@ def port_table(path, rows):
 
 
 def search(setting):
-    """S31 at 24.125 GHz for every code, at 27 C and 2.5 V."""
+    """The code of least S31 at 24.125 GHz, at 27 C and 2.5 V, and S31 (dB) of every code."""
     lines = drive("tx")
     for code in trim.CODES:
         lines += conditions(SEARCH_TEMP, SEARCH_VDD, code)
@@ -100,8 +99,7 @@ def search(setting):
     found = {code: float(sparams.db(port_table(setting.folder / f"search{code}.txt", 1)[2][0])) for code in trim.CODES}
     code = trim.best_code(found)
     print(f"trim search: code {code}, " + ", ".join(f"{key}: {value:.2f} dB" for key, value in found.items()), file=sys.stderr)
-    setting.next_code = trim.neighbour(found, code)
-    return code, found[code]
+    return code, found
 
 
 def repeat(code):
@@ -121,7 +119,8 @@ def print_figures(values):
 
 
 def measure_sparam(setting):
-    code, searched = search(setting)
+    code, found = search(setting)
+    searched, next_code = found[code], trim.neighbour(found, code)
     lines = repeat(code) + conditions(setting.temp, setting.vdd, code)
     for port in PORTS:
         lines += drive(port)
@@ -129,7 +128,7 @@ def measure_sparam(setting):
                   "ac dec 20 10meg 60g", f"wrdata wide_{port}.txt v(tx) v(ant) v(rx)"]
 
     # the code beside, for a part whose balance falls between the two
-    lines += drive("tx") + conditions(setting.temp, setting.vdd, setting.next_code) + [
+    lines += drive("tx") + conditions(setting.temp, setting.vdd, next_code) + [
         f"ac lin 1 {CENTRE:g} {CENTRE:g}", "wrdata next.txt v(tx) v(ant) v(rx)"]
     ngspice.run(circuit(setting, "S-parameters") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sparam")
     check_repeat(setting, searched)
@@ -138,12 +137,13 @@ def measure_sparam(setting):
     wide = sparams.from_drives([port_table(setting.folder / f"wide_{port}.txt", None) for port in PORTS])
     chosen = band[BAND.index(CENTRE), 2, 0]
     beside = port_table(setting.folder / "next.txt", 1)[2][0]
-    print_figures({"code": code, **sparams.figures(band, wide, BAND.index(CENTRE)), "next_code": setting.next_code,
+    print_figures({"code": code, **sparams.figures(band, wide, BAND.index(CENTRE)), "next_code": next_code,
                    "s31_next_db": float(sparams.db(beside)), "s31_half_step_db": trim.half_step_db(chosen, beside)})
 
 
 def measure_noise(setting):
-    code, searched = search(setting)
+    code, found = search(setting)
+    searched = found[code]
     params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
     lines = repeat(code) + drive(None) + conditions(setting.temp, setting.vdd, code) + [
         "set filetype=ascii", f"noise v(rx) vant lin 3 {BAND[0]:g} {BAND[-1]:g} 1", "setplot noise1", "write noise.raw"]
@@ -186,7 +186,8 @@ def settled(time, current, start, stop):
 
 
 def measure_tone(setting):
-    code, searched = search(setting)
+    code, found = search(setting)
+    searched = found[code]
     settle = 10e-9
 
     # TX tone alone, last 100 cycles

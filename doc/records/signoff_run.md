@@ -1,11 +1,11 @@
-# the table of the last run of: signoff run signoff/aqc24.toml (commit 473abfb)
+# the table of the last run of: signoff run signoff/aqc24.toml (commit 41c6285, in a clean clone by .ci/run)
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TX-to-RX isolation S31 at 24.125 GHz, at the corner's trim code (chosen at 27 C and 2.5 V) | at most -25 | -27.912 | dB | slow_cold | -38.916 | -27.912 | met on the schematic |
 | TX-to-RX isolation S31, worst across 24.0 to 24.25 GHz, at the corner's trim code (the headline figure) | at most -25 | -27.626 | dB | slow_cold | -36.75 | -27.626 | met on the schematic |
 | worst S31 at 24.125 GHz over 20 seeded mismatch runs, each at its own best code | at most -20 | -20.939 | dB | fast_hot sample 7 | -55.585 | -20.939 | met on the schematic |
-| antenna-to-RX gain S32, least across 24.0 to 24.25 GHz | at least 3 | 5.0718 | dB | slow_hot | 5.0718 | 7.3106 | met on the schematic |
-| antenna return loss S22, worst across 24.0 to 24.25 GHz | at most -8 | -20.964 | dB | fast_hot | -23.166 | -20.964 | met on the schematic |
+| antenna-to-RX gain S32, least across 24.0 to 24.25 GHz | at least 3 | 3.9833 | dB | rc_fast_hbt_slow | 3.9833 | 7.3106 | met on the schematic |
+| antenna return loss S22, worst across 24.0 to 24.25 GHz | at most -8 | -18.129 | dB | rc_fast_hbt_slow | -23.166 | -18.129 | met on the schematic |
 | least stability factor mu of every port pair (third port on 50 ohm), 10 MHz to 60 GHz | at least 1 | 1.0461 |  | slow_hot | 1.0461 | 1.0569 | met on the schematic |
 | RX noise figure from .noise with the transmitter idle, worst across the band (an estimate) | at most 11 | 7.9329 | dB | slow_hot | 5.7286 | 7.9329 | met on the schematic |
 | stretch: RX noise figure | at most 9 | 7.9329 | dB | slow_hot | 5.7286 | 7.9329 | met on the schematic (stretch) |
@@ -13,9 +13,9 @@
 | power delivered to the 50 ohm antenna load from a -6 dBm TX tone available from 50 ohm (transient, last 100 cycles) | at least -7 | -6.5132 | dBm | slow_cold | -6.5132 | -3.7765 | met on the schematic |
 | available TX power over the RX fundamental at the TX frequency, same transient | at least 22 | 30.632 | dB | slow_cold | 30.632 | 41.021 | met on the schematic |
 | main function: a -40 dBm echo at the antenna reaches RX with gain while the -6 dBm TX tone is on | at least 3 | 5.9041 | dB | tt | 5.9041 | 5.9041 | met on the schematic |
-| main function at every corner: echo gain with the TX tone on | at least 3 | 4.8627 | dB | slow_hot | 4.8627 | 6.1852 | met on the schematic |
+| main function at every corner: echo gain with the TX tone on | at least 3 | 3.3769 | dB | rc_fast_hbt_slow | 3.3769 | 6.1852 | met on the schematic |
 | DC power from the supply, taken at the end of a power-up transient | at most 70 | 37.801 | mW | tt | 37.801 | 37.801 | met on the schematic |
-| largest DC collector-emitter voltage of any HBT, at 2.625 V | at most 1.6 | 1.3996 | V | fast_hot vdd=2.625 | 1.3368 | 1.3996 | met on the schematic |
+| largest DC collector-emitter voltage of any HBT, at 2.625 V | at most 1.6 | 1.4243 | V | rc_fast_hbt_slow vdd=2.625 | 1.3368 | 1.4243 | met on the schematic |
 | beta-helper bias loop: overshoot of the supply current after a 10% step of the reference current | at most 10 | 0.088191 | % | slow_cold | 1.3148e-07 | 0.088191 | met on the schematic |
 | \|S31 of the Verilog-A model - S31 of the transistors\| at the chosen code, 24.125 GHz | at most 3 |  | dB |  |  |  | not measured |
 | conduction angle of Q1 at the -6 dBm TX tone: the clipped sine's angle whose fundamental over mean matches Q1's collector current above its least value (last 100 cycles) | at least 200, at most 280 | 263.55 | deg | slow_hot | 226.92 | 263.55 | met on the schematic |

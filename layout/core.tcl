@@ -289,6 +289,16 @@ crossed_pair e2 e3 7.5 9.5
 set row_y 14.13
 crossed_pair na nb 19.5 21.5
 
+# a column's base and emitter lines from its top device down to their tracks
+proc base_and_emitter {x top base_track emitter_track base emitter} {
+    lassign [base_line $x] xa xb
+    rect metal2 $xa [expr {$top - 1.1}] $xb [track_bottom $base_track]
+    tap $base $xa $xb
+    lassign [emitter_line $x] xa xb
+    rect metal2 $xa $top $xb [track_bottom $emitter_track]
+    tap $emitter $xa $xb
+}
+
 hbt_array $row_y 1
 set names {A {na vbc e2} B {nb vbc e3}}
 foreach k [lsearch -all $columns *] {
@@ -297,12 +307,7 @@ foreach k [lsearch -all $columns *] {
     lassign [collector_line $x] xa xb
     rect metal2 $xa [expr {$row_y + 1.1}] $xb [track_top na]
     tap $collector $xa $xb
-    lassign [base_line $x] xa xb
-    rect metal2 $xa [expr {$row_y - 1.1}] $xb [track_bottom vbc]
-    tap $base $xa $xb
-    lassign [emitter_line $x] xa xb
-    rect metal2 $xa $row_y $xb [track_bottom e2]
-    tap $emitter $xa $xb
+    base_and_emitter $x $row_y vbc e2 $base $emitter
 }
 
 # Q4/Q5 below, Q6/Q7 above; a column's collector line climbs to its cascode's emitter
@@ -325,12 +330,7 @@ foreach k [lsearch -all $columns *] {
     set x [column_x $k]
     lassign [dict get $names [lindex $columns $k]] middle base emitter collector
 
-    lassign [base_line $x] xa xb
-    rect metal2 $xa [expr {$pair_top - 1.1}] $xb [track_bottom b4]
-    tap $base $xa $xb
-    lassign [emitter_line $x] xa xb
-    rect metal2 $xa $pair_top $xb [track_bottom e4]
-    tap $emitter $xa $xb
+    base_and_emitter $x $pair_top b4 e4 $base $emitter
 
     lassign [collector_line $x] xa xb
     rect metal2 $xa [expr {$pair_y + 1.1}] $xb [expr {$jog + 0.25}]

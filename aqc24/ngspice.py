@@ -118,22 +118,18 @@ def read_raw(path):
     return {name: data[:, index] for index, (_, name) in enumerate(names)}
 
 
-def subckt_instances(netlist, subckt, touches):
-    """Instances of a subcircuit, in lower case, with a node in touches or a node that starts with one of them and _.
-
-    An extracted cell is flat, so its devices are found by the nets they sit on (rb, or nets that
-    keep a flattened prefix such as xrbal_bit0_drain); a schematic cell keeps the instance itself.
-    Capacitors are left out. A missing subcircuit or no match fails.
-    """
+def subckt_lines(netlist, subckt):
+    """The lines of one subcircuit's body, continuation lines joined, split into words."""
     netlist = pathlib.Path(netlist)
     if not netlist.exists():
         raise SimulationError(f"{netlist} is missing")
-    lines, inside, found = [], False, []
+    lines = []
     for line in netlist.read_text().splitlines():
         if line.lstrip().startswith("+") and lines:
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line)
+    body, inside = [], False
     for line in lines:
         words = line.split()
         if not words:
@@ -141,15 +137,28 @@ def subckt_instances(netlist, subckt, touches):
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = words[1].lower() == subckt.lower()
-            continue
-        if keyword.startswith(".ends"):
+        elif keyword.startswith(".ends"):
             if inside:
-                break
-            continue
-        if not inside or keyword[0] in "*c":
+                return body
+        elif inside:
+            body.append(words)
+    raise SimulationError(f"{netlist} has no subcircuit {subckt}")
+
+
+def subckt_instances(netlist, subckt, touches):
+    """Instances of a subcircuit, in lower case, with a node in touches or a node that starts with one of them and _.
+
+    An extracted cell is flat, so its devices are found by the nets they sit on (rb, or nets that
+    keep a flattened prefix such as xrbal_bit0_drain); a schematic cell keeps the instance itself.
+    Capacitors are left out. A missing subcircuit or no match fails.
+    """
+    prefixes = tuple(f"{net}_" for net in touches)
+    found = []
+    for words in subckt_lines(netlist, subckt):
+        keyword = words[0].lower()
+        if keyword[0] in "*c":
             continue
         nodes = [word.lower() for word in words[1:] if "=" not in word]
-        prefixes = tuple(f"{net}_" for net in touches)
         if any(node in touches or node.startswith(prefixes) for node in nodes):
             found.append(keyword)
     if not found:
@@ -163,14 +172,11 @@ def instance_path(netlist, subckt, schematic_path):
     signoff flattens a drawn cell and joins the levels with _ (xdiv/xq1 becomes xdiv_xq1), while
     a schematic keeps them as levels, so the probe of one device differs between the two.
     """
-    netlist = pathlib.Path(netlist)
-    if not netlist.exists():
-        raise SimulationError(f"{netlist} is missing")
+    names = [words[0].lower() for words in subckt_lines(netlist, subckt)]
     flat = schematic_path.replace(".", "_").lower()
-    words = [line.split()[0].lower() for line in netlist.read_text().splitlines() if line.split()]
-    if flat in words:
+    if flat in names:
         return flat
     first = schematic_path.split(".")[0].lower()
-    if first in words:
+    if first in names:
         return schematic_path.lower()
     raise SimulationError(f"{netlist} has neither {flat} nor {first} in {subckt}")

@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise tone dcop bias_step loop
 
-.PHONY: all netlist venv layout layout-png sim records crossings test check clean
+.PHONY: all netlist venv layout layout-png model sim records model-records plots crossings test check clean
 
 # the tests need no kit, every other target does
 ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
@@ -21,7 +21,7 @@ $(error There is no ihp-sg13g2 under PDK_ROOT ($(PDK_ROOT)))
 endif
 endif
 
-all: netlist venv layout
+all: netlist venv layout model
 
 netlist: $(NETLISTS)
 
@@ -55,6 +55,13 @@ layout-png: build/layout/core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
 		-rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
+# the Verilog-A model, loaded by every simulation through the configuration's [spice] osdi
+model: build/model/aqc24.osdi
+
+build/model/aqc24.osdi: models/aqc24.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 venv: $(PYTHON)
 
 $(PYTHON): requirements.txt
@@ -64,7 +71,7 @@ $(PYTHON): requirements.txt
 
 # whole circuit at typical, each row printed once. Only the sparam bench has a sampled row, and
 # --samples would run every bench listed that many times, so it runs on its own.
-sim: netlist venv
+sim: netlist venv model
 	signoff sim $(CONFIG) $(filter-out sparam,$(BENCHES)) --corner tt --samples 0; first=$$?; \
 		signoff sim $(CONFIG) sparam --corner tt --samples 20 && exit $$first
 
@@ -74,10 +81,10 @@ CORNERS := tt,slow_hot,slow_cold,fast_hot,fast_cold
 # The combiner-alone transient crawls at slow_hot (self-heating, see the design notes), so that
 # corner is left out of its record; the whole circuit's tone bench runs there.
 CM_SWING_CORNERS := tt,slow_cold,fast_hot,fast_cold
-record = { echo "\# made by make records: signoff sim $(CONFIG) $(2)"; signoff sim $(CONFIG) $(2); } > doc/records/$(1).txt
+record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; signoff sim $(CONFIG) $(2); } > doc/records/$(1).txt
 
 # the balun is a lumped model, which no corner moves
-records: netlist venv
+records: netlist venv model
 	@mkdir -p doc/records
 	$(call record,rbal_admittance,rbal_admittance --corner $(CORNERS))
 	$(call record,cm_swing,cm_swing --corner $(CM_SWING_CORNERS) --at swing=0.22$(comma)0.3)
@@ -89,9 +96,27 @@ records: netlist venv
 	{ echo "# the table of the last run of: signoff run $(CONFIG) (commit $$(git rev-parse --short HEAD))"; \
 		cat build/signoff/aqc24/spec/table.md; } > doc/records/signoff_run.md
 
+# Records on the model, at every corner's code, each built from its own block runs. A failed run is
+# recorded like the others, and the next record still runs.
+ALL_CORNERS := $(CORNERS),rc_fast_hbt_slow
+model-records: netlist venv layout model
+	@mkdir -p doc/records
+	-$(call record,model_loadpull,model_loadpull --corner $(ALL_CORNERS))
+	-$(call record,model_two_tone,model_two_tone --corner $(ALL_CORNERS))
+	-$(call record,model_residual,model_residual --corner tt --samples 20)
+
+# the datasheet's curves: the sweep at every corner, and the load-pull that make model-records left
+SWEEP_RUN := signoff sim $(CONFIG) sweep --corner $(ALL_CORNERS)
+LOADPULL := build/signoff/aqc24.sim.model_loadpull/spec/model_loadpull
+plots: netlist venv layout model
+	@test -d $(LOADPULL) || { echo "no load-pull run to plot: run make model-records first"; exit 1; }
+	$(SWEEP_RUN)
+	PYTHONPATH=. $(PYTHON) doc/plots.py --runs build/signoff/aqc24.sim.sweep/spec/sweep --loadpull $(LOADPULL) \
+		--out doc --label "$(SWEEP_RUN) and make model-records (commit $$(git rev-parse --short HEAD))"
+
 # each block's shortest benches at the crossings of the specification's ranges, once, outside CI
 CROSSINGS := slow_cold,fast_hot_low,rc_fast_hbt_slow,rc_slow_hbt_fast
-crossings: netlist venv layout
+crossings: netlist venv layout model
 	@mkdir -p doc/records
 	{ echo "# made by make crossings: signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0"; \
 		signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0; } \
@@ -100,7 +125,7 @@ crossings: netlist venv layout
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: test netlist layout
+check: test netlist layout model
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 

@@ -9,6 +9,8 @@ import os
 import pathlib
 import sys
 
+import numpy
+
 from . import ngspice, noise, sparams, tone, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -165,11 +167,40 @@ def measure_noise(setting):
     print_figures({"code": code, "nf_max_db": trim.worst(figure), "nf_centre_db": figure[middle], "rbal_noise_pct": 100 * rbal})
 
 
-def transient(setting, code, searched, name, params, stop, step, probes):
+SWEEP = (20e9, 28e9, 81)
+
+
+def measure_sweep(setting):
+    """S-parameters and NF from 20 to 28 GHz at the chosen code, for the datasheet's curves."""
+    code, found = search(setting)
+    searched = found[code]
+    lines = repeat(code) + conditions(setting.temp, setting.vdd, code)
+    for port in PORTS:
+        lines += drive(port) + [f"ac lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}", f"wrdata sweep_{port}.txt v(tx) v(ant) v(rx)"]
+    ngspice.run(circuit(setting, "sweep") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sweep")
+    check_repeat(setting, searched)
+    lines = repeat(code) + drive(None) + conditions(setting.temp, setting.vdd, code) + [
+        "set filetype=ascii", f"noise v(rx) vant lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g} 1", "setplot noise1",
+        "write sweep_noise.raw"]
+    params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
+    ngspice.run(circuit(setting, "noise sweep", params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder,
+                "sweep_noise")
+    check_repeat(setting, searched)
+    matrix = sparams.from_drives([port_table(setting.folder / f"sweep_{port}.txt", SWEEP[2]) for port in PORTS])
+    columns = ngspice.read_raw(setting.folder / "sweep_noise.raw")
+    if len(columns.get("inoise_spectrum", ())) != SWEEP[2]:
+        raise ngspice.SimulationError("the noise sweep did not cover its points")
+    figure = noise.figure_db(columns["inoise_spectrum"])
+    band = numpy.abs(numpy.linspace(*SWEEP) - CENTRE) <= 125e6 + 1
+    print_figures({"code": code, "s31_band_max_db": trim.worst(sparams.db(matrix[band, 2, 0])),
+                   "nf_band_max_db": trim.worst(figure[band])})
+
+
+def transient(setting, code, searched, name, params, stop, step, probes, build=circuit):
     lines = repeat(code) + conditions(setting.temp, setting.vdd, code)
     lines += [f"save {' '.join(probes)}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
               f"linearize {' '.join(probes)}", f"wrdata {name}.txt {' '.join(probes)}"]
-    ngspice.run(circuit(setting, name, params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, name)
+    ngspice.run(build(setting, name, params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, name)
     check_repeat(setting, searched)
     time, values = ngspice.read_table(setting.folder / f"{name}.txt", probes, complex_values=False)
     return time, values
@@ -230,11 +261,17 @@ def measure_tone(setting):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m aqc24.bench")
-    parser.add_argument("bench", choices=["sparam", "noise", "tone"])
+    parser.add_argument("bench", choices=["sparam", "noise", "tone", "sweep", "model", "model_loadpull",
+                                          "model_two_tone", "model_residual"])
     bench = parser.parse_args(arguments).bench
     setting = Setting()
+    from . import model_bench, records
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     try:
-        {"sparam": measure_sparam, "noise": measure_noise, "tone": measure_tone}[bench](setting)
+        {"sparam": measure_sparam, "noise": measure_noise, "tone": measure_tone, "sweep": measure_sweep,
+         "model": model_bench.measure_model, "model_loadpull": records.measure_loadpull,
+         "model_two_tone": records.measure_two_tone,
+         "model_residual": lambda setting: records.measure_residual(setting, seed)}[bench](setting)
     except (ngspice.SimulationError, ValueError) as error:
         print(f"aqc24.bench {bench}: {error}", file=sys.stderr)
         return 1

@@ -118,8 +118,11 @@ def read_raw(path):
     return {name: data[:, index] for index, (_, name) in enumerate(names)}
 
 
-def subckt_lines(netlist, subckt):
-    """The lines of one subcircuit's body, continuation lines joined, split into words."""
+def subckt_lines(netlist, subckt, header=False):
+    """The lines of one subcircuit's body, continuation lines joined, split into words.
+
+    With header, the .subckt line comes first.
+    """
     netlist = pathlib.Path(netlist)
     if not netlist.exists():
         raise SimulationError(f"{netlist} is missing")
@@ -137,6 +140,8 @@ def subckt_lines(netlist, subckt):
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = words[1].lower() == subckt.lower()
+            if inside and header:
+                body.append(words)
         elif keyword.startswith(".ends"):
             if inside:
                 return body

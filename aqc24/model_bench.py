@@ -2,7 +2,6 @@
 
 import json
 import math
-import pathlib
 import sys
 
 import numpy
@@ -25,7 +24,6 @@ DIVIDER_INPUT = (".xdivider.xl1.", ".xdivider.xrsh.", ".xdivider.xrbs.", ".xdivi
 DIVIDER_BRANCH = (".xdivider.xlr2.", ".xdivider.xlr3.", ".xdivider.xrbc.")
 CORE_DIVIDER_INPUT = ("b1", "e1")
 CORE_DIVIDER_BRANCH = ("na", "nb", "e2", "e3", "vbc")
-PASSIVE = (".xlneta.", ".xlnetb.", ".xbleedant.", ".xbleedrb.")
 
 
 def top_includes():
@@ -152,18 +150,14 @@ def noise_groups(setting):
         "divider": DIVIDER_INPUT + core_devices(setting, CORE_DIVIDER_INPUT),
         "divider_branch": DIVIDER_BRANCH + core_devices(setting, CORE_DIVIDER_BRANCH),
         "combiner": (".xcombiner.", ".xbias.") + core_devices(setting, combiner_nets),
-        "passive": PASSIVE + core_devices(setting, ("rb",)),
     }
 
 
-def noise_parts(columns):
-    devices = noise.device_totals({name[len("onoise_"):]: values for name, values in columns.items()
-                                   if name.startswith("onoise_") and name != "onoise_spectrum"})
-    return devices
-
-
 def transistor_noise(setting, code, searched):
-    """NF of the transistors at f0, and each group's output noise power at RX (V^2/Hz)."""
+    """NF of the transistors at f0, and each group's output noise power at RX (V^2/Hz).
+
+    The L-networks, rbal and the bleeds are left out: the model's own conductances make their noise.
+    """
     params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
     lines = bench.repeat(code) + bench.drive(None) + bench.conditions(setting.temp, setting.vdd, code) + [
         "set filetype=ascii", f"noise v(rx) vant lin 1 {bench.CENTRE:g} {bench.CENTRE:g} 1", "setplot noise1",
@@ -174,7 +168,9 @@ def transistor_noise(setting, code, searched):
     for needed in ("inoise_spectrum", "onoise_spectrum"):
         if needed not in columns:
             raise ngspice.SimulationError(f"the noise run wrote no {needed}")
-    devices = {name: float(values[0]) ** 2 for name, values in noise_parts(columns).items()}
+    parts = {name[len("onoise_"):]: values for name, values in columns.items()
+             if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = {name: float(values[0]) ** 2 for name, values in noise.device_totals(parts).items()}
     groups = noise_groups(setting)
     power = {group: 0.0 for group in groups}
     for name, value in devices.items():
@@ -183,8 +179,7 @@ def transistor_noise(setting, code, searched):
             raise ValueError(f"noise device {name} falls in groups {owners}")
         if owners:
             power[owners[0]] += value
-    total = float(columns["onoise_spectrum"][0]) ** 2
-    return float(noise.figure_db(columns["inoise_spectrum"])[0]), power, total
+    return float(noise.figure_db(columns["inoise_spectrum"])[0]), power
 
 
 def model_deck(setting, values, title, lines, params=()):
@@ -255,9 +250,9 @@ def build(setting):
     difference, combiner_ratio = combiner_compression(setting, code, searched, values)
     values["comb_vsat"] = model.fit_vsat(difference, combiner_ratio)
 
-    nf, power, total = transistor_noise(setting, code, searched)
+    nf, power = transistor_noise(setting, code, searched)
     built["values"] = fit_noise(setting, values, power)
-    built.update({"nf": nf, "noise_power": power, "noise_total": total,
+    built.update({"nf": nf, "noise_power": power,
                   "divider_compression_db": 20 * math.log10(ratio),
                   "combiner_compression_db": 20 * math.log10(combiner_ratio)})
     (setting.folder / "model_parameters.json").write_text(json.dumps(

@@ -254,3 +254,47 @@ names it holds.
 **The top level brought in the schematic core as well.** spice/aqc24.spice included core.spice, so
 every run defined ``core`` twice and ngspice kept the first (the extracted one) with a warning. The
 include is gone; the core comes from the netlist that signoff hands over, like every listed cell.
+
+Model
+-----
+
+The Verilog-A model (``models/aqc24.va``) is built by the model bench from block runs of the
+extracted core at each corner. Figures here come from ``signoff sim signoff/aqc24.toml model
+--corner`` with the six corners, and from the records of ``make model-records``.
+
+**Blocks cut apart missed S31 by 4.6 dB at fast_cold.** The first model came from the cut runs
+alone: each block's pins behind 0 V sources, each pin driven in turn, and each block's admittance
+solved from its own pins. The supply, the bias lines and the core's own wiring join the blocks past
+the cuts, and each block's admittance missed 3 to 4 % of its pin currents in the other blocks' runs.
+At typical the model read -28.6 dB against the transistors' -28.8 dB, but at fast_cold, where S31 is
+-38.9 dB, it read -34.3 dB, over the 3 dB of row model_s31. The bench now also injects a current
+into each of the six nodes (TX, NA, NB, RX, ANT and rb) for the whole circuit's admittance there.
+Every entry that one block alone holds comes from that, and the cut runs only split the admittance
+that NA and NB share among the divider, the combiner and the L-networks. The model is now within
+0.002 dB of the transistors at every corner.
+
+**The model ran away in a transient.** The combiner's input and the divider's input are inductive at
+24.125 GHz, and their imaginary parts written as ``ddt()`` terms are negative capacitances, which
+left NA with less than no capacitance. The first two-tone run stopped with "timestep too small" at
+the antenna after 66 ps. An inductive node admittance now acts on the node's integral (a lossy
+integrator whose leak is taken back out exactly at f0), so it behaves as a coil.
+
+**The transient model read 5 dB low at small signal.** The TX sweep gave -1.7 dB from TX to the
+antenna at -24 dBm against +3.1 dB in AC, and more gain at higher power. The trapezoidal rule rang at
+half the sample rate (386 GHz) on the ``ddt()`` terms, and the divider's tanh held the ringing as a
+0.3 V false tone at TX. The model's transients run with gear integration, and the TX sweep now
+starts at +3.0 dB. The integrators' leak was raised at the same time from 1e-4 to 0.05 of f0, so
+that a tone's start-up offset dies within a nanosecond; that alone did not cure the low gain.
+
+**The planted Cr fault hardly moved the branch gain magnitudes.** One Cr at a tenth of its value
+changes the divider's branch ratio by 0.61 dB but turns it by 24 degrees. The model's own row
+(model_branch_balance) therefore holds the vector difference of the two branch transconductances,
+-82 dB at every corner and -7.4 dB with the fault (``signoff sim`` of the model bench on a patched
+copy at typical), against a limit of -30 dB.
+
+**The load-pull check compared a pulled antenna with the search.** The transistor run at one angle
+of the circle repeats the trim search's code at 50 ohm first, to prove it sees the search's draw, and
+the shunt part that pulls the antenna was already in place, so the repeat read -10 dB against the
+search's -28.8 dB and failed. The shunt part is now set to no effect for the repeat and to its value
+afterwards. At an angle of 0 the load is real and needs no shunt part at all, which first gave an
+infinite inductor.

@@ -14,6 +14,10 @@
 `define NODE_ADMIT(re, im, v, phi, ind) ((re) * (v) + (1 - (ind)) * (im) / w0 * ddt(v) \
     - (ind) * (im) * ((1 + `LEAK * `LEAK) * (phi) - `LEAK * (v)))
 
+// A reverse transfer's ddt() would close a loop whose gain rises with frequency through the forward
+// ddt() terms, so reverse transfers always take the integral form.
+`define REVERSE(re, im, v, phi) `NODE_ADMIT(re, im, v, phi, 1)
+
 module aqc24_model(tx, ant, rx);
     inout tx, ant, rx;
     electrical tx, ant, rx;
@@ -124,7 +128,7 @@ module aqc24_model(tx, ant, rx);
         vtx = V(tx);
         drive = div_vsat * tanh(vtx / div_vsat) + V(divider_noise);
         I(tx) <+ `NODE_ADMIT(div_in_re, div_in_im, vtx, V(phi_tx), div_in_ind)
-            + `ADMIT(div_ra_re, div_ra_im, V(na)) + `ADMIT(div_rb_re, div_rb_im, V(nb));
+            + `REVERSE(div_ra_re, div_ra_im, V(na), V(phi_a)) + `REVERSE(div_rb_re, div_rb_im, V(nb), V(phi_b));
         I(na) <+ `ADMIT(div_ga_re, div_ga_im, drive) + `NODE_ADMIT(div_aa_re, div_aa_im, V(na), V(phi_a), div_out_ind)
             + `NODE_ADMIT(div_ab_re, div_ab_im, V(nb), V(phi_b), div_out_ind);
         I(nb) <+ `ADMIT(div_gb_re, div_gb_im, drive) + `NODE_ADMIT(div_ba_re, div_ba_im, V(na), V(phi_a), div_out_ind)
@@ -137,9 +141,9 @@ module aqc24_model(tx, ant, rx);
         vc = (V(na) + V(nb)) / 2;
         steer = comb_vsat * tanh(vd / comb_vsat) + V(combiner_noise);
         I(na) <+ `NODE_ADMIT(comb_aa_re, comb_aa_im, V(na), V(phi_a), comb_in_ind)
-            + `NODE_ADMIT(comb_ab_re, comb_ab_im, V(nb), V(phi_b), comb_in_ind) + `ADMIT(comb_ra_re, comb_ra_im, V(rx));
+            + `NODE_ADMIT(comb_ab_re, comb_ab_im, V(nb), V(phi_b), comb_in_ind) + `REVERSE(comb_ra_re, comb_ra_im, V(rx), V(phi_rx));
         I(nb) <+ `NODE_ADMIT(comb_ba_re, comb_ba_im, V(na), V(phi_a), comb_in_ind)
-            + `NODE_ADMIT(comb_bb_re, comb_bb_im, V(nb), V(phi_b), comb_in_ind) + `ADMIT(comb_rb_re, comb_rb_im, V(rx));
+            + `NODE_ADMIT(comb_bb_re, comb_bb_im, V(nb), V(phi_b), comb_in_ind) + `REVERSE(comb_rb_re, comb_rb_im, V(rx), V(phi_rx));
         I(rx) <+ `ADMIT(comb_gd_re, comb_gd_im, steer) + `ADMIT(comb_gc_re, comb_gc_im, vc)
             + `NODE_ADMIT(comb_out_re, comb_out_im, V(rx), V(phi_rx), comb_out_ind);
 

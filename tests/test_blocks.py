@@ -112,3 +112,54 @@ def test_a_pin_that_is_not_there_fails(tmp_path):
     path.write_text(TOP.replace("xlnetb rb nb vcc lnet", "xlnetb rb nbx vcc lnet"))
     with pytest.raises(ngspice.SimulationError, match="xlnetb"):
         blocks.cut_subckt(ngspice.subckt_lines(path, "top", header=True), "top", "top_cut")
+
+
+def placed(admittances, rbal):
+    """The blocks' admittances summed onto the six nodes."""
+    index = {node: blocks.NODES.index(node) for node in blocks.NODES}
+    total = numpy.zeros((6, 6), dtype=complex)
+    for block, pins in blocks.PINS.items():
+        place = [index[pin] for pin in pins]
+        total[numpy.ix_(place, place)] += admittances[block]
+    total[index["rb"], index["rb"]] += rbal
+    return total
+
+
+def some_blocks():
+    generator = numpy.random.default_rng(7)
+
+    def matrix(size):
+        return (generator.normal(size=(size, size)) + 1j * generator.normal(size=(size, size))) * 1e-2
+
+    return {"divider": matrix(3), "combiner": matrix(3), "lnet_a": matrix(2), "lnet_b": matrix(2)}, 0.02 + 0.003j
+
+
+def test_nodal_admittance_takes_the_ports_off():
+    admittances, rbal = some_blocks()
+    total = placed(admittances, rbal)
+    loaded = total.copy()
+    for node in blocks.PORT_NODES:
+        loaded[blocks.NODES.index(node), blocks.NODES.index(node)] += 1 / 50
+    impedance = numpy.linalg.inv(loaded)
+    assert blocks.nodal_admittance(impedance.T) == pytest.approx(total, abs=1e-12)
+
+
+def test_reconciled_blocks_add_up_to_the_circuit():
+    admittances, rbal = some_blocks()
+    total = placed(admittances, rbal)
+    total[0, 1] += 1e-3
+    total[1, 2] += 2e-3j
+    total[3, 2] -= 3e-3
+    total[5, 5] += 1e-4
+    found = blocks.reconcile(admittances, rbal, total)
+    assert placed(found, rbal) == pytest.approx(total, abs=1e-12)
+    assert found["divider"][1:, 1:] == pytest.approx(admittances["divider"][1:, 1:])
+    assert found["lnet_a"][1, 1] == pytest.approx(admittances["lnet_a"][1, 1])
+
+
+def test_coupling_that_no_block_holds_fails():
+    admittances, rbal = some_blocks()
+    total = placed(admittances, rbal)
+    total[0, 3] += 5e-3
+    with pytest.raises(ValueError, match="no block joins"):
+        blocks.reconcile(admittances, rbal, total)

@@ -262,10 +262,16 @@ def measure_residual(setting, seed):
         "hbt": (hbt["values"], hbt["rbal"]),
         "rbal": (dict(nominal["values"], **model.rbal(rbal["rbal"][3], bench.CENTRE)), rbal["rbal"]),
         "coil": (coiled(nominal["values"]), nominal["rbal"]),
+        "kit": (together["values"], together["rbal"]),
         "together": (coiled(together["values"]), together["rbal"]),
     }
     figures = {}
     for name, (values, table) in cases.items():
         figures[f"s31_{name}_db"], figures[f"code_{name}"] = best_model_s31(setting, values, table, name)
+
+    # the same sample's transistors, every family drawn and no coil spread, against case kit
+    transistors = {code: float(sparams.db(value)) for code, value in together["s31_codes"].items()}
+    figures["code_transistors"] = trim.best_code(transistors)
+    figures["s31_transistors_db"] = transistors[figures["code_transistors"]]
     figures["coil_a_pct"], figures["coil_b_pct"] = 100 * draw[0], 100 * draw[1]
     bench.print_figures(figures)

@@ -286,6 +286,14 @@ half the sample rate (386 GHz) on the ``ddt()`` terms, and the divider's tanh he
 starts at +3.0 dB. The integrators' leak was raised at the same time from 1e-4 to 0.05 of f0, so
 that a tone's start-up offset dies within a nanosecond; that alone did not cure the low gain.
 
+**The slow corners' transients stopped at once.** With the fix above, the TX sweep ran at tt and
+the fast corners but stopped at slow_hot and slow_cold after 0.05 ps with "timestep too small" at
+TX. TX has no capacitance of its own in the model, and the divider's reverse transfer, a ``ddt()`` of
+NA, closed a loop through the forward ``ddt()`` of the branch gains whose gain rises with frequency.
+With the reverse transfers set to zero the run went through. Every reverse transfer (the divider's
+to TX, the combiner's from RX) now takes the integral form, which falls with frequency, and the
+forward gains keep their ``ddt()`` parts.
+
 **The planted Cr fault hardly moved the branch gain magnitudes.** One Cr at a tenth of its value
 changes the divider's branch ratio by 0.61 dB but turns it by 24 degrees. The model's own row
 (model_branch_balance) therefore holds the vector difference of the two branch transconductances,

@@ -56,9 +56,11 @@ locked limits it includes; a record is a bench that no row judges, run by ``make
      - A model built from one combiner run, with fixed node voltages, reads 8 dB low and cannot do
        load-pull or the rbal split.
      - serious
-     - The model is built on the two nodes, and the combiner comes from two runs solved as a 2 x 2
-       system.
-     - Row model_s31. The model is not built yet, so the row is pending.
+     - The model is built on the two nodes. Each block's pins are cut apart and driven in turn (the
+       combiner from NA and from NB, solved together), and a current into each of the six nodes
+       gives the whole circuit's admittance, so that no path outside the cuts is lost.
+     - Row model_s31 at every corner (0.002 dB or less); the load-pull record, with one angle of the
+       circle run on the transistors at each corner.
    * - R7
      - The trim codes are not equal steps, and none sits at 50 ohm.
      - minor

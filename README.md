@@ -21,7 +21,12 @@ rbal, bias) are xschem schematics in `xschem/`; the blocks above them and the to
 `spice/`. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The core, which
 holds the HBTs of div_hbt and comb_hbt and the rbal array, is drawn as one cell in Magic, and every
 row of the sign-off runs on its extracted netlist. The bias block is not drawn and runs from its
-schematic. There is no Verilog-A model yet.
+schematic. A Verilog-A model of the three ports, built on the two nodes, is compiled with OpenVAF
+and fitted at every corner from block runs of the transistors. There is no logic in aqc24: the trim
+pins are static levels from the host, so there is no logic testbench, reset test or OpenROAD flow.
+
+The datasheet, `doc/datasheet.rst`, gives the pins and their levels, the figures at typical and at
+the worst corner, the trim procedure, the model and its records, and the main curves.
 
 The bias block mirrors IREF into scaled replicas of Q1 and of one pair side. Both replica mirrors
 run from a copy of IREF scaled by an rsil over an rppd resistor, which rises about 3000 ppm/K, so the
@@ -52,8 +57,8 @@ each as "met on the schematic" (the bias block has no layout). The figures below
 `signoff run signoff/aqc24.toml`, the run that `make check` makes; `make records` keeps its whole
 table, with the commit it ran on, in `doc/records/signoff_run.md`. The tt column is the typical
 corner (tt, 2.5 V, 27 °C) and the last column the worst of the six corners (the five of the
-specification and the crossing rc_fast_hbt_slow, fast passives with slow HBTs at 27 °C). Nothing
-here comes from a model.
+specification and the crossing rc_fast_hbt_slow, fast passives with slow HBTs at 27 °C). Every
+figure comes from the transistors except the last two rows', which come from the model fitted to them.
 
 | Figure | Limit | tt | Worst of six corners |
 |---|---|---|---|
@@ -76,9 +81,10 @@ here comes from a model.
 | Least DC HBT Vce (own row) | ≥ 0.5 V | 0.79 V | 0.58 V (slow_hot) |
 | Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.09 % (slow_cold) |
 | Phase margin of the bias replica loops (own row) | ≥ 45° | 84° | 83° (fast_cold) |
+| Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -82 dB | -81 dB (rc_fast_hbt_slow) |
+| Model S31 against the transistors' at the chosen code | ≤ 3 dB | 0.001 dB | 0.002 dB (fast_cold) |
 
-The model agreement row (model_s31) has no model to judge yet, and it is the one item that keeps the
-run at SIGNOFF OPEN. The stretch rows are printed only: NF ≤ 9 dB is met at every corner (7.9 dB at
+The stretch rows are printed only: NF ≤ 9 dB is met at every corner (7.9 dB at
 worst), and S31 ≤ -35 dB at typical is not (-28.8 dB).
 
 Small-signal S21·S32 (sparam.s21s32_db) runs from +6.6 dB at slow_hot to +11.9 dB at fast_cold. One
@@ -137,7 +143,9 @@ Three commands do the work:
   `signoff run signoff/aqc24_core.toml`.
 
 `make layout` draws the core into `build/layout/core.gds` (the default build does too), and
-`make layout-png` plots it into `doc/core_layout.png`.
+`make layout-png` plots it into `doc/core_layout.png`. `make model` compiles the Verilog-A model into
+`build/model/aqc24.osdi` (the default build does too), which the configuration loads into every
+simulation.
 
 `make records` writes the records that no row judges into `doc/records/`, each headed by the
 command that made it: rbal's admittance at each code and corner with the drift of each frozen code
@@ -145,12 +153,14 @@ from -20 to 85 °C, the combiner alone at the TX tone's node swing, the balun's 
 DC benches at every corner with each HBT's Vce and rbal's share of the output noise, S31 half a step
 from each corner's code, the bias loops, and the table of the last `signoff run` (run `make check`
 first). `make crossings` runs the benches once at the crossings of the ranges, outside CI, into
-`doc/records/crossings.txt`.
+`doc/records/crossings.txt`. `make model-records` writes the records on the model (load-pull over a
+2:1 VSWR circle, two-tone linearity, and the split of the residual S31 under mismatch), and
+`make plots` then draws the datasheet's curves into `doc/`.
 
 ## Tools
 
-The build needs ngspice 45, xschem, Magic 8.3, KLayout 0.30, Netgen, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 with the packages in `requirements.txt` (installed into `build/venv` by make),
+The build needs ngspice 45, xschem, Magic 8.3, KLayout 0.30, Netgen, OpenVAF, the IHP SG13G2 kit
+under `PDK_ROOT`, Python 3 with the packages in `requirements.txt` (installed into `build/venv` by make),
 and **signoff**, the project's sign-off command, which runs the benches at every corner, extracts
 the drawn core and checks its DRC and LVS, and holds each figure to the specification's limits.
 The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -163,8 +173,9 @@ means that everything that failed is listed in `signoff/pending`.
 | `xschem/` | leaf cells |
 | `spice/` | divider, combiner, lnet, top level, coil and balun models |
 | `layout/` | the core's Magic script, its kit PCells (KLayout) and the plot script |
+| `models/` | the Verilog-A model of the three ports |
 | `benches/` | ngspice decks and the fixture that puts the IP on its ports |
-| `aqc24/` | product code: S-parameters, µ, noise figure, tone power, trim search, command benches |
+| `aqc24/` | product code: S-parameters, µ, noise figure, tone power, trim search, block admittances and the model's parameters, command benches and records |
 | `tests/` | pytest cases (`tests/cases/`), planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configurations (the whole IP, the drawn core, the crossings), the locked limits, the pending list |
-| `doc/` | design review, design notes, records |
+| `doc/` | datasheet and its plot script, design review, design notes, records |

@@ -101,7 +101,7 @@ def branch_phase_deg(values):
 
 # the model's noise sources by name, and the trial densities that fit_noise scales
 NOISE_SOURCES = ("divider", "divider_a", "divider_b", "combiner")
-UNIT_NOISE = {"div_vn": 1e-18, "div_in_a": 1e-24, "div_in_b": 1e-24, "comb_vn": 1e-18}
+UNIT_NOISE = {"div_noise_v": 1e-18, "div_noise_a": 1e-24, "div_noise_b": 1e-24, "comb_noise_v": 1e-18}
 
 # the three ports on 50 ohm, with the fixture's source names so that the same drives serve
 PORTS_DECK = (

@@ -219,10 +219,10 @@ def fit_noise(setting, values, power):
     trial = dict(values, **model.UNIT_NOISE)
     _, unit = model_noise(setting, trial, "noise_unit")
     fitted = dict(values)
-    fitted["div_vn"] = model.UNIT_NOISE["div_vn"] * power["divider"] / unit["divider"]
+    fitted["div_noise_v"] = model.UNIT_NOISE["div_noise_v"] * power["divider"] / unit["divider"]
     branch = unit["divider_a"] + unit["divider_b"]
-    fitted["div_in_a"] = fitted["div_in_b"] = model.UNIT_NOISE["div_in_a"] * power["divider_branch"] / branch
-    fitted["comb_vn"] = model.UNIT_NOISE["comb_vn"] * power["combiner"] / unit["combiner"]
+    fitted["div_noise_a"] = fitted["div_noise_b"] = model.UNIT_NOISE["div_noise_a"] * power["divider_branch"] / branch
+    fitted["comb_noise_v"] = model.UNIT_NOISE["comb_noise_v"] * power["combiner"] / unit["combiner"]
     return fitted
 
 

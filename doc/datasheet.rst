@@ -36,8 +36,8 @@ Pin        Use and levels
 ========== ======================================================================================
 tx         TX input, 50 Ω, AC coupled (2 kΩ to ground at DC). -6 dBm is the rated tone
 ant        antenna, 50 Ω, AC coupled (2 kΩ to ground at DC)
-rx         RX output, 50 Ω, from the balun secondary, AC coupled
-vcc        supply, 2.375 to 2.625 V, 15 to 18 mA
+rx         RX output, 50 Ω, from the balun secondary, which ties it to ground at DC
+vcc        supply, 2.375 to 2.625 V, 12.9 to 18.0 mA over the corners (15.1 mA at typical)
 gnd        ground
 iref       100 µA into the pin from the host. The pin sits at 1.42 to 1.69 V over the corners
            (1.57 V at typical), so the source must comply up to 1.7 V, which leaves it 0.69 V
@@ -45,6 +45,9 @@ iref       100 µA into the pin from the host. The pin sits at 1.42 to 1.69 V ov
 trim0..2   static trim code of rbal, trim2 the MSB. Each pin is 0 V or vcc (a switch gate behind
            20 kΩ, no DC current). The code must not change while the part is in use
 ========== ======================================================================================
+
+The supply current and the IREF pin's voltage come from the dcop bench at every corner and at
+2.625 V (``doc/records/noise_and_vce.txt``, extracted core with the bias block's schematic).
 
 Characteristics
 ---------------
@@ -72,7 +75,7 @@ Echo gain, -40 dBm under the TX tone        ≥ 3 dB        5.9 dB          3.4 
 DC power                                    ≤ 70 mW       37.8 mW         (typical only)
 Largest DC HBT Vce at 2.625 V               ≤ 1.6 V       1.37 V          1.42 V (rc_fast_hbt_slow)
 Supply current overshoot, +10 % IREF step   ≤ 10 %        0.00 %          0.09 % (slow_cold)
-Model S31 against the transistors           ≤ 3 dB        0.001 dB        0.002 dB (fast_cold)
+Model S31 against the transistors           ≤ 3 dB        0.001 dB        0.001 dB (fast_cold)
 =========================================== ============= =============== ==========================
 
 The stretch targets are printed only: NF ≤ 9 dB holds at every corner, and S31 ≤ -35 dB at typical
@@ -212,7 +215,29 @@ combiner's tanh is fitted at a -15 dBm echo, where it compresses by 0.1 to 0.3 d
 is the less certain of the two. The model's compression is odd-order only and it has no harmonics,
 so it gives no figure for the tone's second and third harmonics at the antenna.
 
-RESIDUAL_TABLE
+**Residual split** (``make model-records``, ``model_residual.txt``). S31 of the model at typical over
+20 seeded mismatch samples, each at its own best code, with one source of spread at a time. The
+bench takes the sample's header and turns every other library's mismatch off, so each case draws
+its devices afresh: the cases are separate samples of each spread, not one sample taken apart. The
+coil spread is 2 % (one sigma) of L on each L-network's coil, drawn from the sample's seed; the
+matched coils inside the divider and the combiner are part of the block runs and are not spread.
+
+========================================================= ========== ========== ========
+Spread                                                    Worst      Best       Sigma
+========================================================= ========== ========== ========
+none (the code step alone)                                -28.8 dB   -28.8 dB   0
+HBT mismatch alone                                        -20.3 dB   -31.0 dB   2.8 dB
+rbal against the antenna (rbal's resistors and switches)  -28.5 dB   -33.0 dB   1.3 dB
+coils alone, 2 %                                          -19.5 dB   -30.6 dB   3.0 dB
+every library's mismatch (the specification's row)        -24.2 dB   -33.4 dB   2.7 dB
+every library's mismatch and the coils                    -19.6 dB   -33.2 dB   3.4 dB
+========================================================= ========== ========== ========
+
+With every library's mismatch the model gives the transistors' own S31 in every sample (-24.2 dB
+worst for both). A 2 % spread of the L-network coils costs as much as the HBTs' area mismatch,
+because each coil tunes its node against the node's capacitance. With both, the worst of 20 falls
+just past -20 dB, so the L-network coils must match to better than 2 % for the mismatch row to keep
+its margin.
 
 Curves
 ------

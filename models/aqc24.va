@@ -29,45 +29,27 @@ module aqc24_model(tx, ant, rx);
     parameter real f0 = 24.125e9;
 
     // divider: TX input, the two branch transconductances, outputs on NA and NB, reverse to TX
-    parameter real div_in_re = 0;
-    parameter real div_in_im = 0;
-    parameter real div_ga_re = 0;
-    parameter real div_ga_im = 0;
-    parameter real div_gb_re = 0;
-    parameter real div_gb_im = 0;
-    parameter real div_aa_re = 0;
-    parameter real div_aa_im = 0;
-    parameter real div_ab_re = 0;
-    parameter real div_ab_im = 0;
-    parameter real div_ba_re = 0;
-    parameter real div_ba_im = 0;
-    parameter real div_bb_re = 0;
-    parameter real div_bb_im = 0;
-    parameter real div_ra_re = 0;
-    parameter real div_ra_im = 0;
-    parameter real div_rb_re = 0;
-    parameter real div_rb_im = 0;
+    parameter real div_in_re = 0, div_in_im = 0;
+    parameter real div_ga_re = 0, div_ga_im = 0;
+    parameter real div_gb_re = 0, div_gb_im = 0;
+    parameter real div_aa_re = 0, div_aa_im = 0;
+    parameter real div_ab_re = 0, div_ab_im = 0;
+    parameter real div_ba_re = 0, div_ba_im = 0;
+    parameter real div_bb_re = 0, div_bb_im = 0;
+    parameter real div_ra_re = 0, div_ra_im = 0;
+    parameter real div_rb_re = 0, div_rb_im = 0;
     parameter real div_vsat = 1e3 from (0:inf);
 
     // combiner: 2x2 input on NA and NB, differential and common-mode transfers to RX, output, reverse
-    parameter real comb_aa_re = 0;
-    parameter real comb_aa_im = 0;
-    parameter real comb_ab_re = 0;
-    parameter real comb_ab_im = 0;
-    parameter real comb_ba_re = 0;
-    parameter real comb_ba_im = 0;
-    parameter real comb_bb_re = 0;
-    parameter real comb_bb_im = 0;
-    parameter real comb_gd_re = 0;
-    parameter real comb_gd_im = 0;
-    parameter real comb_gc_re = 0;
-    parameter real comb_gc_im = 0;
-    parameter real comb_out_re = 0;
-    parameter real comb_out_im = 0;
-    parameter real comb_ra_re = 0;
-    parameter real comb_ra_im = 0;
-    parameter real comb_rb_re = 0;
-    parameter real comb_rb_im = 0;
+    parameter real comb_aa_re = 0, comb_aa_im = 0;
+    parameter real comb_ab_re = 0, comb_ab_im = 0;
+    parameter real comb_ba_re = 0, comb_ba_im = 0;
+    parameter real comb_bb_re = 0, comb_bb_im = 0;
+    parameter real comb_gd_re = 0, comb_gd_im = 0;
+    parameter real comb_gc_re = 0, comb_gc_im = 0;
+    parameter real comb_out_re = 0, comb_out_im = 0;
+    parameter real comb_ra_re = 0, comb_ra_im = 0;
+    parameter real comb_rb_re = 0, comb_rb_im = 0;
     parameter real comb_vsat = 1e3 from (0:inf);
 
     // L-networks: series C with its loss, shunt L with its loss at the node, shunt C at the outer pin
@@ -89,10 +71,10 @@ module aqc24_model(tx, ant, rx);
     parameter real rbal_c = 0;
 
     // white noise: divider input (reaches both nodes as the tone does), each cascode, combiner input (V^2/Hz, A^2/Hz)
-    parameter real div_vn = 0 from [0:inf);
-    parameter real div_in_a = 0 from [0:inf);
-    parameter real div_in_b = 0 from [0:inf);
-    parameter real comb_vn = 0 from [0:inf);
+    parameter real div_noise_v = 0 from [0:inf);
+    parameter real div_noise_a = 0 from [0:inf);
+    parameter real div_noise_b = 0 from [0:inf);
+    parameter real comb_noise_v = 0 from [0:inf);
 
     real w0, kt4, vtx, vd, vc, drive, steer;
     real div_in_ind, div_out_ind, comb_in_ind, comb_out_ind;
@@ -120,9 +102,9 @@ module aqc24_model(tx, ant, rx);
 
         // noise nodes across 1 ohm, so that V is the source's own density
         I(divider_noise) <+ V(divider_noise);
-        I(divider_noise) <+ white_noise(div_vn, "divider");
+        I(divider_noise) <+ white_noise(div_noise_v, "divider");
         I(combiner_noise) <+ V(combiner_noise);
-        I(combiner_noise) <+ white_noise(comb_vn, "combiner");
+        I(combiner_noise) <+ white_noise(comb_noise_v, "combiner");
 
         // divider: Q1 compresses the drive before the split, so one tanh serves both branches
         vtx = V(tx);
@@ -133,8 +115,8 @@ module aqc24_model(tx, ant, rx);
             + `NODE_ADMIT(div_ab_re, div_ab_im, V(nb), V(phi_b), div_out_ind);
         I(nb) <+ `ADMIT(div_gb_re, div_gb_im, drive) + `NODE_ADMIT(div_ba_re, div_ba_im, V(na), V(phi_a), div_out_ind)
             + `NODE_ADMIT(div_bb_re, div_bb_im, V(nb), V(phi_b), div_out_ind);
-        I(na) <+ white_noise(div_in_a, "divider_a");
-        I(nb) <+ white_noise(div_in_b, "divider_b");
+        I(na) <+ white_noise(div_noise_a, "divider_a");
+        I(nb) <+ white_noise(div_noise_b, "divider_b");
 
         // combiner: the pair compresses the difference; the common mode only leaks
         vd = V(na) - V(nb);

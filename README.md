@@ -82,9 +82,12 @@ figure comes from the transistors except the last two rows', which come from the
 | Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.09 % (slow_cold) |
 | Phase margin of the bias replica loops (own row) | ≥ 45° | 84° | 83° (fast_cold) |
 | Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -82 dB | -81 dB (rc_fast_hbt_slow) |
-| Model S31 against the transistors' at the chosen code | ≤ 3 dB | 0.001 dB | 0.002 dB (fast_cold) |
+| Model S31 against the transistors' at the chosen code | ≤ 3 dB | 0.001 dB | 0.001 dB (fast_cold) |
 
-The stretch rows are printed only: NF ≤ 9 dB is met at every corner (7.9 dB at
+Both configurations end in SIGNOFF PASS. Three slips are planted as patches on a copy and each is
+caught: the tail coil's value written 1.2p for 1.2n fails S22, and one divider Cr at a
+tenth of its value fails the TX isolation and, through the model's divider gains, its own row
+model_branch_balance. The stretch rows are printed only: NF ≤ 9 dB is met at every corner (7.9 dB at
 worst), and S31 ≤ -35 dB at typical is not (-28.8 dB).
 
 Small-signal S21·S32 (sparam.s21s32_db) runs from +6.6 dB at slow_hot to +11.9 dB at fast_cold. One

@@ -1,4 +1,4 @@
-# the table of the last run of: signoff run signoff/aqc24.toml (commit 41c6285, in a clean clone by .ci/run)
+# the table of the last run of: signoff run signoff/aqc24.toml (commit 3d9f45c)
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TX-to-RX isolation S31 at 24.125 GHz, at the corner's trim code (chosen at 27 C and 2.5 V) | at most -25 | -27.912 | dB | slow_cold | -38.916 | -27.912 | met on the schematic |
@@ -17,7 +17,7 @@
 | DC power from the supply, taken at the end of a power-up transient | at most 70 | 37.801 | mW | tt | 37.801 | 37.801 | met on the schematic |
 | largest DC collector-emitter voltage of any HBT, at 2.625 V | at most 1.6 | 1.4243 | V | rc_fast_hbt_slow vdd=2.625 | 1.3368 | 1.4243 | met on the schematic |
 | beta-helper bias loop: overshoot of the supply current after a 10% step of the reference current | at most 10 | 0.088191 | % | slow_cold | 1.3148e-07 | 0.088191 | met on the schematic |
-| \|S31 of the Verilog-A model - S31 of the transistors\| at the chosen code, 24.125 GHz | at most 3 |  | dB |  |  |  | not measured |
+| \|S31 of the Verilog-A model - S31 of the transistors\| at the chosen code, 24.125 GHz | at most 3 | 0.0010844 | dB | fast_cold | 0.00031619 | 0.0010844 | met on the schematic |
 | conduction angle of Q1 at the -6 dBm TX tone: the clipped sine's angle whose fundamental over mean matches Q1's collector current above its least value (last 100 cycles) | at least 200, at most 280 | 263.55 | deg | slow_hot | 226.92 | 263.55 | met on the schematic |
 | least mu of every port pair with the third port on each of 73 sampled reflections (the centre and 24 angles at \|gamma\| of 0.5, 0.9 and 1), 10 MHz to 60 GHz | at least 1 | 1.0461 |  | slow_hot | 1.0461 | 1.0569 | met on the schematic |
 | largest \|S11\| (linear) from 10 MHz to 60 GHz, below 1 so that the TX port shows no negative resistance | at most 0.999 | 0.95598 |  | slow_hot | 0.94605 | 0.95598 | met on the schematic |
@@ -26,3 +26,4 @@
 | largest peak collector-emitter voltage of any HBT over the last 100 cycles of the -6 dBm TX tone, against the model's 1.6 V | at most 1.6 | 1.5594 | V | fast_hot | 1.3288 | 1.5594 | met on the schematic |
 | least DC collector-emitter voltage of any HBT, bias block included | at least 0.5 | 0.58313 | V | slow_hot | 0.58313 | 0.82952 | met on the schematic |
 | least phase margin of the two bias replica loops (Q1 and pair), each opened at its sense pin | at least 45 | 83.379 | deg | fast_cold | 83.379 | 87.521 | met on the schematic |
+| vector difference of the model's two divider transconductances over their mean, \|gA - gB\| / \|(gA + gB)/2\|, from the block runs at the corner | at most -30 | -81.394 | dB | rc_fast_hbt_slow | -82.961 | -81.394 | met on the schematic |

@@ -31,7 +31,7 @@ def load(gamma, omega):
     return 1 / admittance.real, admittance.imag / omega
 
 
-def pull_lines(gamma, reference="0"):
+def pull_lines(gamma):
     """The antenna resistor and one shunt part that put reflection gamma on the antenna.
 
     Returns the resistance, the element line, and alter lines that leave the part with no effect
@@ -42,10 +42,10 @@ def pull_lines(gamma, reference="0"):
     if abs(capacitance) < 1e-18:
         return resistance, "* the load is real", [], []
     if capacitance > 0:
-        return resistance, f"cpull ant {reference} {capacitance:.6g}", ["alter cpull = 1e-24"], \
+        return resistance, f"cpull ant 0 {capacitance:.6g}", ["alter cpull = 1e-24"], \
             [f"alter cpull = {capacitance:.6g}"]
     inductance = -1 / (omega * omega * capacitance)
-    return resistance, f"lpull ant {reference} {inductance:.6g}", ["alter lpull = 1e6"], [f"alter lpull = {inductance:.6g}"]
+    return resistance, f"lpull ant 0 {inductance:.6g}", ["alter lpull = 1e6"], [f"alter lpull = {inductance:.6g}"]
 
 
 def model_s31_on(setting, values, gamma, name):

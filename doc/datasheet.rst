@@ -145,8 +145,8 @@ compiles (``make model`` writes ``build/model/aqc24.osdi``). It is built on the 
 
 Complex gains at 24.125 GHz are a real part plus a ``ddt()`` part. Inductive node admittances and the
 reverse transfers act on the node's integral instead (exact at 24.125 GHz), so that the model is
-stable in a transient. Transients of the model
-must use gear integration, because the trapezoidal rule rings on the ``ddt()`` terms.
+stable in a transient. Transients of the model must use gear integration, because the trapezoidal
+rule rings on the ``ddt()`` terms.
 
 The model bench (``signoff sim signoff/aqc24.toml model --corner NAME``) makes every parameter from
 runs of the transistors at that corner: each block's pins are cut apart by 0 V sources and driven

@@ -139,7 +139,7 @@ extracted core (design notes, Corners).
 
 Three commands do the work:
 
-- `make test` runs the product code's tests (pytest), which need ngspice but not the kit.
+- `make test` runs the product code's tests (pytest), which need ngspice and OpenVAF but not the kit.
 - `make sim` runs the whole circuit at the typical corner, the 20 mismatch samples of S31 included,
   and prints each row once.
 - `make check` runs the tests, then `signoff run signoff/aqc24.toml` and

@@ -143,23 +143,37 @@ def measure_sparam(setting):
                    "s31_next_db": float(sparams.db(beside)), "s31_half_step_db": trim.half_step_db(chosen, beside)})
 
 
-def measure_noise(setting):
-    code, found = search(setting)
-    searched = found[code]
+def noise_run(setting, code, searched, name, points, start, stop, build=circuit):
+    """.noise of RX against the antenna's source at the chosen code, from start to stop, read back from NAME.raw.
+
+    The spectra must be there at every point, so a cut run fails.
+    """
     params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
     lines = repeat(code) + drive(None) + conditions(setting.temp, setting.vdd, code) + [
-        "set filetype=ascii", f"noise v(rx) vant lin 3 {BAND[0]:g} {BAND[-1]:g} 1", "setplot noise1", "write noise.raw"]
-    ngspice.run(circuit(setting, "noise", params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "noise")
+        "set filetype=ascii", f"noise v(rx) vant lin {points} {start:g} {stop:g} 1", "setplot noise1",
+        f"write {name}.raw"]
+    ngspice.run(build(setting, name, params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, name)
     check_repeat(setting, searched)
-    columns = ngspice.read_raw(setting.folder / "noise.raw")
+    columns = ngspice.read_raw(setting.folder / f"{name}.raw")
     for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if needed not in columns:
-            raise ngspice.SimulationError(f"the noise run wrote no {needed}")
-    if len(columns["frequency"]) != len(BAND):
-        raise ngspice.SimulationError("the noise run did not cover the band's three points")
+            raise ngspice.SimulationError(f"the {name} run wrote no {needed}")
+    if len(columns["frequency"]) != points:
+        raise ngspice.SimulationError(f"the {name} run did not cover its {points} points")
+    return columns
+
+
+def device_noise(columns):
+    """Each device's output noise density from a noise run's vectors, without the parts listed beside it."""
+    return noise.device_totals({name[len("onoise_"):]: values for name, values in columns.items()
+                                if name.startswith("onoise_") and name != "onoise_spectrum"})
+
+
+def measure_noise(setting):
+    code, found = search(setting)
+    columns = noise_run(setting, code, found[code], "noise", len(BAND), BAND[0], BAND[-1])
     figure = noise.figure_db(columns["inoise_spectrum"])
-    devices = noise.device_totals({name[len("onoise_"):]: values for name, values in columns.items()
-                                   if name.startswith("onoise_") and name != "onoise_spectrum"})
+    devices = device_noise(columns)
     middle = BAND.index(CENTRE)
     rbal_devices = ngspice.subckt_instances(setting.netlist, "core", ("rb", "xrbal"))
     rbal = noise.share({name: values[middle] for name, values in devices.items()}, columns["onoise_spectrum"][middle],
@@ -179,17 +193,8 @@ def measure_sweep(setting):
         lines += drive(port) + [f"ac lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}", f"wrdata sweep_{port}.txt v(tx) v(ant) v(rx)"]
     ngspice.run(circuit(setting, "sweep") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sweep")
     check_repeat(setting, searched)
-    lines = repeat(code) + drive(None) + conditions(setting.temp, setting.vdd, code) + [
-        "set filetype=ascii", f"noise v(rx) vant lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g} 1", "setplot noise1",
-        "write sweep_noise.raw"]
-    params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
-    ngspice.run(circuit(setting, "noise sweep", params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder,
-                "sweep_noise")
-    check_repeat(setting, searched)
+    columns = noise_run(setting, code, searched, "sweep_noise", SWEEP[2], SWEEP[0], SWEEP[1])
     matrix = sparams.from_drives([port_table(setting.folder / f"sweep_{port}.txt", SWEEP[2]) for port in PORTS])
-    columns = ngspice.read_raw(setting.folder / "sweep_noise.raw")
-    if len(columns.get("inoise_spectrum", ())) != SWEEP[2]:
-        raise ngspice.SimulationError("the noise sweep did not cover its points")
     figure = noise.figure_db(columns["inoise_spectrum"])
     band = numpy.abs(numpy.linspace(*SWEEP) - CENTRE) <= 125e6 + 1
     print_figures({"code": code, "s31_band_max_db": trim.worst(sparams.db(matrix[band, 2, 0])),

@@ -33,8 +33,7 @@ LEAK_LIMIT = 0.1
 
 
 def cut_net(label):
-    net, instance = CUTS[label]
-    return f"{net}_{label}"
+    return f"{CUTS[label][0]}_{label}"
 
 
 def source(label):

@@ -81,21 +81,18 @@ def model_card(name, values):
 
 def branch_error_db(values):
     """|gA - gB| over their mean, in dB: the vector error between the divider's two branches."""
-    ga = complex(values["div_ga_re"], values["div_ga_im"])
-    gb = complex(values["div_gb_re"], values["div_gb_im"])
+    ga, gb = value(values, "div_ga"), value(values, "div_gb")
     return 20 * math.log10(abs(ga - gb) / abs((ga + gb) / 2))
 
 
 def branch_imbalance_db(values):
     """|gA / gB| of the divider in dB, as a magnitude."""
-    ga = complex(values["div_ga_re"], values["div_ga_im"])
-    gb = complex(values["div_gb_re"], values["div_gb_im"])
+    ga, gb = value(values, "div_ga"), value(values, "div_gb")
     return abs(20 * math.log10(abs(ga) / abs(gb)))
 
 
 def branch_phase_deg(values):
-    ga = complex(values["div_ga_re"], values["div_ga_im"])
-    gb = complex(values["div_gb_re"], values["div_gb_im"])
+    ga, gb = value(values, "div_ga"), value(values, "div_gb")
     return abs(math.degrees(numpy.angle(ga / gb)))
 
 

@@ -158,19 +158,8 @@ def transistor_noise(setting, code, searched):
 
     The L-networks, rbal and the bleeds are left out: the model's own conductances make their noise.
     """
-    params = [("t0_offset", f"{noise.source_offset(setting.temp):.6g}"), ("rx_noisy", 0)]
-    lines = bench.repeat(code) + bench.drive(None) + bench.conditions(setting.temp, setting.vdd, code) + [
-        "set filetype=ascii", f"noise v(rx) vant lin 1 {bench.CENTRE:g} {bench.CENTRE:g} 1", "setplot noise1",
-        "write noise.raw"]
-    ngspice.run(cut_circuit(setting, "noise", params) + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "noise")
-    bench.check_repeat(setting, searched)
-    columns = ngspice.read_raw(setting.folder / "noise.raw")
-    for needed in ("inoise_spectrum", "onoise_spectrum"):
-        if needed not in columns:
-            raise ngspice.SimulationError(f"the noise run wrote no {needed}")
-    parts = {name[len("onoise_"):]: values for name, values in columns.items()
-             if name.startswith("onoise_") and name != "onoise_spectrum"}
-    devices = {name: float(values[0]) ** 2 for name, values in noise.device_totals(parts).items()}
+    columns = bench.noise_run(setting, code, searched, "noise", 1, bench.CENTRE, bench.CENTRE, cut_circuit)
+    devices = {name: float(values[0]) ** 2 for name, values in bench.device_noise(columns).items()}
     groups = noise_groups(setting)
     power = {group: 0.0 for group in groups}
     for name, value in devices.items():
@@ -197,6 +186,18 @@ def model_sparams(setting, values, name):
     ngspice.run(model_deck(setting, values, "S-parameters", lines), setting.folder, name)
     return sparams.from_drives([[ngspice.read_table(setting.folder / f"{name}_{port}.txt", ports, rows=1)[1][probe]
                                  for probe in ports] for port in PORT_NETS])[0]
+
+
+def model_s31_by_code(setting, values, rbal_codes, name):
+    """The model's complex S31 at every code, with rbal from the table of each code."""
+    ports = [f"v({port})" for port in PORT_NETS]
+    found = {}
+    for code in trim.CODES:
+        at_code = dict(values, **model.rbal(rbal_codes[code], bench.CENTRE))
+        run = f"{name}_code{code}"
+        ngspice.run(model_deck(setting, at_code, "S31", bench.drive("tx") + at_centre(run, ports)), setting.folder, run)
+        found[code] = complex(ngspice.read_table(setting.folder / f"{run}.txt", ports, rows=1)[1]["v(rx)"][0])
+    return found
 
 
 def model_noise(setting, values, name):
@@ -266,10 +267,7 @@ def measure_model(setting):
     code, values, transistors = built["code"], built["values"], built["transistors"]
     fitted = model_sparams(setting, values, "model")
     nf_model, _ = model_noise(setting, values, "noise_model")
-    codes = {}
-    for other in trim.CODES:
-        at_code = dict(values, **model.rbal(built["rbal"][other], bench.CENTRE))
-        codes[other] = model_sparams(setting, at_code, f"model_code{other}")[2, 0]
+    codes = model_s31_by_code(setting, values, built["rbal"], "model")
     print("S31 by code, model against transistors: " + ", ".join(
         f"{other}: {sparams.db(codes[other]):.2f}/{sparams.db(built['s31_codes'][other]):.2f} dB" for other in trim.CODES),
         file=sys.stderr)
@@ -286,7 +284,8 @@ def measure_model(setting):
         "s32_model_db": db(fitted, 3, 2), "s32_db": db(transistors, 3, 2),
         "s22_model_db": db(fitted, 2, 2), "s22_db": db(transistors, 2, 2),
         "nf_model_db": nf_model, "nf_db": built["nf"],
-        "branch_error_db": model.branch_error_db(values), "branch_imbalance_db": model.branch_imbalance_db(values), "branch_phase_deg": model.branch_phase_deg(values),
+        "branch_error_db": model.branch_error_db(values), "branch_imbalance_db": model.branch_imbalance_db(values),
+        "branch_phase_deg": model.branch_phase_deg(values),
         "divider_compression_db": built["divider_compression_db"],
         "combiner_compression_db": built["combiner_compression_db"],
         "leak_pct": 100 * built["leak"],

@@ -235,10 +235,8 @@ def variant(setting, name, keep):
 
 def best_model_s31(setting, values, rbal_codes, name):
     """Least S31 (dB) of the model over the codes, and that code."""
-    found = {}
-    for code in trim.CODES:
-        at_code = dict(values, **model.rbal(rbal_codes[code], bench.CENTRE))
-        found[code] = float(sparams.db(model_bench.model_sparams(setting, at_code, f"{name}_code{code}")[2, 0]))
+    found = {code: float(sparams.db(value))
+             for code, value in model_bench.model_s31_by_code(setting, values, rbal_codes, name).items()}
     code = trim.best_code(found)
     return found[code], code
 

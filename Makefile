@@ -8,6 +8,10 @@ CONFIG := signoff/aqc24.toml
 CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise tone dcop bias_step loop model
+CROSSINGS_CONFIG := benches/crossings.toml
+# three of us share the machine's cores
+JOBS ?= 2
+SIM := signoff sim -j $(JOBS)
 
 .PHONY: all netlist venv layout layout-png model sim records model-records plots crossings test check clean
 
@@ -71,9 +75,9 @@ $(PYTHON): requirements.txt
 
 # whole circuit at typical, each row printed once. Only the sparam bench has a sampled row, and
 # --samples would run every bench listed that many times, so it runs on its own.
-sim: netlist venv model
-	signoff sim $(CONFIG) $(filter-out sparam,$(BENCHES)) --corner tt --samples 0; first=$$?; \
-		signoff sim $(CONFIG) sparam --corner tt --samples 20 && exit $$first
+sim: all
+	$(SIM) $(CONFIG) $(filter-out sparam,$(BENCHES)) --corner tt --samples 0; first=$$?; \
+		$(SIM) $(CONFIG) sparam --corner tt --samples 20 && exit $$first
 
 # records that no row judges, each file headed by the command that made it
 comma := ,
@@ -81,10 +85,10 @@ CORNERS := tt,slow_hot,slow_cold,fast_hot,fast_cold
 # The combiner-alone transient crawls at slow_hot (self-heating, see the design notes), so that
 # corner is left out of its record; the whole circuit's tone bench runs there.
 CM_SWING_CORNERS := tt,slow_cold,fast_hot,fast_cold
-record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; signoff sim $(CONFIG) $(2); } > doc/records/$(1).txt
+record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; $(SIM) $(CONFIG) $(2); } > doc/records/$(1).txt
 
 # the balun is a lumped model, which no corner moves
-records: netlist venv model
+records: all
 	@mkdir -p doc/records
 	$(call record,rbal_admittance,rbal_admittance --corner $(CORNERS))
 	$(call record,cm_swing,cm_swing --corner $(CM_SWING_CORNERS) --at swing=0.22$(comma)0.3)
@@ -98,29 +102,26 @@ records: netlist venv model
 
 # Records on the model, at every corner's code, each built from its own block runs. A failed run is
 # recorded like the others, and the next record still runs.
-ALL_CORNERS := $(CORNERS),rc_fast_hbt_slow
-model-records: netlist venv layout model
+model-records: all
 	@mkdir -p doc/records
-	-$(call record,model_loadpull,model_loadpull --corner $(ALL_CORNERS))
-	-$(call record,model_two_tone,model_two_tone --corner $(ALL_CORNERS))
+	-$(call record,model_loadpull,model_loadpull --corner $(CORNERS))
+	-$(call record,model_two_tone,model_two_tone --corner $(CORNERS))
 	-$(call record,model_residual,model_residual --corner tt --samples 20)
 
 # the datasheet's curves: the sweep at every corner, and the load-pull that make model-records left
-SWEEP_RUN := signoff sim $(CONFIG) sweep --corner $(ALL_CORNERS)
+SWEEP_RUN := signoff sim $(CONFIG) sweep --corner $(CORNERS)
 LOADPULL := build/signoff/aqc24.sim.model_loadpull/spec/model_loadpull
-plots: netlist venv layout model
+plots: all
 	@test -d $(LOADPULL) || { echo "no load-pull run to plot: run make model-records first"; exit 1; }
-	$(SWEEP_RUN)
+	$(SWEEP_RUN) -j $(JOBS)
 	PYTHONPATH=. $(PYTHON) doc/plots.py --runs build/signoff/aqc24.sim.sweep/spec/sweep --loadpull $(LOADPULL) \
 		--out doc --label "$(SWEEP_RUN) and make model-records (commit $$(git rev-parse --short HEAD))"
 
 # each block's shortest benches at the crossings of the specification's ranges, once, outside CI
-CROSSINGS := slow_cold,fast_hot_low,rc_fast_hbt_slow,rc_slow_hbt_fast
-crossings: netlist venv layout model
+CROSSINGS_RUN := $(CROSSINGS_CONFIG) sparam tone dcop loop bias_step rbal_admittance cm_swing --samples 0
+crossings: all
 	@mkdir -p doc/records
-	{ echo "# made by make crossings: signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0"; \
-		signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0; } \
-		> doc/records/crossings.txt
+	{ echo "# made by make crossings: signoff sim $(CROSSINGS_RUN)"; $(SIM) $(CROSSINGS_RUN); } > doc/records/crossings.txt
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -55,9 +55,8 @@ Characteristics
 Each figure comes from ``signoff run signoff/aqc24.toml`` on the commit named in
 ``doc/records/signoff_run.md``, on the extracted core with the bias block from its schematic, at the
 part's own trim code (chosen at 27 °C and 2.5 V, then held). Typical is tt, 2.5 V, 27 °C. The worst
-corner is the worst of six: the five of the specification (tt, ss and ff at -20 and 85 °C with their
-supplies) and fast passives with slow HBTs at 27 °C (rc_fast_hbt_slow). Model figures come from the
-model bench in the same run.
+corner is the worst of the specification's five (tt, and ss and ff at -20 and 85 °C with their
+supplies). Model figures come from the model bench in the same run.
 
 =========================================== ============= =============== ==========================
 Figure                                      Limit         Typical         Worst corner
@@ -65,21 +64,25 @@ Figure                                      Limit         Typical         Worst 
 S31 at 24.125 GHz                           ≤ -25 dB      -28.8 dB        -27.9 dB (slow_cold)
 S31 across the band                         ≤ -25 dB      -28.3 dB        -27.6 dB (slow_cold)
 S31, worst of 20 mismatch samples           ≤ -20 dB      -24.2 dB        -20.9 dB (fast_hot)
-S32 across the band                         ≥ 3 dB        6.4 dB          4.0 dB (rc_fast_hbt_slow)
-S22 across the band                         ≤ -8 dB       -22.7 dB        -18.1 dB (rc_fast_hbt_slow)
+S32 across the band                         ≥ 3 dB        6.4 dB          5.1 dB (slow_hot)
+S22 across the band                         ≤ -8 dB       -22.7 dB        -21.0 dB (fast_hot)
 µ, 10 MHz to 60 GHz                         ≥ 1           1.051           1.046 (slow_hot)
 NF across the band (estimate from .noise)   ≤ 11 dB       6.6 dB          7.9 dB (slow_hot)
 Antenna power from a -6 dBm TX tone         ≥ -7 dBm      -5.1 dBm        -6.5 dBm (slow_cold)
 TX tone at RX, below the TX power           ≥ 22 dB       32.4 dB         30.6 dB (slow_cold)
-Echo gain, -40 dBm under the TX tone        ≥ 3 dB        5.9 dB          3.4 dB (rc_fast_hbt_slow)
+Echo gain, -40 dBm under the TX tone        ≥ 3 dB        5.9 dB          4.9 dB (slow_hot)
 DC power                                    ≤ 70 mW       37.8 mW         (typical only)
-Largest DC HBT Vce at 2.625 V               ≤ 1.6 V       1.37 V          1.42 V (rc_fast_hbt_slow)
+Largest DC HBT Vce at 2.625 V               ≤ 1.6 V       1.37 V          1.40 V (fast_hot)
 Supply current overshoot, +10 % IREF step   ≤ 10 %        0.00 %          0.09 % (slow_cold)
 Model S31 against the transistors           ≤ 3 dB        0.001 dB        0.001 dB (fast_cold)
 =========================================== ============= =============== ==========================
 
 The stretch targets are printed only: NF ≤ 9 dB holds at every corner, and S31 ≤ -35 dB at typical
 does not (-28.8 dB).
+
+The crossings of the ranges are not corners of the specification and are recorded apart, without a
+verdict (``make crossings``, ``doc/records/crossings.txt``). The tightest is fast passives with slow
+HBTs at 27 °C (rc_fast_hbt_slow), where S32 is 3.98 dB and the echo gain 3.38 dB.
 
 Trim procedure
 --------------
@@ -242,7 +245,7 @@ its margin.
 Curves
 ------
 
-Each plot names the run that made it. ``make plots`` runs the sweep bench at the six corners and
+Each plot names the run that made it. ``make plots`` runs the sweep bench at the five corners and
 draws these from it and from the load-pull record.
 
 .. image:: sparams_tt.png

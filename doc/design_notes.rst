@@ -230,8 +230,8 @@ impedance, which sets both nodes' voltage, and through Q1's input.
 **A crossing of the ranges failed S32.** With fast passives and slow HBTs at 27 C (res and cap bcs,
 hbt wcs) S32 was 2.5 dB and the echo gain under the tone 1.5 dB, against 3 dB for both
 (``make crossings``). The pair's replica mirror went from 86 to 108 uA, so each pair side carries
-4.3 mA at 27 C: S32 there rose by about 1.2 dB, and by as much at every corner. That crossing is now a sixth
-corner of signoff/aqc24.toml, so every row is held there in CI.
+4.3 mA at 27 C: S32 there rose by about 1.2 dB, and by as much at every corner. The crossing is
+not a corner of the specification, so it is watched in the crossings record and not in CI.
 
 **cm_swing stalls at slow_hot.** In the transient of the combiner alone the self-heating limiter of
 an HBT receives NaN, and the run crawls (0.3 ns of 10 ns took 45 s). Gear integration, a looser

@@ -14,7 +14,7 @@ from matplotlib.lines import Line2D
 from aqc24 import ngspice, noise, sparams
 from aqc24.ngspice import SimulationError
 
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold", "rc_fast_hbt_slow")
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
 COLOURS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
 PORTS = ("tx", "ant", "rx")
 VOLTAGES = [f"v({port})" for port in PORTS]

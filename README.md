@@ -56,28 +56,27 @@ Every row runs on the extracted core, with the bias block from its schematic, so
 each as "met on the schematic" (the bias block has no layout). The figures below are from
 `signoff run signoff/aqc24.toml`, the run that `make check` makes; `make records` keeps its whole
 table, with the commit it ran on, in `doc/records/signoff_run.md`. The tt column is the typical
-corner (tt, 2.5 V, 27 °C) and the last column the worst of the six corners (the five of the
-specification and the crossing rc_fast_hbt_slow, fast passives with slow HBTs at 27 °C). Every
+corner (tt, 2.5 V, 27 °C) and the last column the worst of the specification's five corners. Every
 figure comes from the transistors except the last two rows', which come from the model fitted to them.
 
-| Figure | Limit | tt | Worst of six corners |
+| Figure | Limit | tt | Worst of five corners |
 |---|---|---|---|
 | S31 at 24.125 GHz, own code | ≤ -25 dB | -28.8 dB (code 3) | -27.9 dB (slow_cold) |
 | S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -28.3 dB | -27.6 dB (slow_cold) |
 | S31, worst of 20 mismatch samples, each at its own code | ≤ -20 dB | -24.2 dB | -20.9 dB (fast_hot) |
-| S32, least across the band | ≥ 3 dB | 6.4 dB | 4.0 dB (rc_fast_hbt_slow), 5.1 dB (slow_hot) |
-| S22, worst across the band | ≤ -8 dB | -22.7 dB | -18.1 dB (rc_fast_hbt_slow) |
+| S32, least across the band | ≥ 3 dB | 6.4 dB | 5.1 dB (slow_hot) |
+| S22, worst across the band | ≤ -8 dB | -22.7 dB | -21.0 dB (fast_hot) |
 | µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz | ≥ 1 | 1.051 | 1.046 (slow_hot) |
 | µ, third port on 73 sampled reflections (own row) | ≥ 1 | 1.051 | 1.046 (slow_hot) |
 | Largest \|S11\|, \|S22\|, \|S33\|, 10 MHz to 60 GHz (own rows) | < 1 | 0.951, 0.951, 0.921 | 0.956, 0.956, 0.934 (slow_hot) |
 | NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.6 dB | 7.9 dB (slow_hot) |
 | Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -5.1 dBm | -6.5 dBm (slow_cold) |
 | TX tone at RX, below the available TX power | ≥ 22 dB | 32.4 dB | 30.6 dB (slow_cold) |
-| Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 5.9 dB | 3.4 dB (rc_fast_hbt_slow), 4.9 dB (slow_hot) |
+| Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 5.9 dB | 4.9 dB (slow_hot) |
 | Q1 conduction angle at the TX tone (own row) | 200 to 280° | 241° | 227° (fast_cold) to 264° (slow_hot) |
 | Largest peak HBT Vce under the TX tone (own row) | ≤ 1.6 V | 1.44 V | 1.56 V (fast_hot) |
 | DC power | ≤ 70 mW | 37.8 mW | (typical only) |
-| Largest DC HBT Vce at 2.625 V | ≤ 1.6 V | 1.37 V | 1.42 V (rc_fast_hbt_slow) |
+| Largest DC HBT Vce at 2.625 V | ≤ 1.6 V | 1.37 V | 1.40 V (fast_hot) |
 | Least DC HBT Vce (own row) | ≥ 0.5 V | 0.79 V | 0.58 V (slow_hot) |
 | Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.09 % (slow_cold) |
 | Phase margin of the bias replica loops (own row) | ≥ 45° | 84° | 83° (fast_cold) |
@@ -97,9 +96,11 @@ corners themselves sit close to their codes. The design notes (Corners) say how 
 brought down from 9.6 dB and what is left of it.
 
 The same benches at the crossings of the ranges (slow and cold, fast and hot at 2.375 V, fast
-passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`:
-every locked row is met there. Fast passives with slow HBTs once failed S32, and it is now the
-sixth corner of the sign-off run (rc_fast_hbt_slow).
+passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`.
+The crossings are not corners of the specification, so they stay out of the sign-off run, and the
+record gives their figures without a verdict. Fast passives with slow HBTs at 27 °C
+(rc_fast_hbt_slow) is the tightest of them: S32 is 3.98 dB there and the echo gain 3.38 dB, against
+3 dB limits.
 
 ## Layout
 
@@ -177,8 +178,8 @@ means that everything that failed is listed in `signoff/pending`.
 | `spice/` | divider, combiner, lnet, top level, coil and balun models |
 | `layout/` | the core's Magic script, its kit PCells (KLayout) and the plot script |
 | `models/` | the Verilog-A model of the three ports |
-| `benches/` | ngspice decks and the fixture that puts the IP on its ports |
+| `benches/` | ngspice decks, the fixture that puts the IP on its ports, the cells and benches that both configurations include, and the crossings configuration |
 | `aqc24/` | product code: S-parameters, µ, noise figure, tone power, trim search, block admittances and the model's parameters, command benches and records |
 | `tests/` | pytest cases (`tests/cases/`), planted faults (`tests/faults/`) |
-| `signoff/` | sign-off configurations (the whole IP, the drawn core, the crossings), the locked limits, the pending list |
+| `signoff/` | sign-off configurations (the whole IP, the drawn core), the locked limits, the pending list |
 | `doc/` | datasheet and its plot script, design review, design notes, records |

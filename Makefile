@@ -13,7 +13,8 @@ CROSSINGS_CONFIG := benches/crossings.toml
 JOBS ?= 2
 SIM := signoff sim -j $(JOBS)
 
-.PHONY: all netlist venv layout layout-png model sim records model-records plots crossings test check clean
+.PHONY: all netlist venv layout layout-png model sim records model-records plots crossings coil-spread \
+	tx-overdrive iref-sweep test check clean
 
 # the tests need no kit, every other target does
 ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
@@ -122,6 +123,28 @@ CROSSINGS_RUN := $(CROSSINGS_CONFIG) sparam tone dcop loop bias_step rbal_admitt
 crossings: all
 	@mkdir -p doc/records
 	{ echo "# made by make crossings: signoff sim $(CROSSINGS_RUN)"; $(SIM) $(CROSSINGS_RUN); } > doc/records/crossings.txt
+
+# S31 under mismatch with a 2 % one-sigma spread on every coil's L, beside the kit's mismatch alone
+COIL_RUN := $(CONFIG) sparam --corner tt --samples 20
+coil-spread: all
+	@mkdir -p doc/records
+	{ echo "# made by make $@: signoff sim $(COIL_RUN), then with --at coil_spread=0.02"; \
+		echo "# the kit's mismatch alone"; $(SIM) $(COIL_RUN) && \
+		echo "# the kit's mismatch and a 2 % spread of every coil" && $(SIM) $(COIL_RUN) --at coil_spread=0.02; } \
+		> doc/records/coil_spread.txt
+
+# The tone bench from the -6 dBm of the specification up to 0 dBm, at the corners of the largest
+# swing. The highest level at which every peak Vce stays at 1.6 V is the absolute maximum TX level.
+tx-overdrive: all
+	@mkdir -p doc/records
+	$(call record,tx_overdrive,tone --corner fast_hot$(comma)fast_cold --at tx_dbm=-6$(comma)-5$(comma)-4$(comma)-3$(comma)-2$(comma)-1$(comma)0)
+
+# The reference current from 80 to 140 uA, at the corners of least S32 and echo gain (slow_hot)
+# and of least antenna power and worst S31 (slow_cold)
+IREF_STEPS := 80u$(comma)90u$(comma)100u$(comma)110u$(comma)120u$(comma)130u$(comma)140u
+iref-sweep: all
+	@mkdir -p doc/records
+	$(call record,iref_sweep,sparam tone --corner slow_hot$(comma)slow_cold --samples 0 --at iref_dc=$(IREF_STEPS))
 
 test: venv
 	$(PYTHON) -m pytest -q tests

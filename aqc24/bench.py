@@ -21,11 +21,11 @@ SEARCH_TEMP = 27.0
 SEARCH_VDD = 2.5
 CENTRE = 24.125e9
 BAND = (24.0e9, 24.125e9, 24.25e9)
-PORTS = ("tx", "ant", "rx")
-SOURCES = {"tx": "vtx", "ant": "vant", "rx": "vrx"}
+PORTS = sparams.PORTS
 
 TX_DBM = -6.0
 ECHO_DBM = -40.0
+IREF_DC = 100e-6
 TONE_SAMPLES = 32
 NODE_A = "xdut.na"
 
@@ -54,7 +54,13 @@ HBT_NETS = {
 
 
 class Setting:
-    """Where the bench runs and at what, from signoff's environment."""
+    """Where the bench runs and at what, from signoff's environment.
+
+    The TX level (tx_dbm), the reference current (iref_dc) and the coils' spread (coil_spread) can
+    be set by `signoff sim ... --at NAME=VALUE`. The fixture and spice/coil.spice give their own
+    defaults after signoff's header, and the later .param wins, so the values are written again
+    after the circuit (circuit_params).
+    """
 
     def __init__(self, environment=os.environ):
         try:
@@ -68,11 +74,23 @@ class Setting:
         for path in (self.header, self.netlist):
             if not path.exists():
                 raise SystemExit(f"aqc24.bench: {path} is missing")
+        try:
+            self.tx_dbm = float(environment.get("SIGNOFF_TX_DBM", TX_DBM))
+            self.iref_dc = ngspice.number(environment.get("SIGNOFF_IREF_DC", IREF_DC))
+            self.coil_spread = float(environment.get("SIGNOFF_COIL_SPREAD", 0))
+        except ValueError as error:
+            raise SystemExit(f"aqc24.bench: {error}") from None
+        if self.iref_dc <= 0 or self.coil_spread < 0:
+            raise SystemExit("aqc24.bench: iref_dc must be above 0 and coil_spread at least 0")
+
+    def circuit_params(self):
+        return [("iref_dc", f"{self.iref_dc:.6g}"), ("coil_spread", f"{self.coil_spread:.6g}")]
 
 
 def circuit(setting, title, params=()):
     return "\n".join([f"* aqc24 {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
-                      f'.include "{TOP}"', f'.include "{FIXTURE}"', *(f".param {name}={value}" for name, value in params)])
+                      f'.include "{TOP}"', f'.include "{FIXTURE}"',
+                      *(f".param {name}={value}" for name, value in [*setting.circuit_params(), *params])])
 
 
 def conditions(temp, vdd, code):
@@ -83,7 +101,7 @@ def conditions(temp, vdd, code):
 
 
 def drive(port):
-    return [f"alter {source} ac = {2 if name == port else 0}" for name, source in SOURCES.items()]
+    return sparams.drive(port)
 
 
 def port_table(path, rows):
@@ -93,25 +111,30 @@ def port_table(path, rows):
 
 def search(setting):
     """The code of least S31 at 24.125 GHz, at 27 C and 2.5 V, and S31 (dB) of every code."""
-    lines = drive("tx")
+    lines = sparams.isolation_drive()
     for code in trim.CODES:
         lines += conditions(SEARCH_TEMP, SEARCH_VDD, code)
         lines += [f"ac lin 1 {CENTRE:g} {CENTRE:g}", f"wrdata search{code}.txt v(tx) v(ant) v(rx)"]
     ngspice.run(circuit(setting, "trim search") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "search")
-    found = {code: float(sparams.db(port_table(setting.folder / f"search{code}.txt", 1)[2][0])) for code in trim.CODES}
+    found = {code: float(sparams.db(isolation_at(setting.folder / f"search{code}.txt"))) for code in trim.CODES}
     code = trim.best_code(found)
     print(f"trim search: code {code}, " + ", ".join(f"{key}: {value:.2f} dB" for key, value in found.items()), file=sys.stderr)
     return code, found
 
 
+def isolation_at(path):
+    """S31 from a one-point table written under sparams.isolation_drive."""
+    return sparams.isolation(port_table(path, 1))[0]
+
+
 def repeat(code):
     """Control lines that repeat the chosen code at the search's conditions."""
-    return drive("tx") + conditions(SEARCH_TEMP, SEARCH_VDD, code) + [
+    return sparams.isolation_drive() + conditions(SEARCH_TEMP, SEARCH_VDD, code) + [
         f"ac lin 1 {CENTRE:g} {CENTRE:g}", "wrdata repeat.txt v(tx) v(ant) v(rx)"]
 
 
 def check_repeat(setting, searched):
-    repeated = float(sparams.db(port_table(setting.folder / "repeat.txt", 1)[2][0]))
+    repeated = float(sparams.db(isolation_at(setting.folder / "repeat.txt")))
     trim.check_repeat(searched, repeated)
 
 
@@ -130,15 +153,15 @@ def measure_sparam(setting):
                   "ac dec 20 10meg 60g", f"wrdata wide_{port}.txt v(tx) v(ant) v(rx)"]
 
     # the code beside, for a part whose balance falls between the two
-    lines += drive("tx") + conditions(setting.temp, setting.vdd, next_code) + [
+    lines += sparams.isolation_drive() + conditions(setting.temp, setting.vdd, next_code) + [
         f"ac lin 1 {CENTRE:g} {CENTRE:g}", "wrdata next.txt v(tx) v(ant) v(rx)"]
     ngspice.run(circuit(setting, "S-parameters") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sparam")
     check_repeat(setting, searched)
 
     band = sparams.from_drives([port_table(setting.folder / f"band_{port}.txt", 3) for port in PORTS])
     wide = sparams.from_drives([port_table(setting.folder / f"wide_{port}.txt", None) for port in PORTS])
-    chosen = band[BAND.index(CENTRE), 2, 0]
-    beside = port_table(setting.folder / "next.txt", 1)[2][0]
+    chosen = sparams.s31(band)[BAND.index(CENTRE)]
+    beside = isolation_at(setting.folder / "next.txt")
     print_figures({"code": code, **sparams.figures(band, wide, BAND.index(CENTRE)), "next_code": next_code,
                    "s31_next_db": float(sparams.db(beside)), "s31_half_step_db": trim.half_step_db(chosen, beside)})
 
@@ -227,7 +250,7 @@ def measure_tone(setting):
     settle = 10e-9
 
     # TX tone alone, last 100 cycles
-    nets = list(dict.fromkeys(["ant", "rx", NODE_A, *(net for pair in HBT_NETS.values() for net in pair)]))
+    nets = list(dict.fromkeys(["ant", "rx", "iref", NODE_A, *(net for pair in HBT_NETS.values() for net in pair)]))
     q1_current = f"@q.xdut.xcore.{ngspice.instance_path(setting.netlist, 'core', 'xdiv.xq1')}.qnpn13g2[ic]"
     probes = [*(f"v({net})" for net in nets), "i(vsupply)", q1_current]
     cycles = 100
@@ -235,7 +258,7 @@ def measure_tone(setting):
     step = window / (cycles * TONE_SAMPLES)
     stop = settle + window
     stop = round(stop / step) * step
-    params = [("tx_peak", f"{tone.source_peak(TX_DBM):.6g}")]
+    params = [("tx_peak", f"{tone.source_peak(setting.tx_dbm):.6g}")]
     time, values = transient(setting, code, searched, "tone", params, stop, step, probes)
     start = stop - window
     settled(time, values["i(vsupply)"], start, stop)
@@ -245,8 +268,8 @@ def measure_tone(setting):
     node = tone.amplitude(time, values[f"v({NODE_A})"], CENTRE, start, stop)
     conduction = tone.conduction_degrees(time, values[q1_current], CENTRE, start, stop)
     supply = -1e3 * values["i(vsupply)"][inside].mean()
+    iref_pin = values["v(iref)"][inside].mean()
     peaks = tone.peak_differences({net: values[f"v({net})"][inside] for net in nets}, HBT_NETS)
-    print("peak Vce under the tone: " + ", ".join(f"{name} {value:.3f} V" for name, value in peaks.items()), file=sys.stderr)
 
     # echo under the tone, 8 ns window (193 and 192 cycles)
     probes = ["v(rx)", "i(vsupply)"]
@@ -259,9 +282,10 @@ def measure_tone(setting):
     settled(time, values["i(vsupply)"], start, stop)
     echo = tone.amplitude(time, values["v(rx)"], 24.0e9, start, stop)
 
-    print_figures({"code": code, "ant_dbm": tone.dbm(antenna), "tx_isolation_db": TX_DBM - tone.dbm(leak),
-                   "echo_gain_db": tone.dbm(echo) - ECHO_DBM, "conduction_deg": conduction,
-                   "node_swing_v": abs(node), "supply_tone_ma": supply, "vce_peak_v": trim.worst(peaks.values())})
+    print_figures({"code": code, "ant_dbm": tone.dbm(antenna), "tx_isolation_db": tone.isolation_db(setting.tx_dbm, leak),
+                   "echo_gain_db": tone.echo_gain_db(ECHO_DBM, echo), "conduction_deg": conduction,
+                   "node_swing_v": abs(node), "supply_tone_ma": supply, "v_iref_v": iref_pin,
+                   "vce_peak_v": trim.worst(peaks.values()), **{f"vce_peak_{name}": value for name, value in peaks.items()}})
 
 
 def main(arguments=None):

@@ -40,7 +40,7 @@ def cut_circuit(setting, title, params=()):
     subckt = blocks.cut_subckt(ngspice.subckt_lines(bench.TOP, "aqc24", header=True), "aqc24", "aqc24")
     return "\n".join([f"* aqc24 {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
                       *top_includes(), subckt, f'.include "{bench.FIXTURE}"',
-                      *(f".param {name}={value}" for name, value in params)])
+                      *(f".param {name}={value}" for name, value in [*setting.circuit_params(), *params])])
 
 
 def cut_drive(label):

@@ -21,6 +21,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A number as SPICE writes it (80u, 1.2meg, 4.3e-3), the unit after the scale ignored."""
+    found = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*", str(text), re.IGNORECASE)
+    if not found:
+        raise ValueError(f"{text!r} is not a number")
+    return float(found[1]) * SCALES.get((found[2] or "").lower(), 1.0)
+
+
 def control(lines):
     """A .control block that ends by saying the deck got to its end."""
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

@@ -8,6 +8,35 @@ from . import trim
 
 Z0 = 50.0
 
+# the fixture's ports in the order of the S matrix (1 TX, 2 antenna, 3 RX), and their AC sources
+PORTS = ("tx", "ant", "rx")
+SOURCES = {"tx": "vtx", "ant": "vant", "rx": "vrx"}
+TX, RX = "tx", "rx"
+
+
+def drive(port):
+    """Control lines that drive one port by 2 V behind its 50 ohm and quieten the others (None: all quiet)."""
+    if port is not None and port not in SOURCES:
+        raise ValueError(f"no port {port}")
+    return [f"alter {source} ac = {2 if name == port else 0}" for name, source in SOURCES.items()]
+
+
+def isolation_drive():
+    """The drive under which S31 is read: TX."""
+    return drive(TX)
+
+
+def isolation(voltages):
+    """S31 from the port voltages, in the order of PORTS, of a run under isolation_drive: RX's voltage."""
+    if len(voltages) != len(PORTS):
+        raise ValueError(f"{len(voltages)} port voltages, not {len(PORTS)}")
+    return voltages[PORTS.index(RX)]
+
+
+def s31(matrix):
+    """S31 of an S matrix (or of each frequency of one): RX's row, TX's column."""
+    return numpy.asarray(matrix)[..., PORTS.index(RX), PORTS.index(TX)]
+
 
 def from_drives(drives):
     """S[f, i, j] from the port voltages of one run a driven port.

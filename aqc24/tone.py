@@ -45,6 +45,16 @@ def dbm(peak_volts, ohms=50.0):
     return 10 * numpy.log10(abs(peak_volts) ** 2 / (2 * ohms) / 1e-3)
 
 
+def isolation_db(tx_dbm, leak_peak_volts):
+    """Available TX power over the RX fundamental at the TX frequency (dB), positive when RX sees less."""
+    return tx_dbm - dbm(leak_peak_volts)
+
+
+def echo_gain_db(echo_dbm, rx_peak_volts):
+    """RX power of the echo over the echo's available power (dB), positive when RX sees more."""
+    return dbm(rx_peak_volts) - echo_dbm
+
+
 def source_peak(available_dbm, ohms=50.0):
     """Open-circuit peak voltage of a source that makes this power available from ohms."""
     return numpy.sqrt(8 * ohms * 1e-3 * 10 ** (available_dbm / 10))

@@ -80,7 +80,7 @@ figure comes from the transistors except the last two rows', which come from the
 | Least DC HBT Vce (own row) | ≥ 0.5 V | 0.79 V | 0.58 V (slow_hot) |
 | Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.09 % (slow_cold) |
 | Phase margin of the bias replica loops (own row) | ≥ 45° | 84° | 83° (fast_cold) |
-| Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -82 dB | -81 dB (rc_fast_hbt_slow) |
+| Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -82 dB | -81 dB (slow_hot) |
 | Model S31 against the transistors' at the chosen code | ≤ 3 dB | 0.001 dB | 0.001 dB (fast_cold) |
 
 Both configurations end in SIGNOFF PASS. Three slips are planted as patches on a copy and each is
@@ -138,7 +138,11 @@ extracted core (design notes, Corners).
 
 ## Using it
 
-Three commands do the work:
+`make` builds everything that the simulations read: the leaf netlists from xschem, the core's
+netlist, the Python environment in `build/venv`, the core's layout in `build/layout/core.gds` and the
+compiled model in `build/model/aqc24.osdi`. It needs `PDK_ROOT` set to the folder that holds
+`ihp-sg13g2`. Every target below builds what it needs first, so a fresh clone can start with any of
+them.
 
 - `make test` runs the product code's tests (pytest), which need ngspice and OpenVAF but not the kit.
 - `make sim` runs the whole circuit at the typical corner, the 20 mismatch samples of S31 included,
@@ -146,20 +150,31 @@ Three commands do the work:
 - `make check` runs the tests, then `signoff run signoff/aqc24.toml` and
   `signoff run signoff/aqc24_core.toml`.
 
-`make layout` draws the core into `build/layout/core.gds` (the default build does too), and
-`make layout-png` plots it into `doc/core_layout.png`. `make model` compiles the Verilog-A model into
-`build/model/aqc24.osdi` (the default build does too), which the configuration loads into every
-simulation.
+The simulation targets run signoff on two cores. Set `JOBS` to use more (`make sim JOBS=8`).
+`make layout-png` plots the core into `doc/core_layout.png`.
 
 `make records` writes the records that no row judges into `doc/records/`, each headed by the
 command that made it: rbal's admittance at each code and corner with the drift of each frozen code
 from -20 to 85 °C, the combiner alone at the TX tone's node swing, the balun's CMRR, the noise and
 DC benches at every corner with each HBT's Vce and rbal's share of the output noise, S31 half a step
 from each corner's code, the bias loops, and the table of the last `signoff run` (run `make check`
-first). `make crossings` runs the benches once at the crossings of the ranges, outside CI, into
-`doc/records/crossings.txt`. `make model-records` writes the records on the model (load-pull over a
-2:1 VSWR circle, two-tone linearity, and the split of the residual S31 under mismatch), and
-`make plots` then draws the datasheet's curves into `doc/`.
+first). `make model-records` writes the records on the model (load-pull over a 2:1 VSWR circle,
+two-tone linearity, and the split of the residual S31 under mismatch), and `make plots` then draws
+the datasheet's curves into `doc/`.
+
+A few more records, also outside CI, go into `doc/records/` under the target's name:
+
+| Target | Record |
+|---|---|
+| `make crossings` | the benches at the crossings of the ranges (`benches/crossings.toml`) |
+| `make coil-spread` | S31 at tt over 20 mismatch samples, with and without a 2 % spread of every coil |
+| `make tx-overdrive` | the tone bench from -6 to 0 dBm of TX at fast_hot and fast_cold, with every HBT's peak Vce |
+| `make iref-sweep` | S31, S32, antenna power, echo gain and V(iref) for IREF from 80 to 140 µA at slow_hot and slow_cold |
+
+The tone, sparam, noise, sweep and model benches take three parameters from `signoff sim ... --at`:
+the TX level `tx_dbm` (default -6), the reference current `iref_dc` (default 100u) and the coils'
+one-sigma spread of L, `coil_spread` (default 0, drawn for each coil apart from the run's seed). The
+decks (dcop, loop and the others) keep the defaults.
 
 ## Tools
 

@@ -90,6 +90,7 @@ record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; $(SIM) $(CONFI
 
 # the balun is a lumped model, which no corner moves
 records: all
+	@test -s build/signoff/aqc24/spec/table.md || { echo "no signoff run to record: run make check first"; exit 1; }
 	@mkdir -p doc/records
 	$(call record,rbal_admittance,rbal_admittance --corner $(CORNERS))
 	$(call record,cm_swing,cm_swing --corner $(CM_SWING_CORNERS) --at swing=0.22$(comma)0.3)
@@ -97,7 +98,6 @@ records: all
 	$(call record,noise_and_vce,noise dcop --corner $(CORNERS))
 	$(call record,alignment,sparam --corner $(CORNERS) --samples 0)
 	$(call record,bias_loops,loop bias_step --corner $(CORNERS))
-	@test -s build/signoff/aqc24/spec/table.md || { echo "no signoff run to record: run make check first"; exit 1; }
 	{ echo "# the table of the last run of: signoff run $(CONFIG) (commit $$(git rev-parse --short HEAD))"; \
 		cat build/signoff/aqc24/spec/table.md; } > doc/records/signoff_run.md
 
@@ -124,27 +124,30 @@ crossings: all
 	@mkdir -p doc/records
 	{ echo "# made by make crossings: signoff sim $(CROSSINGS_RUN)"; $(SIM) $(CROSSINGS_RUN); } > doc/records/crossings.txt
 
-# S31 under mismatch with a 2 % one-sigma spread on every coil's L, beside the kit's mismatch alone
-COIL_RUN := $(CONFIG) sparam --corner tt --samples 20
+# These sweeps go past the limits on purpose, so signoff's verdict is not the target's. The
+# target fails only where the record lacks a point. $(1) record, $(2) bench, $(3) points.
+sweep_record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; $(SIM) $(CONFIG) $(2); } > doc/records/$(1).txt; \
+	found=$$(grep -cE '^(sparam|tone) ' doc/records/$(1).txt); test "$$found" -eq $(3) || \
+	{ echo "doc/records/$(1).txt holds $$found of $(3) points, see build/signoff"; exit 1; }
+
+# S31 at tt under mismatch, the kit's alone and with a 2 % one-sigma spread of every coil's L
+COIL_RUN := sparam --corner tt --samples 20
 coil-spread: all
 	@mkdir -p doc/records
-	{ echo "# made by make $@: signoff sim $(COIL_RUN), then with --at coil_spread=0.02"; \
-		echo "# the kit's mismatch alone"; $(SIM) $(COIL_RUN) && \
-		echo "# the kit's mismatch and a 2 % spread of every coil" && $(SIM) $(COIL_RUN) --at coil_spread=0.02; } \
-		> doc/records/coil_spread.txt
+	$(call sweep_record,coil_spread,$(COIL_RUN) --at coil_spread=0$(comma)0.02,2)
 
 # The tone bench from the -6 dBm of the specification up to 0 dBm, at the corners of the largest
 # swing. The highest level at which every peak Vce stays at 1.6 V is the absolute maximum TX level.
 tx-overdrive: all
 	@mkdir -p doc/records
-	$(call record,tx_overdrive,tone --corner fast_hot$(comma)fast_cold --at tx_dbm=-6$(comma)-5$(comma)-4$(comma)-3$(comma)-2$(comma)-1$(comma)0)
+	$(call sweep_record,tx_overdrive,tone --corner fast_hot$(comma)fast_cold --at tx_dbm=-6$(comma)-5$(comma)-4$(comma)-3$(comma)-2$(comma)-1$(comma)0,14)
 
 # The reference current from 80 to 140 uA, at the corners of least S32 and echo gain (slow_hot)
 # and of least antenna power and worst S31 (slow_cold)
 IREF_STEPS := 80u$(comma)90u$(comma)100u$(comma)110u$(comma)120u$(comma)130u$(comma)140u
 iref-sweep: all
 	@mkdir -p doc/records
-	$(call record,iref_sweep,sparam tone --corner slow_hot$(comma)slow_cold --samples 0 --at iref_dc=$(IREF_STEPS))
+	$(call sweep_record,iref_sweep,sparam tone --corner slow_hot$(comma)slow_cold --samples 0 --at iref_dc=$(IREF_STEPS),28)
 
 test: venv
 	$(PYTHON) -m pytest -q tests

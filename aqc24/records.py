@@ -244,6 +244,11 @@ def best_model_s31(setting, values, rbal_codes, name):
 def measure_residual(setting, seed):
     if "_mismatch" not in setting.header.read_text():
         raise ValueError("the header draws no mismatch; run this record with samples")
+
+    # The record draws the L-networks' coils itself, on blocks fitted with nominal coils, so the
+    # circuit's own coil spread would count them twice and take the nominal case away.
+    if setting.coil_spread > 0:
+        raise ValueError("the circuit's coils are drawn (coil_spread); run this record without it")
     nominal = model_bench.extract(variant(setting, "nominal", ()), 3)
     hbt = model_bench.extract(variant(setting, "hbt", FAMILIES["hbt"]), 3)
     rbal = model_bench.extract(variant(setting, "rbal", FAMILIES["rbal"]), 3)

@@ -162,7 +162,7 @@ first). `make model-records` writes the records on the model (load-pull over a 2
 two-tone linearity, and the split of the residual S31 under mismatch), and `make plots` then draws
 the datasheet's curves into `doc/`.
 
-A few more records, also outside CI, go into `doc/records/` under the target's name:
+A few more records, also outside CI, go into `doc/records/`, each file named after its target:
 
 | Target | Record |
 |---|---|

@@ -130,11 +130,12 @@ sweep_record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; $(SIM) $
 	found=$$(grep -cE '^(sparam|tone) ' doc/records/$(1).txt); test "$$found" -eq $(3) || \
 	{ echo "doc/records/$(1).txt holds $$found of $(3) points, see build/signoff"; exit 1; }
 
-# S31 at tt under mismatch, the kit's alone and with a 2 % one-sigma spread of every coil's L
+# S31 at tt under mismatch, the kit's alone and with a 2 % one-sigma spread of every coil's L.
+# Each point prints its nominal run (a draw of seed 1 where coils are drawn) and its samples.
 COIL_RUN := sparam --corner tt --samples 20
 coil-spread: all
 	@mkdir -p doc/records
-	$(call sweep_record,coil_spread,$(COIL_RUN) --at coil_spread=0$(comma)0.02,2)
+	$(call sweep_record,coil_spread,$(COIL_RUN) --at coil_spread=0$(comma)0.02,4)
 
 # The tone bench from the -6 dBm of the specification up to 0 dBm, at the corners of the largest
 # swing. The highest level at which every peak Vce stays at 1.6 V is the absolute maximum TX level.

@@ -171,10 +171,11 @@ A few more records, also outside CI, go into `doc/records/`, each file named aft
 | `make tx-overdrive` | the tone bench from -6 to 0 dBm of TX at fast_hot and fast_cold, with every HBT's peak Vce |
 | `make iref-sweep` | S31, S32, antenna power, echo gain and V(iref) for IREF from 80 to 140 µA at slow_hot and slow_cold |
 
-The tone, sparam, noise, sweep and model benches take three parameters from `signoff sim ... --at`:
-the TX level `tx_dbm` (default -6), the reference current `iref_dc` (default 100u) and the coils'
-one-sigma spread of L, `coil_spread` (default 0, drawn for each coil apart from the run's seed). The
-decks (dcop, loop and the others) keep the defaults.
+The command benches (sparam, noise, tone, sweep and the model's) take two parameters from
+`signoff sim ... --at`: the reference current `iref_dc` (default 100u) and the one-sigma spread of
+every coil's L, `coil_spread` (default 0). Each coil is drawn apart, from the run's seed, so a run
+repeats. The tone bench also takes the TX level, `tx_dbm` (default -6). The decks (dcop, loop and
+the others) keep the defaults whatever `--at` says.
 
 ## Tools
 

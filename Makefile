@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise tone dcop bias_step loop model
 CROSSINGS_CONFIG := benches/crossings.toml
-# three of us share the machine's cores
+# cores for each signoff sim, few by default because the machine is shared
 JOBS ?= 2
 SIM := signoff sim -j $(JOBS)
 

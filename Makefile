@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise tone dcop bias_step loop model
 
-.PHONY: all netlist venv layout layout-png model sim records model-records plots crossings test check clean
+.PHONY: all netlist venv layout layout-png model sim records model-records plots crossings bias-draws test check clean
 
 # the tests need no kit, every other target does
 ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
@@ -121,6 +121,13 @@ crossings: netlist venv layout model
 	{ echo "# made by make crossings: signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0"; \
 		signoff sim signoff/crossings.toml sparam tone dcop loop bias_step rbal_admittance cm_swing --corner $(CROSSINGS) --samples 0; } \
 		> doc/records/crossings.txt
+
+# the operating points of the trim search under 100 mismatch draws at each slow corner, with our own
+# seeds, once, outside CI
+BIAS_DRAWS := signoff sim signoff/bias_draws.toml search_op --corner slow_hot,slow_cold --samples 100 --seed 7301 -j 2
+bias-draws: netlist venv layout model
+	@mkdir -p doc/records
+	{ echo "# made by make bias-draws: $(BIAS_DRAWS)"; $(BIAS_DRAWS); } > doc/records/bias_draws.txt
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -399,7 +399,7 @@ C {lab_pin.sym} 3500 290 0 0 {name=l77 sig_type=std_logic lab=gnd}
 T {Rrepcombemitter: 8 x 49 ohm, 5 x 1.22 ohm of Le and Lc} 3560 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 -800 0 0 {name=Rfollowcomb
 w=0.5u
-l=23.08u
+l=21.15u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -410,7 +410,7 @@ N 4200 -830 4200 -850 {lab=vcc}
 C {lab_pin.sym} 4200 -850 0 0 {name=l78 sig_type=std_logic lab=vcc}
 N 4200 -770 4200 -750 {lab=followcomb_collector}
 C {lab_pin.sym} 4200 -750 0 0 {name=l79 sig_type=std_logic lab=followcomb_collector}
-T {Rfollowcomb: 12 kohm} 4260 -820 0 0 0.2 0.2 {}
+T {Rfollowcomb: 11 kohm, for the eight replicas' base current} 4260 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 4200 -540 0 0 {name=Qfollowcomb
 model=npn13G2
 spiceprefix=X

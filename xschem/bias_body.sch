@@ -37,7 +37,7 @@ C {lab_pin.sym} 0 -850 0 0 {name=l10 sig_type=std_logic lab=iref}
 N 0 -770 0 -750 {lab=ref_collector}
 C {lab_pin.sym} 0 -750 0 0 {name=l11 sig_type=std_logic lab=ref_collector}
 T {Rdrop: 4 kohm keeps Qref near 1.1 V and not at two Vbe} 60 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -540 0 0 {name=Qref[3:0]
+C {sg13g2_pr/npn13G2.sym} 0 -540 0 0 {name=Qref
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -50,7 +50,7 @@ N 20 -510 20 -490 {lab=ref_emitter}
 C {lab_pin.sym} 20 -490 0 0 {name=l14 sig_type=std_logic lab=ref_emitter}
 N 20 -540 40 -540 {lab=gnd}
 C {lab_pin.sym} 40 -540 0 1 {name=l15 sig_type=std_logic lab=gnd}
-T {Qref: 4 instances, 25 uA each} 60 -560 0 0 0.2 0.2 {}
+T {Qref: 100 uA per Nx} 60 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -280 0 0 {name=Rref
 w=1.0u
 l=1.66u
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1400 -590 0 0 {name=l30 sig_type=std_logic lab=mirror_gate}
 N 1400 -510 1400 -490 {lab=copy_collector}
 C {lab_pin.sym} 1400 -490 0 0 {name=l31 sig_type=std_logic lab=copy_collector}
 T {Rcopydrop: 4 kohm keeps Qcopy below 1.45 V} 1460 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 -280 0 0 {name=Qcopy[3:0]
+C {sg13g2_pr/npn13G2.sym} 1400 -280 0 0 {name=Qcopy
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -172,7 +172,7 @@ N 1400 10 1400 30 {lab=gnd}
 C {lab_pin.sym} 1400 30 0 0 {name=l37 sig_type=std_logic lab=gnd}
 T {Rcopy: same ballast as Qref} 1460 -40 0 0 0.2 0.2 {}
 T {Q1 replica loop} 2040 -1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -800 0 0 {name=Mdiv[3:0]
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -800 0 0 {name=Mdiv
 w=188.00u
 l=1.0u
 ng=38
@@ -193,8 +193,8 @@ N 2120 -830 2120 -850 {lab=vcc}
 C {lab_pin.sym} 2120 -850 0 0 {name=l40 sig_type=std_logic lab=vcc}
 N 2120 -800 2140 -800 {lab=vcc}
 C {lab_pin.sym} 2140 -800 0 1 {name=l41 sig_type=std_logic lab=vcc}
-T {Mdiv: 4 x 37.6 fingers' width, 1.88 mA} 2160 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=Rdropdiv[3:0]
+T {Mdiv: 37.6 fingers' width, 470 uA} 2160 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -540 0 0 {name=Rdropdiv
 w=1.0u
 l=3.21u
 model=rppd
@@ -207,8 +207,8 @@ N 2100 -570 2100 -590 {lab=div_node}
 C {lab_pin.sym} 2100 -590 0 0 {name=l42 sig_type=std_logic lab=div_node}
 N 2100 -510 2100 -490 {lab=repdiv_collector}
 C {lab_pin.sym} 2100 -490 0 0 {name=l43 sig_type=std_logic lab=repdiv_collector}
-T {Rdropdiv: 4 x 900 ohm, replica at Q1's Vce and self-heating} 2160 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 -280 0 0 {name=Qrepdiv[3:0]
+T {Rdropdiv: 900 ohm, replica at Q1's Vce and self-heating} 2160 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 -280 0 0 {name=Qrepdiv
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -221,8 +221,8 @@ N 2120 -250 2120 -230 {lab=repdiv_emitter}
 C {lab_pin.sym} 2120 -230 0 0 {name=l46 sig_type=std_logic lab=repdiv_emitter}
 N 2120 -280 2140 -280 {lab=gnd}
 C {lab_pin.sym} 2140 -280 0 1 {name=l47 sig_type=std_logic lab=gnd}
-T {Qrepdiv: 4 instances of Nx 1 against Q1's 10, 470 uA each} 2160 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -20 0 0 {name=Rrepdivbase[3:0]
+T {Qrepdiv: Nx 1 against Q1's 10} 2160 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -20 0 0 {name=Rrepdivbase
 w=1.0u
 l=77.54u
 model=rppd
@@ -235,8 +235,8 @@ N 2100 -50 2100 -70 {lab=divsense}
 C {lab_pin.sym} 2100 -70 0 0 {name=l48 sig_type=std_logic lab=divsense}
 N 2100 10 2100 30 {lab=repdiv_base}
 C {lab_pin.sym} 2100 30 0 0 {name=l49 sig_type=std_logic lab=repdiv_base}
-T {Rrepdivbase: 4 x 20.1 kohm, 2.5 x Q1's base feed} 2160 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 240 0 0 {name=Rrepdivemitter[3:0]
+T {Rrepdivbase: 20.1 kohm, 10 x Q1's base feed} 2160 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 240 0 0 {name=Rrepdivemitter
 w=1.4u
 l=0.70u
 model=rppd
@@ -249,7 +249,7 @@ N 2100 210 2100 190 {lab=repdiv_emitter}
 C {lab_pin.sym} 2100 190 0 0 {name=l50 sig_type=std_logic lab=repdiv_emitter}
 N 2100 270 2100 290 {lab=gnd}
 C {lab_pin.sym} 2100 290 0 0 {name=l51 sig_type=std_logic lab=gnd}
-T {Rrepdivemitter: 4 x 180 ohm, Re x 2.5} 2160 220 0 0 0.2 0.2 {}
+T {Rrepdivemitter: 180 ohm, Re scaled by 10} 2160 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 -800 0 0 {name=Rfollowdiv
 w=0.5u
 l=13.35u
@@ -292,7 +292,7 @@ C {lab_pin.sym} 2800 -330 0 0 {name=l58 sig_type=std_logic lab=vbdiv}
 N 2800 -250 2800 -230 {lab=gnd}
 C {lab_pin.sym} 2800 -230 0 0 {name=l59 sig_type=std_logic lab=gnd}
 T {Rbleeddiv: 15 kohm} 2860 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 -20 0 0 {name=Rzerodiv[3:0]
+C {sg13g2_pr/rppd.sym} 2800 -20 0 0 {name=Rzerodiv
 w=1.0u
 l=1.66u
 model=rppd
@@ -305,8 +305,8 @@ N 2800 -50 2800 -70 {lab=div_node}
 C {lab_pin.sym} 2800 -70 0 0 {name=l60 sig_type=std_logic lab=div_node}
 N 2800 10 2800 30 {lab=div_compensation}
 C {lab_pin.sym} 2800 30 0 0 {name=l61 sig_type=std_logic lab=div_compensation}
-T {Rzerodiv: 4 x 500 ohm zero} 2860 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 240 0 0 {name=Ccompdiv[3:0]
+T {Rzerodiv: 500 ohm zero} 2860 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 240 0 0 {name=Ccompdiv
 model=cap_cmim
 w=25.82u
 l=25.82u
@@ -317,9 +317,9 @@ N 2800 210 2800 190 {lab=div_compensation}
 C {lab_pin.sym} 2800 190 0 0 {name=l62 sig_type=std_logic lab=div_compensation}
 N 2800 270 2800 290 {lab=gnd}
 C {lab_pin.sym} 2800 290 0 0 {name=l63 sig_type=std_logic lab=gnd}
-T {Ccompdiv: 4 x 1 pF dominant pole} 2860 220 0 0 0.2 0.2 {}
+T {Ccompdiv: 1 pF dominant pole} 2860 220 0 0 0.2 0.2 {}
 T {Pair replica loop} 3440 -1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -800 0 0 {name=Mcomb[7:0]
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -800 0 0 {name=Mcomb
 w=43.20u
 l=1.0u
 ng=9
@@ -340,8 +340,8 @@ N 3520 -830 3520 -850 {lab=vcc}
 C {lab_pin.sym} 3520 -850 0 0 {name=l66 sig_type=std_logic lab=vcc}
 N 3520 -800 3540 -800 {lab=vcc}
 C {lab_pin.sym} 3540 -800 0 1 {name=l67 sig_type=std_logic lab=vcc}
-T {Mcomb: 8 x 9 fingers of 4.8 um, 864 uA into the pair's replica, 4.3 mA a side at 27 C} 3560 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 -540 0 0 {name=Rdropcomb[7:0]
+T {Mcomb: 9 fingers of 4.8 um, 108 uA into the pair's replica, 4.3 mA a side at 27 C} 3560 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 -540 0 0 {name=Rdropcomb
 w=0.5u
 l=8.49u
 model=rppd
@@ -354,8 +354,8 @@ N 3500 -570 3500 -590 {lab=comb_node}
 C {lab_pin.sym} 3500 -590 0 0 {name=l68 sig_type=std_logic lab=comb_node}
 N 3500 -510 3500 -490 {lab=repcomb_collector}
 C {lab_pin.sym} 3500 -490 0 0 {name=l69 sig_type=std_logic lab=repcomb_collector}
-T {Rdropcomb: 8 x 4.5 kohm} 3560 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3500 -280 0 0 {name=Qrepcomb[7:0]
+T {Rdropcomb: 4.5 kohm} 3560 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3500 -280 0 0 {name=Qrepcomb
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -368,8 +368,8 @@ N 3520 -250 3520 -230 {lab=repcomb_emitter}
 C {lab_pin.sym} 3520 -230 0 0 {name=l72 sig_type=std_logic lab=repcomb_emitter}
 N 3520 -280 3540 -280 {lab=gnd}
 C {lab_pin.sym} 3540 -280 0 1 {name=l73 sig_type=std_logic lab=gnd}
-T {Qrepcomb: 8 instances of Nx 1 against one side's 40, 108 uA each} 3560 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 -20 0 0 {name=Rrepcombbase[7:0]
+T {Qrepcomb: Nx 1 against one side's 40} 3560 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 -20 0 0 {name=Rrepcombbase
 w=1.0u
 l=154.50u
 model=rppd
@@ -382,8 +382,8 @@ N 3500 -50 3500 -70 {lab=combsense}
 C {lab_pin.sym} 3500 -70 0 0 {name=l74 sig_type=std_logic lab=combsense}
 N 3500 10 3500 30 {lab=repcomb_base}
 C {lab_pin.sym} 3500 30 0 0 {name=l75 sig_type=std_logic lab=repcomb_base}
-T {Rrepcombbase: 8 x 40 kohm, 5 x the base feed} 3560 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 240 0 0 {name=Rrepcombemitter[7:0]
+T {Rrepcombbase: 40 kohm, 40 x the base feed} 3560 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 240 0 0 {name=Rrepcombemitter
 w=5.0u
 l=0.67u
 model=rppd
@@ -396,10 +396,10 @@ N 3500 210 3500 190 {lab=repcomb_emitter}
 C {lab_pin.sym} 3500 190 0 0 {name=l76 sig_type=std_logic lab=repcomb_emitter}
 N 3500 270 3500 290 {lab=gnd}
 C {lab_pin.sym} 3500 290 0 0 {name=l77 sig_type=std_logic lab=gnd}
-T {Rrepcombemitter: 8 x 49 ohm, 5 x 1.22 ohm of Le and Lc} 3560 220 0 0 0.2 0.2 {}
+T {Rrepcombemitter: 49 ohm, 40 x 1.22 ohm of Le and Lc} 3560 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 -800 0 0 {name=Rfollowcomb
 w=0.5u
-l=21.15u
+l=23.08u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -410,7 +410,7 @@ N 4200 -830 4200 -850 {lab=vcc}
 C {lab_pin.sym} 4200 -850 0 0 {name=l78 sig_type=std_logic lab=vcc}
 N 4200 -770 4200 -750 {lab=followcomb_collector}
 C {lab_pin.sym} 4200 -750 0 0 {name=l79 sig_type=std_logic lab=followcomb_collector}
-T {Rfollowcomb: 11 kohm, for the eight replicas' base current} 4260 -820 0 0 0.2 0.2 {}
+T {Rfollowcomb: 12 kohm} 4260 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 4200 -540 0 0 {name=Qfollowcomb
 model=npn13G2
 spiceprefix=X
@@ -439,7 +439,7 @@ C {lab_pin.sym} 4200 -330 0 0 {name=l84 sig_type=std_logic lab=vbcomb}
 N 4200 -250 4200 -230 {lab=gnd}
 C {lab_pin.sym} 4200 -230 0 0 {name=l85 sig_type=std_logic lab=gnd}
 T {Rbleedcomb: 16 kohm} 4260 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 -20 0 0 {name=Rzerocomb[7:0]
+C {sg13g2_pr/rppd.sym} 4200 -20 0 0 {name=Rzerocomb
 w=1.0u
 l=7.47u
 model=rppd
@@ -452,8 +452,8 @@ N 4200 -50 4200 -70 {lab=comb_node}
 C {lab_pin.sym} 4200 -70 0 0 {name=l86 sig_type=std_logic lab=comb_node}
 N 4200 10 4200 30 {lab=comb_compensation}
 C {lab_pin.sym} 4200 30 0 0 {name=l87 sig_type=std_logic lab=comb_compensation}
-T {Rzerocomb: 8 x 2 kohm zero near 80 MHz} 4260 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ccompcomb[7:0]
+T {Rzerocomb: 2 kohm zero near 80 MHz} 4260 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ccompcomb
 model=cap_cmim
 w=25.82u
 l=25.82u
@@ -464,7 +464,7 @@ N 4200 210 4200 190 {lab=comb_compensation}
 C {lab_pin.sym} 4200 190 0 0 {name=l88 sig_type=std_logic lab=comb_compensation}
 N 4200 270 4200 290 {lab=gnd}
 C {lab_pin.sym} 4200 290 0 0 {name=l89 sig_type=std_logic lab=gnd}
-T {Ccompcomb: 8 x 1 pF dominant pole} 4260 220 0 0 0.2 0.2 {}
+T {Ccompcomb: 1 pF dominant pole} 4260 220 0 0 0.2 0.2 {}
 T {Divider cascode base} 4840 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4900 -800 0 0 {name=Mcasd
 w=80.00u
@@ -618,7 +618,7 @@ C {lab_pin.sym} 6320 -850 0 0 {name=l903 sig_type=std_logic lab=vcc}
 N 6320 -800 6340 -800 {lab=vcc}
 C {lab_pin.sym} 6340 -800 0 1 {name=l904 sig_type=std_logic lab=vcc}
 T {Mcopyc: a copy of IREF into the diode} 6360 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 6300 -540 0 0 {name=Qptatd[3:0]
+C {sg13g2_pr/npn13G2.sym} 6300 -540 0 0 {name=Qptatd
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -631,7 +631,7 @@ N 6320 -510 6320 -490 {lab=ptat_sil}
 C {lab_pin.sym} 6320 -490 0 0 {name=l907 sig_type=std_logic lab=ptat_sil}
 N 6320 -540 6340 -540 {lab=gnd}
 C {lab_pin.sym} 6340 -540 0 1 {name=l908 sig_type=std_logic lab=gnd}
-T {Qptatd: 4 instances, its Vbe cancels Qptato's} 6360 -560 0 0 0.2 0.2 {}
+T {Qptatd: its Vbe cancels Qptato's} 6360 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 6300 -280 0 0 {name=Rptatsil
 w=0.5u
 l=141.6u
@@ -646,7 +646,7 @@ C {lab_pin.sym} 6300 -330 0 0 {name=l909 sig_type=std_logic lab=ptat_sil}
 N 6300 -250 6300 -230 {lab=gnd}
 C {lab_pin.sym} 6300 -230 0 0 {name=l910 sig_type=std_logic lab=gnd}
 T {Rptatsil: 2 kohm of rsil, +3100 ppm/K, 0.2 V at IREF} 6360 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 6800 -540 0 0 {name=Qptato[3:0]
+C {sg13g2_pr/npn13G2.sym} 6800 -540 0 0 {name=Qptato
 model=npn13G2
 spiceprefix=X
 Nx=1
@@ -659,7 +659,7 @@ N 6820 -510 6820 -490 {lab=ptat_ppd}
 C {lab_pin.sym} 6820 -490 0 0 {name=l913 sig_type=std_logic lab=ptat_ppd}
 N 6820 -540 6840 -540 {lab=gnd}
 C {lab_pin.sym} 6840 -540 0 1 {name=l914 sig_type=std_logic lab=gnd}
-T {Qptato: 4 instances, carry IREF x Rptatsil / Rptatppd} 6860 -560 0 0 0.2 0.2 {}
+T {Qptato: carries IREF x Rptatsil / Rptatppd} 6860 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6800 -280 0 0 {name=Rptatppd
 w=0.5u
 l=3.58u

@@ -713,31 +713,3 @@ C {lab_pin.sym} 7300 -590 0 0 {name=l990 sig_type=std_logic lab=comb_gate}
 N 7300 -510 7300 -490 {lab=ptat_collector}
 C {lab_pin.sym} 7300 -490 0 0 {name=l991 sig_type=std_logic lab=ptat_collector}
 T {Rptatdrop: 2 kohm keeps Qptato below 1.45 V} 7360 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2800 500 0 0 {name=Rbediv
-w=0.5u
-l=145u
-model=rhigh
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-N 2800 470 2800 450 {lab=div_node}
-C {lab_pin.sym} 2800 450 0 0 {name=lrbedivtop sig_type=std_logic lab=div_node}
-N 2800 530 2800 550 {lab=vbdiv}
-C {lab_pin.sym} 2800 550 0 0 {name=lrbedivbottom sig_type=std_logic lab=vbdiv}
-T {Rbediv: 400 kohm rhigh, a DC path for div_node that no transistor has to give} 2860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 4200 500 0 0 {name=Rbecomb
-w=0.5u
-l=145u
-model=rhigh
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-N 4200 470 4200 450 {lab=comb_node}
-C {lab_pin.sym} 4200 450 0 0 {name=lrbecombtop sig_type=std_logic lab=comb_node}
-N 4200 530 4200 550 {lab=vbcomb}
-C {lab_pin.sym} 4200 550 0 0 {name=lrbecombbottom sig_type=std_logic lab=vbcomb}
-T {Rbecomb: 400 kohm rhigh, as Rbediv} 4260 480 0 0 0.2 0.2 {}

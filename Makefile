@@ -14,7 +14,7 @@ JOBS ?= 2
 SIM := signoff sim -j $(JOBS)
 
 .PHONY: all netlist venv layout layout-png model sim records model-records plots crossings coil-spread \
-	tx-overdrive iref-sweep test check clean
+	tx-overdrive iref-sweep bias-draws test check clean
 
 # the tests need no kit, every other target does
 ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
@@ -149,6 +149,13 @@ IREF_STEPS := 80u$(comma)90u$(comma)100u$(comma)110u$(comma)120u$(comma)130u$(co
 iref-sweep: all
 	@mkdir -p doc/records
 	$(call sweep_record,iref_sweep,sparam tone --corner slow_hot$(comma)slow_cold --samples 0 --at iref_dc=$(IREF_STEPS),28)
+
+# the operating points of the trim search under 100 mismatch draws at each slow corner, with our own
+# seeds, once, outside CI
+BIAS_DRAWS := benches/bias_draws.toml search_op --corner slow_hot,slow_cold --samples 100 --seed 7301
+bias-draws: all
+	@mkdir -p doc/records
+	{ echo "# made by make bias-draws: signoff sim $(BIAS_DRAWS)"; $(SIM) $(BIAS_DRAWS); } > doc/records/bias_draws.txt
 
 test: venv
 	$(PYTHON) -m pytest -q tests

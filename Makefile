@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/core/core.spice
 CONFIG := signoff/aqc24.toml
 CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := sparam noise tone dcop bias_step loop model
+BENCHES := sparam noise tone dcop bias_step loop bias_nodes model
 
 .PHONY: all netlist venv layout layout-png model sim records model-records plots crossings test check clean
 

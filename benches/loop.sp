@@ -1,25 +1,6 @@
 * aqc24 replica loop gains, each opened at its sense pin by a series voltage source
 .include ../spice/aqc24.spice
-
-* everything that loads the bias outputs, wired as in the top level, ports on 50 ohm, trim code 4
-.subckt loads vcc vbdiv vbcomb vbcasd vbcasc
-xcore b1 c1 e1 e2 e3 vbc na nb b4 b5 e4 e5 c6 c7 x4 x5 vbcasc rb trim0 trim1 trim2 0 core
-xdivider tx na nb vcc 0 vbdiv vbcasd b1 c1 e1 e2 e3 vbc divider
-xcombiner na nb rx vcc 0 vbcomb vbcasc b4 b5 e4 e5 c6 c7 combiner
-xlneta ant na vcc lnet lshunt=560p wmim=10.6u
-xlnetb rb nb vcc lnet lshunt=545p wmim=11.9u
-xbleedrb rb 0 0 rppd w=1u l=7.51u b=0
-xdecouple1 vcc 0 cap_cmim w=50u l=50u
-xdecouple2 vcc 0 cap_cmim w=50u l=50u
-xdecouple3 vcc 0 cap_cmim w=50u l=50u
-xdecouple4 vcc 0 cap_cmim w=50u l=50u
-rtx tx 0 50
-rant ant 0 50
-rrx rx 0 50
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 vcc trim2 1k
-.ends loads
+.include loads.sp
 
 vsupply supply 0 dc {vdd}
 
@@ -31,14 +12,15 @@ riref supply iref 1meg
 xbody iref vcc 0 vbdiv vbcomb vbcasd vbcasc divsense combsense bias_body
 vinjectdiv divsense vbdiv dc 0 ac 1
 vinjectcomb combsense vbcomb dc 0 ac 0
-xloads vcc vbdiv vbcomb vbcasd vbcasc loads
+xloads vcc vbdiv vbcomb vbcasd vbcasc vbc vbcascbase vbc vbcascbase loads
 
 * closed, the cell itself, for the operating point that the opened loop must keep
 rsupplyclosed supply vccclosed 0.5
 irefclosed supply irefclosed dc 100u
 rirefclosed supply irefclosed 1meg
 xbias irefclosed vccclosed 0 vbdivclosed vbcombclosed vbcasdclosed vbcascclosed bias
-xloadsclosed vccclosed vbdivclosed vbcombclosed vbcasdclosed vbcascclosed loads
+xloadsclosed vccclosed vbdivclosed vbcombclosed vbcasdclosed vbcascclosed vbcclosed vbcascbaseclosed
++ vbcclosed vbcascbaseclosed loads
 
 .control
 op

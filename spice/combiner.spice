@@ -1,5 +1,8 @@
 * Low-noise combiner: differential cascode pair, tail coil and balun to RX
-.subckt combiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7
+.subckt combiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase lbypass=0 lfeed=0
+
+* The bypasses' wiring, lbypass at vbcasc and lfeed at the feed bypasses, is 0 in the product
+* netlist. The bias-node testbench sets 50 and 100 pH to check the nodes with a drawn connection.
 
 * DC blocks, 1.0 pF, whose 6.5 ohm at 24 GHz the base coils absorb
 xcina na ia cap_cmim w=26e-6 l=26e-6
@@ -14,8 +17,10 @@ xlbb ib b5 coil l=0.22n
 xlfa b4 fa coil l=0.4n
 xlfb b5 fb coil l=0.4n
 * feed bypass, 1.35 pF, grounds the feed coils and hides the bias resistors at RF
-xcfa fa gnd cap_cmim w=30e-6 l=30e-6
-xcfb fb gnd cap_cmim w=30e-6 l=30e-6
+lfeeda fa fwa {lfeed}
+lfeedb fb fwb {lfeed}
+xcfa fwa gnd cap_cmim w=30e-6 l=30e-6
+xcfb fwb gnd cap_cmim w=30e-6 l=30e-6
 * bias resistors, 1 kohm, as the bias block expects
 xrba vbcomb fa gnd rppd w=1e-6 l=3.6e-6 b=0
 xrbb vbcomb fb gnd rppd w=1e-6 l=3.6e-6 b=0
@@ -28,7 +33,14 @@ xleb e5 tail coil l=20p
 xlc tail gnd coil l=1.2n
 
 * cascode base bypass, 1.35 pF
-xccas vbcasc gnd cap_cmim w=30e-6 l=30e-6
+lbypass vbcasc bypass {lbypass}
+xccas bypass gnd cap_cmim w=30e-6 l=30e-6
+
+* Base stopper, 53 ohm. The bases of Q6 and Q7 alone go down to -42.5 ohm near 17 GHz (fast_cold),
+* which no bypass can hide, so the stopper holds the branch 5 ohm above that with rppd 7 % low. Both
+* bases share one track in the core, so the pin carries the common mode only, and one stopper for
+* the pair needs no new pin. The echo is differential and does not see it.
+xrstop vbcasc vbcascbase gnd rppd w=3.8e-6 l=0.5e-6 b=0
 
 * primary shunt, 314 ohm differential, sets the gain and the RX match
 xrsh c6 c7 gnd rppd w=2e-6 l=2.15e-6 b=0

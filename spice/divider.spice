@@ -1,5 +1,8 @@
 * aqc24 in-phase divider
-.subckt divider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc
+.subckt divider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc lbypass=0
+
+* The bypass's wiring, lbypass, is 0 in the product netlist. The bias-node testbench sets 50 and
+* 100 pH to check the node with a drawn connection.
 
 * input match
 * C1 and L1 step the 50 ohm port up to 160 ohm at m, which gives Q1 enough drive for its 25 ohm
@@ -36,7 +39,8 @@ XCr3 e3 gnd cap_cmim w=10.11u l=10.11u
 * Rbc 200 ohm hides the bias source's impedance from the cascode bases, 1 mV drop
 XRbc vbcasd vbc gnd rppd w=1.00u l=0.50u b=0
 * Cb 2 pF, 3 ohm at 24 GHz
-XCb vbc gnd cap_cmim w=36.46u l=36.46u
+Lbypass vbc bypass {lbypass}
+XCb bypass gnd cap_cmim w=36.46u l=36.46u
 
 
 .ends divider

@@ -36,7 +36,7 @@ xlc tail gnd coil l=1.2n
 lbypass vbcasc bypass {lbypass}
 xccas bypass gnd cap_cmim w=30e-6 l=30e-6
 
-* Base stopper, 53 ohm. The bases of Q6 and Q7 alone go down to -42.5 ohm near 17 GHz (fast_cold),
+* Base stopper, 53 ohm. The bases of Q6 and Q7 alone go down to -41 ohm near 17 GHz (fast_cold),
 * which no bypass can hide, so the stopper holds the branch 5 ohm above that with rppd 7 % low. Both
 * bases share one track in the core, so the pin carries the common mode only, and one stopper for
 * the pair needs no new pin. The echo is differential and does not see it.

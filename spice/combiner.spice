@@ -39,7 +39,8 @@ xccas bypass gnd cap_cmim w=30e-6 l=30e-6
 * Base stopper, 53 ohm. The bases of Q6 and Q7 alone go down to -41 ohm near 17 GHz (fast_cold),
 * which no bypass can hide, so the stopper holds the branch 5 ohm above that with rppd 7 % low. Both
 * bases share one track in the core, so the pin carries the common mode only, and one stopper for
-* the pair needs no new pin. The echo is differential and does not see it.
+* the pair needs no new pin. S32 barely moves, but the TX tone's common mode now sees the stopper
+* through the pair, which costs about 3 dB of tone at the antenna.
 xrstop vbcasc vbcascbase gnd rppd w=3.8e-6 l=0.5e-6 b=0
 
 * primary shunt, 314 ohm differential, sets the gain and the RX match

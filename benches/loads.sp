@@ -5,8 +5,8 @@
 xcore b1 c1 e1 e2 e3 corevbc na nb b4 b5 e4 e5 c6 c7 x4 x5 corevbcasc rb trim0 trim1 trim2 0 core
 xdivider tx na nb vcc 0 vbdiv vbcasd b1 c1 e1 e2 e3 vbc divider lbypass={lbypass}
 xcombiner na nb rx vcc 0 vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase combiner lbypass={lbypass} lfeed={lfeed}
-xlneta ant na vcc lnet lshunt=560p wmim=10.6u
-xlnetb rb nb vcc lnet lshunt=545p wmim=11.9u
+xlneta ant na vcc lnet lshunt=680p wmim=12.5u
+xlnetb rb nb vcc lnet lshunt=650p wmim=14.8u
 xbleedrb rb 0 0 rppd w=1u l=7.51u b=0
 xdecouple1 vcc 0 cap_cmim w=50u l=50u
 xdecouple2 vcc 0 cap_cmim w=50u l=50u

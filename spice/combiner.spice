@@ -36,12 +36,16 @@ xlc tail gnd coil l=1.2n
 lbypass vbcasc bypass {lbypass}
 xccas bypass gnd cap_cmim w=30e-6 l=30e-6
 
-* Base stopper, 53 ohm. The bases of Q6 and Q7 alone go down to -41 ohm near 17 GHz (fast_cold),
-* which no bypass can hide, so the stopper holds the branch 5 ohm above that with rppd 7 % low. Both
-* bases share one track in the core, so the pin carries the common mode only, and one stopper for
-* the pair needs no new pin. S32 barely moves, but the TX tone's common mode now sees the stopper
-* through the pair, which costs about 3 dB of tone at the antenna.
-xrstop vbcasc vbcascbase gnd rppd w=3.8e-6 l=0.5e-6 b=0
+* Base stopper, 53 ohm, and stopper coil, 1.5 nH. The bases of Q6 and Q7 alone go down to -41 ohm
+* near 17 GHz (fast_cold), which no bypass can hide, so the stopper holds the branch 5 ohm above that
+* with rppd 7 % low. Both bases share one track in the core, so the pin carries the common mode only,
+* and one stopper for the pair needs no new pin.
+* The TX tone's common mode reaches c6 and c7, and the cascodes' base-collector capacitance carries it
+* to the shared base. Through the stopper alone this cost about 3 dB of tone at the antenna. The coil
+* leaves the branch's real part as it was (it only adds its own loss), but at 24 GHz its 230 ohm keeps
+* most of the tone's current out of the stopper.
+xrstop vbcasc stopper gnd rppd w=3.8e-6 l=0.5e-6 b=0
+xlstop stopper vbcascbase coil l=1.5n
 
 * primary shunt, 314 ohm differential, sets the gain and the RX match
 xrsh c6 c7 gnd rppd w=2e-6 l=2.15e-6 b=0

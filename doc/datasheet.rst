@@ -24,7 +24,8 @@ Block diagram
 
 The divider's Q1 idles near 4.7 mA and conducts for about 240° of each cycle of the TX tone. Its
 current splits equally into the two cascodes, so NA and NB carry the tone in phase. The combiner is
-a differential cascode with a tail coil that only the common mode sees, and a balun gives the
+a differential cascode with a tail coil that only the common mode sees, its cascodes' base fed
+through a stopper that keeps the base passive, and a balun gives the
 single-ended RX output. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The
 drawn core holds the HBTs of the divider and the combiner and the rbal array.
 
@@ -265,6 +266,8 @@ Layout
 
 The core is one Magic cell of 17 691 µm² (``make layout``), with the pairs mirrored about the
 antenna axis through Q1 and each pair's instances interleaved about a common centroid. rbal is on
-NB's side with a copy of its metal on NA's side. It passes the kit's DRC and LVS
+NB's side. On NA's side a copy of its metal, without devices and tied to no net, keeps the metal
+pattern alike; it loads nothing, and NB's own L-network takes in rbal's load on rb. It passes the
+kit's DRC and LVS
 (``signoff run signoff/aqc24_core.toml``). The coils, the balun, the MIMs and the bias block are
 outside the drawn core.

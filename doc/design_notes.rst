@@ -306,3 +306,78 @@ the shunt part that pulls the antenna was already in place, so the repeat read -
 search's -28.8 dB and failed. The shunt part is now set to no effect for the repeat and to its value
 afterwards. At an angle of 0 the load is real and needs no shunt part at all, which first gave an
 infinite inductor.
+
+Hazards
+-------
+
+Entries from the review of the signed-off design. Figures come from ``signoff sim
+signoff/aqc24.toml`` of the bench named, on the extracted core with the bias block's schematic,
+unless a hand deck is named (those decks are not kept).
+
+**The combiner's cascode-base node was negative.** With the ideal 1.35 pF bypass vbcasc read
+-0.48 ohm at tt, and -16 to -26 ohm with 50 or 100 pH in series with xccas (bench bias_nodes). The
+bases of Q6 and Q7 alone go down to -41 ohm near 17 GHz at fast_cold, and a node behind a bypass C
+cannot show more than 1/(2 omega C) of real part, so no bypass hides it. A 53 ohm rppd between xccas
+and the core's base pin holds the branch above +5 ohm at every corner. Both bases share one track in
+the core, so the pin carries the common mode only and one stopper serves the pair.
+
+**That stopper took 3 dB of TX tone.** The tone's common mode reaches c6 and c7, and the cascodes'
+base-collector capacitance carries it to the shared base, where the stopper dissipated about as much
+as reached the antenna (slow_cold -9.76 dBm, bench tone). A 10 pF diagnostic from c6 and c7 to ground
+in a hand deck removed the loss, which located it. Stoppers of 10 to 40 ohm either left the node
+negative (10 and 20 ohm) or cost 1.5 to 2.6 dB of S21, and 0.3 nH feed coils with more divider drive
+won back only 1.4 dB. A 1.5 nH coil in series with the stopper leaves the branch's real part as it
+was (it adds its own loss, +17 ohm least) and keeps most of the tone's current out of the stopper at
+24 GHz. The rest came from more divider drive: Rsh 590 ohm with C1 66 fF and L1 420 pH step the port
+up to 250 ohm at m. Q1's peak Vce caps that drive (1.604 V at fast_cold with Rsh at 675 ohm). The
+L-networks went to 680 pH and 12.5 um (NA) and 650 pH and 14.8 um (NB), NB's found from a fit of
+complex S31 by code at three process corners so that the codes still reach their nulls.
+
+**The divider's cascode-base node is negative with bypass wiring, and is still open.** vbc reads
++0.004 ohm at tt with the ideal Cb, -3.5 ohm with 50 pH and -223 ohm with 100 pH. The bases of Q2 and
+Q3 alone reach -256 ohm near 9 GHz and -51 ohm at 24 GHz, because Lr and Cr make their emitters'
+load capacitive. The tone is common mode at vbc, so a stopper sits in the divider's signal path.
+Attempt 1, a 277 ohm stopper sized to the pins, took S21 down by about 4.5 dB and S22 to -7.1 dB at
+tt (hand deck). Attempt 2, Lr at 600 pH with Cr at 2 um, brought the need down to 213 ohm and S21 back
+to 2.3 dB, but S11 went to -5.3 dB, S22 to -8.6 dB and fast_hot S31 to -24.4 dB. A series coil cannot
+help here as it did at vbcasc, because the divider's cascodes need their base grounded at 24 GHz for
+the tone. The fix must come from the emitter network (Lr, Cr) or the cascodes' own size.
+
+**A mismatch draw lost the bias operating point, and the cause is open.** Sample 13 of seed 1001
+stopped the sparam bench at slow_hot and slow_cold with a singular matrix at the inner node of
+Rzerocomb, and an HBT's self-heating limiter got NaN. Every operating point of the whole circuit, the
+nominal ones included, fails its first Newton try and is found by dynamic gmin stepping, and the NaN
+appears in the first step. The bias block alone on resistor loads converges at once, and so does the
+core with fixed bias voltages. A 400 kohm rhigh from each replica loop's gain node (div_node,
+comb_node) to its follower's emitter cured that draw, but 3 of 200 draws of our own seeds at the slow
+corners still failed (failed gmin stepping, and a singular matrix at Qref's substrate node), and the
+paths took 1.6 % from the pair's current, so they were taken out. A 20 kohm path from the reference
+collector to ground made the first try succeed, but it takes more than half of IREF. ``make
+bias-draws`` solves the search's operating points 100 times at each slow corner and counts the lines
+that void a bench run.
+
+**Replicas of several instances broke convergence at typical.** Building Qref, Qcopy, Qptatd,
+Qptato and Qrepdiv from four Nx = 1 instances and Qrepcomb from eight, at the same current per
+instance, kept Q1's and the pair's currents within 0.05 % (43.2 mW at tt, loops 89 degrees). But the
+sparam search at nominal tt and the fast_cold measurement then needed true gmin stepping, which the
+benches reject, so the replicas are single instances again until the first Newton failure above is
+understood.
+
+**make sim stopped in a fresh clone.** signoff reads build/layout/core.gds for the extracted core,
+but sim depended only on the netlists, the venv and the model. Every simulation target now depends
+on the whole build.
+
+**Values given with --at were overridden.** signoff writes them as .param lines in the header, but
+the fixture and the coil model set their defaults later, and in ngspice the later .param wins. The
+command benches write tx_dbm, iref_dc and coil_spread again after the circuit. The decks keep the
+defaults.
+
+**A zero coil spread must draw nothing.** agauss takes a number from the stream of the kit's
+mismatch even with no spread, which would shift every sampled run. The coil's factor is drawn only
+where coil_spread is above 0.
+
+**A 2 % spread on every coil breaks the mismatch row.** At tt the worst S31 of 20 samples goes from
+-24.2 dB (the kit's mismatch alone) to -15.2 dB, and 6 samples miss -20 dB (record coil_spread). The
+model's split drew only the two L-network coils and got -19.6 dB, so the divider's and the combiner's
+coils carry most of it. rbal's steps are real and cannot cancel a reactive imbalance, so the coils
+must match better than 2 %.

@@ -208,3 +208,101 @@ Review of the revised plan
      - minor
      - Corrected in the plan.
      - None needed.
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was reviewed from its netlists, its extracted core, the model and the
+documents, with its benches rerun one corner at a time, a second mismatch seed, internal nodes driven
+by a test current, and the README followed from a fresh clone with an empty HOME. The cases below are
+the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With 1 A AC into vbcasc at tt, Re Z is negative from 7.5 to 37.6 GHz (-0.48 ohm at 31.7 GHz)
+       behind the ideal 1.35 pF bypass, and -16 to -26 ohm with 50 or 100 pH in series with it, so
+       the drawn part would oscillate. The bases of Q6 and Q7 alone reach -41 ohm near 17 GHz. The
+       divider's vbc reads -3.5 ohm with 50 pH and -223 ohm with 100 pH, and the bases of Q2 and Q3
+       alone reach -256 ohm near 9 GHz.
+     - critical
+     - vbcasc: a 53 ohm rppd stopper with a 1.5 nH coil in series between the bypass and the
+       core's base pin. Both sides' bases share one track in the core, so one stopper serves the
+       pair. The stopper alone cost 3 dB of TX tone at the antenna, which the coil and more divider
+       drive (Rsh 590 ohm) won back, with both L-networks retuned. vbc: not fixed. A 277 ohm stopper
+       sized to the pins cost about 4.5 dB of S21 and took S22 to -7.1 dB, and a retuned Lr and Cr lowered the need
+       to 213 ohm at the cost of S11 and fast_hot S31 (design notes, Hazards).
+     - Bench bias_nodes: rows vbcasc_node, vbc_node, vbdiv_node and vbcomb_node (0 ohm or more with
+       0, 50 and 100 pH) and vbcasc_branch and vbc_branch (+5 ohm or more, 7.5 to 38 GHz) at every
+       corner. vbc_node and vbc_branch are unmet and listed in signoff/pending.
+   * - W3
+     - Each bias replica is one Nx = 1 instance, so one area draw (1.12) moves the pair's current
+       7.9 %. S32 has a sigma of 0.56 dB at tt.
+     - serious
+     - Not fixed. Replicas of four and eight instances at the same current per instance kept Q1's
+       and the pair's currents within 0.05 %, but the whole circuit's operating point then needed
+       true gmin stepping at tt and fast_cold, which the benches void, so the change was withdrawn.
+     - Rows s32_mismatch (S32 over 20 samples at every corner) and duplex_mismatch (echo gain over 20
+       samples at slow_hot, where it is least). The replicas stay listed in signoff/pending.
+   * - W4
+     - The IREF window was not stated. At a crossing S32 was 2.60 dB at 80 uA.
+     - minor
+     - The datasheet states the window and the pin's compliance.
+     - Record iref_sweep (80 to 140 uA at slow_hot and slow_cold).
+   * - W5
+     - Q2's peak Vce reaches 1.64 V at -3 dBm and 1.76 V at 0 dBm at fast_hot.
+     - serious
+     - The datasheet gives the absolute-maximum TX level from the record. -3 dBm is not reached,
+       because Q1 and Q2 share the supply and both near 1.6 V at fast_cold (design notes, Hazards).
+     - Record tx_overdrive (-6 to 0 dBm at fast_hot and fast_cold, every HBT's peak Vce).
+   * - W6
+     - rbal's dummy on NA's side is floating metal, and NB's network absorbs rb's capacitance by a
+       retune.
+     - minor
+     - Described as it is: the dummy's pieces float and load nothing (8 fF to ground in all,
+       0.01 fF to na), so it matches the metal pattern only. NB's own L-network takes rb's load.
+     - README and datasheet, Layout.
+   * - W7
+     - Coils never mismatch. 1 % on one Lr moves the balance 0.25 code.
+     - minor
+     - The coil model takes a per-instance spread of L (coil_spread, default 0, one draw per
+       instance from the run's seed).
+     - Record coil_spread (S31 at tt over 20 samples, the kit's mismatch alone and with 2 % on every
+       coil).
+   * - W10
+     - Seed 1001, sample 13, at slow_hot and slow_cold: "singular matrix" at the inner node of the
+       bias block's comb compensation resistor, with an HBT's self-heating limiter given NaN.
+     - critical
+     - Not fixed. Every operating point of the whole circuit fails its first Newton try and is found
+       by gmin stepping, and the NaN appears in the first step. A DC path at each replica loop's gain
+       node cured that draw, but other draws still failed, so it was taken out again.
+     - Bench search_op (benches/bias_draws.toml, make bias-draws): 100 draws at each slow corner with
+       our own seeds. Listed in signoff/pending.
+   * - W11
+     - aqc24.toml had six corners and the crossings configuration eight.
+     - serious
+     - aqc24.toml runs the five corners of the specification. The crossings have a configuration of
+       their own outside signoff/ (benches/crossings.toml), with the four crossings and no rows, and
+       both share the cells and benches of benches/benches.toml.
+     - signoff validate; record crossings.
+   * - W16
+     - ``make sim`` in a fresh clone stopped because build/layout/core.gds was missing.
+     - serious
+     - Every simulation target depends on the whole build, and the README opens its usage with
+       ``make``.
+     - Tried from a fresh clone with an empty HOME (``make sim``, then each target of the README).
+   * - W21
+     - The trim search reading the antenna for RX, and tx_isolation with its sign flipped, passed
+       every test.
+     - serious
+     - The port choice (sparams.isolation_drive, sparams.s31) and the tone formulas
+       (tone.isolation_db, tone.echo_gain_db) are functions of the product package.
+     - pytest, tests/test_ports.py: a swapped-port case and known-sign cases, each of which fails on
+       its break.

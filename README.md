@@ -33,6 +33,12 @@ run from a copy of IREF scaled by an rsil over an rppd resistor, which rises abo
 transconductances hold over temperature. The cascode bases are diodes on a tap of the supply, so
 the CE devices keep their Vce and the cascodes take the supply's spread.
 
+A cascode's base behind its bypass shows negative resistance, because the emitter's load is
+capacitive. The combiner's Q6/Q7 bases alone reach -41 Ω near 17 GHz, so they are fed from their
+bypass through a 53 Ω stopper with a 1.5 nH coil in series, which keeps the TX tone's common mode out
+of the stopper at 24 GHz. The divider's Q2/Q3 bases (vbc) have no stopper yet, and their node goes
+negative once the bypass has 50 pH or more of wiring (signoff/pending and the design notes, Hazards).
+
 ## Ports
 
 | Pin | Use |
@@ -113,8 +119,12 @@ and the Q6/Q7 cascodes (five rows). Each column holds one side's devices, in the
 B A A B | A B B A (A on NA's side), so each pair is mirrored about the axis and its two halves share
 one centroid. A column's collector line climbs from the pair straight to its cascode's emitters.
 The two buses of a pair swap tracks at the axis, so NA's bus is the mirror image of NB's. rbal is on
-NB's side, and a copy of its metal, without devices, on NA's side. Every port is labelled on metal
-in the top cell; the buses carry NA's net at the left end and NB's at the right.
+NB's side, and a copy of its metal and vias, without devices, on NA's side. The copy's pieces are
+tied to no net, so they float in the extraction and load nothing (8 fF to ground in all, 0.01 fF to
+na): they keep the metal pattern about the axis alike, not rb's load. rbal's devices and wiring load
+rb, which has no counterpart on the antenna side, and NB's own L-network (650 pH and a 14.8 µm MIM
+against NA's 680 pH and 12.5 µm) takes that load in. Every port is labelled on metal in the top cell;
+the buses carry NA's net at the left end and NB's at the right.
 
 rbal's sizes and resistor types sit in one table at the top of the script, copied from
 `xschem/rbal.sch`, so a change of size must be made in both.

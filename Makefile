@@ -141,7 +141,7 @@ coil-spread: all
 # swing. The highest level at which every peak Vce stays at 1.6 V is the absolute maximum TX level.
 tx-overdrive: all
 	@mkdir -p doc/records
-	$(call sweep_record,tx_overdrive,tone --corner fast_hot$(comma)fast_cold --at tx_dbm=-6$(comma)-5$(comma)-4$(comma)-3$(comma)-2$(comma)-1$(comma)0,14)
+	$(call sweep_record,tx_overdrive,tone --corner fast_hot$(comma)fast_cold --samples 0 --at tx_dbm=-6$(comma)-5$(comma)-4$(comma)-3$(comma)-2$(comma)-1$(comma)0,14)
 
 # The reference current from 80 to 140 uA, at the corners of least S32 and echo gain (slow_hot)
 # and of least antenna power and worst S31 (slow_cold)

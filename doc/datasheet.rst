@@ -62,16 +62,18 @@ supplies). Model figures come from the model bench in the same run.
 =========================================== ============= =============== ==========================
 Figure                                      Limit         Typical         Worst corner
 =========================================== ============= =============== ==========================
-S31 at 24.125 GHz                           ≤ -25 dB      -28.8 dB        -27.9 dB (slow_cold)
-S31 across the band                         ≤ -25 dB      -28.3 dB        -27.6 dB (slow_cold)
-S31, worst of 20 mismatch samples           ≤ -20 dB      -24.2 dB        -20.9 dB (fast_hot)
-S32 across the band                         ≥ 3 dB        6.4 dB          5.1 dB (slow_hot)
-S22 across the band                         ≤ -8 dB       -22.7 dB        -21.0 dB (fast_hot)
+S31 at 24.125 GHz                           ≤ -25 dB      -30.0 dB        -27.8 dB (slow_cold)
+S31 across the band                         ≤ -25 dB      -29.9 dB        -27.3 dB (slow_cold)
+S31, worst of 20 mismatch samples           ≤ -20 dB      -24.8 dB        -21.1 dB (fast_cold)
+S32 across the band                         ≥ 3 dB        6.9 dB          5.6 dB (slow_hot)
+S32, least of 20 mismatch samples           ≥ 3 dB        5.8 dB          4.3 dB (slow_hot)
+S22 across the band                         ≤ -8 dB       -14.2 dB        -13.1 dB (slow_cold)
 µ, 10 MHz to 60 GHz                         ≥ 1           1.051           1.046 (slow_hot)
-NF across the band (estimate from .noise)   ≤ 11 dB       6.6 dB          7.9 dB (slow_hot)
+NF across the band (estimate from .noise)   ≤ 11 dB       6.3 dB          7.6 dB (slow_hot)
 Antenna power from a -6 dBm TX tone         ≥ -7 dBm      -5.1 dBm        -6.5 dBm (slow_cold)
-TX tone at RX, below the TX power           ≥ 22 dB       32.4 dB         30.6 dB (slow_cold)
-Echo gain, -40 dBm under the TX tone        ≥ 3 dB        5.9 dB          4.9 dB (slow_hot)
+TX tone at RX, below the TX power           ≥ 22 dB       33.5 dB         31.6 dB (slow_cold)
+Echo gain, -40 dBm under the TX tone        ≥ 3 dB        6.7 dB          5.6 dB (slow_hot)
+Echo gain, least of 20 mismatch samples     ≥ 3 dB        (slow_hot only) 4.3 dB (slow_hot)
 DC power                                    ≤ 70 mW       37.8 mW         (typical only)
 Largest DC HBT Vce at 2.625 V               ≤ 1.6 V       1.37 V          1.40 V (fast_hot)
 Supply current overshoot, +10 % IREF step   ≤ 10 %        0.00 %          0.09 % (slow_cold)
@@ -79,11 +81,20 @@ Model S31 against the transistors           ≤ 3 dB        0.001 dB        0.00
 =========================================== ============= =============== ==========================
 
 The stretch targets are printed only: NF ≤ 9 dB holds at every corner, and S31 ≤ -35 dB at typical
-does not (-28.8 dB).
+does not (-30.0 dB).
+
+The divider's cascode-base node (vbc) is not yet stable against its bypass's wiring: with 50 pH or
+more in series with Cb its real part goes negative (-212 Ω at typical with 100 pH, -305 Ω at
+slow_hot), and the bases of Q2 and Q3 alone show -239 to -258 Ω near 13 GHz. The combiner's
+cascode-base node is held passive by its stopper at every corner. Both are rows of the project's
+own, and the vbc rows stand unmet in ``signoff/pending``. With an ideal bypass vbc is only just
+passive (+0.003 Ω least), so no wiring inductance of Cb is shown to be safe yet.
 
 The crossings of the ranges are not corners of the specification and are recorded apart, without a
-verdict (``make crossings``, ``doc/records/crossings.txt``). The tightest is fast passives with slow
-HBTs at 27 °C (rc_fast_hbt_slow), where S32 is 3.98 dB and the echo gain 3.38 dB.
+verdict (``make crossings``, ``doc/records/crossings.txt``). Slow passives with fast HBTs at
+27 °C (rc_slow_hbt_fast) misses the S31 limit there (-24.7 dB at 24.125 GHz, -24.1 dB across the
+band), because its balance falls between two codes. Fast passives with slow HBTs keeps S32 at
+4.76 dB and the echo gain at 4.59 dB.
 
 Trim procedure
 --------------
@@ -99,11 +110,11 @@ that balances NB against the antenna moves with process, because rppd and rhigh 
 3. For each code 0 to 7, measure the tone's power at RX.
 4. Keep the code of least RX power. The code is a static setting from then on.
 
-In simulation the corners choose codes 1 (fast), 3 (typical) and 4 (slow). A part whose balance
+In simulation the corners choose codes 1 (fast), 2 (typical) and 4 (slow). A part whose balance
 falls half a step from its code is the hardest case, because one step moves S31 by about
-S21·S32 - 30 dB: half a step from its code a fast part reaches -23 to -24 dB, a typical part about
--27 dB (``doc/records/alignment.txt``). Mismatch is taken out the same way, and the worst of 20
-samples, each at its own code, is -20.9 dB.
+S21·S32 - 30 dB: half a step from its code a fast part reaches -22 to -23 dB, a typical part about
+-26 dB (``doc/records/alignment.txt``). Mismatch is taken out the same way, and the worst of 20
+samples, each at its own code, is -21.1 dB.
 
 Holding the code over temperature and supply costs little, because rbal's switched branches are
 rhigh against the switches' own slope. A frozen code moves 0.12 code or less from -20 to 85 °C at

@@ -67,46 +67,57 @@ figure comes from the transistors except the last two rows', which come from the
 
 | Figure | Limit | tt | Worst of five corners |
 |---|---|---|---|
-| S31 at 24.125 GHz, own code | ≤ -25 dB | -28.8 dB (code 3) | -27.9 dB (slow_cold) |
-| S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -28.3 dB | -27.6 dB (slow_cold) |
-| S31, worst of 20 mismatch samples, each at its own code | ≤ -20 dB | -24.2 dB | -20.9 dB (fast_hot) |
-| S32, least across the band | ≥ 3 dB | 6.4 dB | 5.1 dB (slow_hot) |
-| S22, worst across the band | ≤ -8 dB | -22.7 dB | -21.0 dB (fast_hot) |
+| S31 at 24.125 GHz, own code | ≤ -25 dB | -30.0 dB (code 2) | -27.8 dB (slow_cold) |
+| S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -29.9 dB | -27.3 dB (slow_cold) |
+| S31, worst of 20 mismatch samples, each at its own code | ≤ -20 dB | -24.8 dB | -21.1 dB (fast_cold) |
+| S32, least across the band | ≥ 3 dB | 6.9 dB | 5.6 dB (slow_hot) |
+| S32, least of 20 mismatch samples (own row) | ≥ 3 dB | 5.8 dB | 4.3 dB (slow_hot) |
+| S22, worst across the band | ≤ -8 dB | -14.2 dB | -13.1 dB (slow_cold) |
 | µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz | ≥ 1 | 1.051 | 1.046 (slow_hot) |
 | µ, third port on 73 sampled reflections (own row) | ≥ 1 | 1.051 | 1.046 (slow_hot) |
-| Largest \|S11\|, \|S22\|, \|S33\|, 10 MHz to 60 GHz (own rows) | < 1 | 0.951, 0.951, 0.921 | 0.956, 0.956, 0.934 (slow_hot) |
-| NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.6 dB | 7.9 dB (slow_hot) |
+| Largest \|S11\|, \|S22\|, \|S33\|, 10 MHz to 60 GHz (own rows) | < 1 | 0.951, 0.951, 0.919 | 0.956, 0.956, 0.932 (slow_hot) |
+| NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.3 dB | 7.6 dB (slow_hot) |
 | Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -5.1 dBm | -6.5 dBm (slow_cold) |
-| TX tone at RX, below the available TX power | ≥ 22 dB | 32.4 dB | 30.6 dB (slow_cold) |
-| Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 5.9 dB | 4.9 dB (slow_hot) |
-| Q1 conduction angle at the TX tone (own row) | 200 to 280° | 241° | 227° (fast_cold) to 264° (slow_hot) |
-| Largest peak HBT Vce under the TX tone (own row) | ≤ 1.6 V | 1.44 V | 1.56 V (fast_hot) |
+| TX tone at RX, below the available TX power | ≥ 22 dB | 33.5 dB | 31.6 dB (slow_cold) |
+| Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 6.7 dB | 5.6 dB (slow_hot) |
+| Echo gain, least of 20 mismatch samples (own row) | ≥ 3 dB | (slow_hot only) | 4.3 dB (slow_hot) |
+| Q1 conduction angle at the TX tone (own row) | 200 to 280° | 227° | 219° (fast_cold) to 244° (slow_hot) |
+| Largest peak HBT Vce under the TX tone (own row) | ≤ 1.6 V | 1.50 V | 1.58 V (fast_cold) |
 | DC power | ≤ 70 mW | 37.8 mW | (typical only) |
 | Largest DC HBT Vce at 2.625 V | ≤ 1.6 V | 1.37 V | 1.40 V (fast_hot) |
 | Least DC HBT Vce (own row) | ≥ 0.5 V | 0.79 V | 0.58 V (slow_hot) |
 | Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.09 % (slow_cold) |
 | Phase margin of the bias replica loops (own row) | ≥ 45° | 84° | 83° (fast_cold) |
+| Least Re Z at vbcasc, vbdiv and vbcomb, 0 to 100 pH in the bypass (own rows) | ≥ 0 Ω | 0.055, 1.81, 1.74 Ω | 0.055 (slow_hot), 0.72 (fast_hot), 1.42 Ω (fast_cold) |
+| Combiner cascode base branch, 7.5 to 38 GHz (own row) | ≥ 5 Ω | 21.0 Ω | 17.3 Ω (fast_hot) |
+| Least Re Z at vbc, 0 to 100 pH in the bypass (own row, unmet) | ≥ 0 Ω | -212 Ω | -305 Ω (slow_hot) |
+| Divider cascode base branch, 7.5 to 38 GHz (own row, unmet) | ≥ 5 Ω | -249 Ω | -258 Ω (fast_cold) |
 | Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -82 dB | -81 dB (slow_hot) |
 | Model S31 against the transistors' at the chosen code | ≤ 3 dB | 0.001 dB | 0.001 dB (fast_cold) |
 
-Both configurations end in SIGNOFF PASS. Three slips are planted as patches on a copy and each is
-caught: the tail coil's value written 1.2p for 1.2n fails S22, and one divider Cr at a
-tenth of its value fails the TX isolation and, through the model's divider gains, its own row
-model_branch_balance. The stretch rows are printed only: NF ≤ 9 dB is met at every corner (7.9 dB at
-worst), and S31 ≤ -35 dB at typical is not (-28.8 dB).
+`signoff run signoff/aqc24.toml` ends in SIGNOFF OPEN: every locked row is met, and the two rows of
+the divider's cascode-base node (vbc) are unmet and listed in `signoff/pending`, with the bias
+block's two open hazards (single-instance replicas, and an operating point that every draw finds
+only by gmin stepping). `signoff run signoff/aqc24_core.toml` ends in SIGNOFF PASS. Three slips are
+planted as patches on a copy and each is caught: the tail coil's value written 1.2p for 1.2n fails
+S22, and one divider Cr at a tenth of its value fails the TX isolation and, through the model's
+divider gains, its own row model_branch_balance. The stretch rows are printed only: NF ≤ 9 dB is
+met at every corner (7.6 dB at worst), and S31 ≤ -35 dB at typical is not (-30.0 dB).
 
-Small-signal S21·S32 (sparam.s21s32_db) runs from +6.6 dB at slow_hot to +11.9 dB at fast_cold. One
+Small-signal S21·S32 (sparam.s21s32_db) runs from +7.8 dB at slow_hot to +12.8 dB at fast_cold. One
 code step moves S31 by about S21·S32 - 30 dB, so a part whose balance falls half a step from a code
-gets -23 to -24 dB at the fast corners (`doc/records/alignment.txt`, figure s31_half_step_db). The
+gets -22 to -23 dB at the fast corners (figure s31_half_step_db, `doc/records/alignment.txt`). The
 corners themselves sit close to their codes. The design notes (Corners) say how the spread was
-brought down from 9.6 dB and what is left of it.
+brought down from 9.6 dB, and the design notes (Hazards) why the divider's drive was raised again.
 
 The same benches at the crossings of the ranges (slow and cold, fast and hot at 2.375 V, fast
 passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`.
 The crossings are not corners of the specification, so they stay out of the sign-off run, and the
-record gives their figures without a verdict. Fast passives with slow HBTs at 27 °C
-(rc_fast_hbt_slow) is the tightest of them: S32 is 3.98 dB there and the echo gain 3.38 dB, against
-3 dB limits.
+record gives their figures without a verdict. Slow passives with fast HBTs at 27 °C
+(rc_slow_hbt_fast) misses the S31 limit there: -24.7 dB at 24.125 GHz and -24.1 dB across the
+band, because its balance falls between codes 4 and 5 under S21·S32 of +13.2 dB. It is listed in
+`signoff/pending`. Fast passives with slow HBTs (rc_fast_hbt_slow) keeps S32 at 4.76 dB and the
+echo gain at 4.59 dB. Every other figure of the record is within the specification's limits.
 
 ## Layout
 
@@ -180,6 +191,7 @@ A few more records, also outside CI, go into `doc/records/`, each file named aft
 | `make coil-spread` | S31 at tt over 20 mismatch samples, with and without a 2 % spread of every coil |
 | `make tx-overdrive` | the tone bench from -6 to 0 dBm of TX at fast_hot and fast_cold, with every HBT's peak Vce |
 | `make iref-sweep` | S31, S32, antenna power, echo gain and V(iref) for IREF from 80 to 140 µA at slow_hot and slow_cold |
+| `make bias-draws` | the trim search's operating points under 100 mismatch draws at each slow corner, with seeds of our own (`benches/bias_draws.toml`) |
 
 The command benches (sparam, noise, tone, sweep and the model's) take two parameters from
 `signoff sim ... --at`: the reference current `iref_dc` (default 100u) and the one-sigma spread of

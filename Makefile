@@ -125,9 +125,9 @@ crossings: all
 	{ echo "# made by make crossings: signoff sim $(CROSSINGS_RUN)"; $(SIM) $(CROSSINGS_RUN); } > doc/records/crossings.txt
 
 # These sweeps go past the limits on purpose, so signoff's verdict is not the target's. The
-# target fails only where the record lacks a point. $(1) record, $(2) bench, $(3) points.
+# target fails only where the record lacks a point or a point has no figures. $(1) record, $(2) bench, $(3) points.
 sweep_record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; $(SIM) $(CONFIG) $(2); } > doc/records/$(1).txt; \
-	found=$$(grep -cE '^(sparam|tone) ' doc/records/$(1).txt); test "$$found" -eq $(3) || \
+	found=$$(grep -cE '^(sparam|tone) [^:]*: code=' doc/records/$(1).txt); test "$$found" -eq $(3) || \
 	{ echo "doc/records/$(1).txt holds $$found of $(3) points, see build/signoff"; exit 1; }
 
 # S31 at tt under mismatch, the kit's alone and with a 2 % one-sigma spread of every coil's L.

@@ -132,14 +132,33 @@ Operating range
 ======================== ===============================================================
 Supply                   2.375 to 2.625 V
 Temperature              -20 to 85 °C
-IREF                     100 µA; a 10 % step settles with 0.1 % overshoot of the supply
-TX power                 -6 dBm rated; the model's input 1 dB compression is about -10 dBm
+IREF                     100 µA rated; every row swept holds from 90 to 120 µA (below), and a
+                         10 % step settles with 0.1 % overshoot of the supply
+TX power                 -6 dBm rated, which is also the absolute maximum (below); the model's
+                         input 1 dB compression is about -10 dBm
 Band                     24.0 to 24.25 GHz
 ======================== ===============================================================
 
-The divider is class AB, so its gain is already compressed at the rated tone: S21 is +3.1 dB at
+The divider is class AB, so its gain is already compressed at the rated tone: S21 is +3.7 dB at
 small signal and the antenna gets -5.1 dBm from -6 dBm at typical. Every HBT keeps its peak Vce under
-the tone below the model's 1.6 V (1.56 V at worst, fast_hot), and its DC Vce at 0.58 V or more.
+the tone below the model's 1.6 V (1.58 V at worst, fast_cold), and its DC Vce at 0.58 V or more.
+
+**IREF window.** ``make iref-sweep`` (``doc/records/iref_sweep.txt``) runs the sparam and tone benches
+at slow_hot and slow_cold, where S32, the echo gain, the antenna power and S31 are least, with IREF
+from 80 to 140 µA. Below about 88 µA the antenna power falls under -7 dBm (-7.42 dBm at 80 µA,
+slow_hot), and above about 128 µA S31 across the band at slow_cold passes -25 dB (-24.98 dB at
+130 µA), because more gain widens the half step. S32 (4.2 dB least) and the echo gain (4.2 dB least)
+hold over the whole sweep. The host should hold IREF within 90 to 120 µA. The pin sits at 1.44 to
+1.72 V over that sweep, and at 1.42 V (fast_hot) to 1.69 V (slow_cold) at 100 µA, so the source
+must comply up to 1.72 V. The fast corners were not swept.
+
+**Absolute-maximum TX level.** ``make tx-overdrive`` (``doc/records/tx_overdrive.txt``) runs the tone
+bench at fast_hot and fast_cold, where the swing is largest, from -6 to 0 dBm. Q1's peak Vce reaches
+the model's 1.6 V at about -5.6 dBm at fast_cold (1.576 V at -6 dBm, 1.619 V at -5 dBm) and at about
+-4.5 dBm at fast_hot, so the absolute-maximum TX level in 1 dB steps is the rated -6 dBm, with 0.4 dB
+to spare. The divider's drive was raised to win back the tone that the combiner's stopper took, and
+that drive is what Q1's swing now spends. At 0 dBm and fast_cold the supply current had not settled
+within the bench's 10 ns, and that point has no figures.
 
 Behavioural model
 -----------------

@@ -377,7 +377,15 @@ mismatch even with no spread, which would shift every sampled run. The coil's fa
 where coil_spread is above 0.
 
 **A 2 % spread on every coil breaks the mismatch row.** At tt the worst S31 of 20 samples goes from
--24.2 dB (the kit's mismatch alone) to -15.2 dB, and 6 samples miss -20 dB (record coil_spread). The
+-24.8 dB (the kit's mismatch alone) to -17.1 dB, and 2 samples miss -20 dB (record coil_spread; on
+the design before the combiner's stopper it was -24.2 against -15.2 dB, with 6 misses). The
 model's split drew only the two L-network coils and got -19.6 dB, so the divider's and the combiner's
 coils carry most of it. rbal's steps are real and cannot cancel a reactive imbalance, so the coils
 must match better than 2 %.
+
+**The TX overdrive margin shrank.** Before the combiner's stopper, Q2 reached 1.6 V at about -4.1 dBm
+at fast_cold, so the absolute-maximum TX level was -5 dBm (record tx_overdrive). The divider's drive
+raised to win back the tone now takes Q1 to 1.576 V at the rated -6 dBm and to 1.6 V at about
+-5.6 dBm at fast_cold, which leaves -6 dBm as the absolute maximum. Q1 and Q2 share the supply, and
+at fast_cold both are near 1.6 V at -4 dBm, so moving the cascode base tap trades one against the
+other. This is open.

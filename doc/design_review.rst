@@ -254,13 +254,18 @@ the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still ope
    * - W4
      - The IREF window was not stated. At a crossing S32 was 2.60 dB at 80 uA.
      - minor
-     - The datasheet states the window and the pin's compliance.
-     - Record iref_sweep (80 to 140 uA at slow_hot and slow_cold).
+     - The datasheet states the window and the pin's compliance: every row swept holds from 90 to
+       120 uA at the slow corners (the antenna power sets the floor near 88 uA, S31 at slow_cold
+       the ceiling near 128 uA), and the pin needs 1.72 V of compliance.
+     - Record iref_sweep (80 to 140 uA at slow_hot and slow_cold). The fast corners were not swept.
    * - W5
      - Q2's peak Vce reaches 1.64 V at -3 dBm and 1.76 V at 0 dBm at fast_hot.
      - serious
-     - The datasheet gives the absolute-maximum TX level from the record. -3 dBm is not reached,
-       because Q1 and Q2 share the supply and both near 1.6 V at fast_cold (design notes, Hazards).
+     - Not fixed. The datasheet gives the absolute-maximum TX level from the record: -6 dBm, the
+       rated level, since Q1 reaches 1.6 V at about -5.6 dBm at fast_cold. Before the combiner's
+       stopper it was -5 dBm (Q2 at -4.1 dBm). The divider's drive raised for that stopper spends
+       Q1's headroom, and Q1 and Q2 share the supply (design notes, Hazards). Listed in
+       signoff/pending.
      - Record tx_overdrive (-6 to 0 dBm at fast_hot and fast_cold, every HBT's peak Vce).
    * - W6
      - rbal's dummy on NA's side is floating metal, and NB's network absorbs rb's capacitance by a

@@ -87,9 +87,9 @@ class Setting:
         return [("iref_dc", f"{self.iref_dc:.6g}"), ("coil_spread", f"{self.coil_spread:.6g}")]
 
 
-def circuit(setting, title, params=()):
+def circuit(setting, title, params=(), top=TOP):
     return "\n".join([f"* aqc24 {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
-                      f'.include "{TOP}"', f'.include "{FIXTURE}"',
+                      f'.include "{top}"', f'.include "{FIXTURE}"',
                       *(f".param {name}={value}" for name, value in [*setting.circuit_params(), *params])])
 
 
@@ -109,13 +109,13 @@ def port_table(path, rows):
     return [values[f"v({port})"] for port in PORTS]
 
 
-def search(setting):
+def search(setting, build=circuit):
     """The code of least S31 at 24.125 GHz, at 27 C and 2.5 V, and S31 (dB) of every code."""
     lines = sparams.isolation_drive()
     for code in trim.CODES:
         lines += conditions(SEARCH_TEMP, SEARCH_VDD, code)
         lines += [f"ac lin 1 {CENTRE:g} {CENTRE:g}", f"wrdata search{code}.txt v(tx) v(ant) v(rx)"]
-    ngspice.run(circuit(setting, "trim search") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "search")
+    ngspice.run(build(setting, "trim search") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "search")
     found = {code: float(sparams.db(isolation_at(setting.folder / f"search{code}.txt"))) for code in trim.CODES}
     code = trim.best_code(found)
     print(f"trim search: code {code}, " + ", ".join(f"{key}: {value:.2f} dB" for key, value in found.items()), file=sys.stderr)
@@ -143,8 +143,8 @@ def print_figures(values):
         print(f"{name} = {value:.8g}")
 
 
-def measure_sparam(setting):
-    code, found = search(setting)
+def measure_sparam(setting, build=circuit):
+    code, found = search(setting, build)
     searched, next_code = found[code], trim.neighbour(found, code)
     lines = repeat(code) + conditions(setting.temp, setting.vdd, code)
     for port in PORTS:
@@ -155,7 +155,7 @@ def measure_sparam(setting):
     # the code beside, for a part whose balance falls between the two
     lines += sparams.isolation_drive() + conditions(setting.temp, setting.vdd, next_code) + [
         f"ac lin 1 {CENTRE:g} {CENTRE:g}", "wrdata next.txt v(tx) v(ant) v(rx)"]
-    ngspice.run(circuit(setting, "S-parameters") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sparam")
+    ngspice.run(build(setting, "S-parameters") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sparam")
     check_repeat(setting, searched)
 
     band = sparams.from_drives([port_table(setting.folder / f"band_{port}.txt", 3) for port in PORTS])
@@ -244,14 +244,20 @@ def settled(time, current, start, stop):
                                       "between the last two windows, so it has not settled")
 
 
-def measure_tone(setting):
-    code, found = search(setting)
+def measure_tone(setting, build=circuit, pairs=HBT_NETS, q1_current=None):
+    """The tone and echo transients at the chosen code.
+
+    pairs and q1_current name the nets and the current probed for peak Vce and the conduction
+    angle; by default every HBT of the circuit and Q1's collector as the netlist names it.
+    """
+    code, found = search(setting, build)
     searched = found[code]
     settle = 10e-9
 
     # TX tone alone, last 100 cycles
-    nets = list(dict.fromkeys(["ant", "rx", "iref", NODE_A, *(net for pair in HBT_NETS.values() for net in pair)]))
-    q1_current = f"@q.xdut.xcore.{ngspice.instance_path(setting.netlist, 'core', 'xdiv.xq1')}.qnpn13g2[ic]"
+    nets = list(dict.fromkeys(["ant", "rx", "iref", NODE_A, *(net for pair in pairs.values() for net in pair)]))
+    if q1_current is None:
+        q1_current = f"@q.xdut.xcore.{ngspice.instance_path(setting.netlist, 'core', 'xdiv.xq1')}.qnpn13g2[ic]"
     probes = [*(f"v({net})" for net in nets), "i(vsupply)", q1_current]
     cycles = 100
     window = cycles / CENTRE
@@ -259,7 +265,7 @@ def measure_tone(setting):
     stop = settle + window
     stop = round(stop / step) * step
     params = [("tx_peak", f"{tone.source_peak(setting.tx_dbm):.6g}")]
-    time, values = transient(setting, code, searched, "tone", params, stop, step, probes)
+    time, values = transient(setting, code, searched, "tone", params, stop, step, probes, build)
     start = stop - window
     settled(time, values["i(vsupply)"], start, stop)
     inside = tone.window(time, CENTRE, start, stop)
@@ -269,7 +275,7 @@ def measure_tone(setting):
     conduction = tone.conduction_degrees(time, values[q1_current], CENTRE, start, stop)
     supply = -1e3 * values["i(vsupply)"][inside].mean()
     iref_pin = values["v(iref)"][inside].mean()
-    peaks = tone.peak_differences({net: values[f"v({net})"][inside] for net in nets}, HBT_NETS)
+    peaks = tone.peak_differences({net: values[f"v({net})"][inside] for net in nets}, pairs)
 
     # echo under the tone, 8 ns window (193 and 192 cycles)
     probes = ["v(rx)", "i(vsupply)"]
@@ -277,7 +283,7 @@ def measure_tone(setting):
     step = window / 6400
     stop = settle + window
     params += [("echo_peak", f"{tone.source_peak(ECHO_DBM):.6g}")]
-    time, values = transient(setting, code, searched, "echo", params, stop, step, probes)
+    time, values = transient(setting, code, searched, "echo", params, stop, step, probes, build)
     start = stop - window
     settled(time, values["i(vsupply)"], start, stop)
     echo = tone.amplitude(time, values["v(rx)"], 24.0e9, start, stop)

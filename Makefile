@@ -14,10 +14,10 @@ JOBS ?= 2
 SIM := signoff sim -j $(JOBS)
 
 .PHONY: all netlist venv layout layout-png model sim records model-records plots crossings coil-spread \
-	tx-overdrive iref-sweep bias-draws test check clean
+	tx-overdrive iref-sweep bias-draws test tables check clean
 
 # the tests need no kit, every other target does
-ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out venv test tables clean,$(or $(MAKECMDGOALS),all)),)
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set. Export it as the folder that holds ihp-sg13g2)
 endif
@@ -130,12 +130,13 @@ sweep_record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; $(SIM) $
 	found=$$(grep -cE '^(sparam|tone) [^:]*: code=' doc/records/$(1).txt); test "$$found" -eq $(3) || \
 	{ echo "doc/records/$(1).txt holds $$found of $(3) points, see build/signoff"; exit 1; }
 
-# S31 at tt under mismatch, the kit's alone and with a 2 % one-sigma spread of every coil's L.
-# Each point prints its nominal run (a draw of seed 1 where coils are drawn) and its samples.
-COIL_RUN := sparam --corner tt --samples 20
+# S31 under mismatch at tt and the fast corners, the kit's alone and with a one-sigma spread of
+# every coil's L of 0.5, 1 and 2 %. Each point prints two lines, its nominal run (a draw of seed 1
+# where coils are drawn) and the spread of its 20 samples, so 3 corners by 4 spreads give 24 lines.
+COIL_RUN := sparam --corner tt,fast_hot,fast_cold --samples 20
 coil-spread: all
 	@mkdir -p doc/records
-	$(call sweep_record,coil_spread,$(COIL_RUN) --at coil_spread=0$(comma)0.02,4)
+	$(call sweep_record,coil_spread,$(COIL_RUN) --at coil_spread=0$(comma)0.005$(comma)0.01$(comma)0.02,24)
 
 # The tone bench from the -6 dBm of the specification up to 0 dBm, at the corners of the largest
 # swing. The highest level at which every peak Vce stays at 1.6 V is the absolute maximum TX level.
@@ -160,8 +161,13 @@ bias-draws: all
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# README's results and the datasheet's tables, from the last signoff run and the records
+tables: venv
+	PYTHONPATH=. $(PYTHON) doc/tables.py
+
 check: test netlist layout model
 	signoff run $(CONFIG)
+	$(MAKE) tables
 	signoff run $(CORE_CONFIG)
 
 clean:

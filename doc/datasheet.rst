@@ -59,6 +59,8 @@ part's own trim code (chosen at 27 °C and 2.5 V, then held). Typical is tt, 2.5
 corner is the worst of the specification's five (tt, and ss and ff at -20 and 85 °C with their
 supplies). Model figures come from the model bench in the same run.
 
+.. begin generated characteristics
+
 =========================================== ============= =============== ==========================
 Figure                                      Limit         Typical         Worst corner
 =========================================== ============= =============== ==========================
@@ -79,6 +81,8 @@ Largest DC HBT Vce at 2.625 V               ≤ 1.6 V       1.37 V          1.40
 Supply current overshoot, +10 % IREF step   ≤ 10 %        0.00 %          0.09 % (slow_cold)
 Model S31 against the transistors           ≤ 3 dB        0.001 dB        0.001 dB (fast_cold)
 =========================================== ============= =============== ==========================
+
+.. end generated characteristics
 
 The stretch targets are printed only: NF ≤ 9 dB holds at every corner, and S31 ≤ -35 dB at typical
 does not (-30.0 dB).
@@ -189,6 +193,8 @@ node is driven at every code, the TX tone and a strong echo set the two tanh lim
 gives each block's share of the output noise. It writes the fitted parameters to
 ``model_parameters.json`` in its run folder.
 
+.. begin generated model
+
 =================== ============ ============= ============ ============= ============ ===========
 Corner              S31 model    S31 trans.    S21 model    S32 model     NF model     NF trans.
 =================== ============ ============= ============ ============= ============ ===========
@@ -203,6 +209,8 @@ rc_fast_hbt_slow    -33.97 dB    -33.97 dB     2.17 dB      4.06 dB       7.40 d
 (Model and transistors at 24.125 GHz, at each corner's code, ``signoff sim signoff/aqc24.toml model
 --corner`` with the six corners. S21 and S32 agree within 0.001 dB.)
 
+.. end generated model
+
 Records on the model
 --------------------
 
@@ -210,6 +218,8 @@ Each record is a make target outside CI, written to ``doc/records/`` with the co
 
 **Load-pull** (``make model-records``, ``model_loadpull.txt``). S31 of the model at each corner's code
 with the antenna on a 2:1 VSWR circle, 24 angles, and one angle (the worst) run on the transistors:
+
+.. begin generated loadpull
 
 ================== =============== =============== ===============================
 Corner             S31 at 50 Ω     Circle          Worst angle, model / transistors
@@ -222,6 +232,8 @@ fast_cold          -38.9 dB        +2.2 to +2.6 dB 135°, +2.61 / +2.61 dB
 rc_fast_hbt_slow   -34.0 dB        -3.9 to -2.7 dB 105°, -2.71 / -2.71 dB
 ================== =============== =============== ===============================
 
+.. end generated loadpull
+
 The reflected tone arrives at NA alone and is amplified like an echo, so S31 on the circle is close
 to S21·Γ·S32, which is -9.5 dB below S21·S32 (+6.6 to +11.9 dB over the corners).
 
@@ -230,6 +242,8 @@ corner's code: the TX tone swept from -24 to +4 dBm for the antenna power's 1 dB
 tones 10 MHz apart about 24.125 GHz (-30 dBm each at TX, -40 dBm each at the antenna with TX idle)
 for the third-order intercepts. One point, the TX tone at the model's input compression point, is
 run on the transistors:
+
+.. begin generated linearity
 
 ================== ============ ============ ============ ============ ================================
 Corner             TX input     Antenna      TX to ANT    RX path      Check at the TX input P1dB:
@@ -242,6 +256,8 @@ fast_hot           -9.2 dBm     -6.1 dBm     -0.3 dBm     +4.9 dBm     -6.06 / -
 fast_cold          -10.5 dBm    -7.0 dBm     -1.7 dBm     +2.4 dBm     -7.04 / -7.45 dBm
 rc_fast_hbt_slow   -9.8 dBm     -8.7 dBm     -0.9 dBm     +0.5 dBm     -8.73 / -8.87 dBm
 ================== ============ ============ ============ ============ ================================
+
+.. end generated linearity
 
 The divider's tanh is fitted to the transistors at the -6 dBm tone, where the branch gains are 1.7 to
 2.6 dB below their small-signal values, so the rated tone sits past the 1 dB compression point. The
@@ -256,6 +272,8 @@ its devices afresh: the cases are separate samples of each spread, not one sampl
 coil spread is 2 % (one sigma) of L on each L-network's coil, drawn from the sample's seed; the
 matched coils inside the divider and the combiner are part of the block runs and are not spread.
 
+.. begin generated residual
+
 ========================================================= ========== ========== ========
 Spread                                                    Worst      Best       Sigma
 ========================================================= ========== ========== ========
@@ -266,6 +284,8 @@ coils alone, 2 %                                          -19.5 dB   -30.6 dB   
 every library's mismatch (the specification's row)        -24.2 dB   -33.4 dB   2.7 dB
 every library's mismatch and the coils                    -19.6 dB   -33.2 dB   3.4 dB
 ========================================================= ========== ========== ========
+
+.. end generated residual
 
 With every library's mismatch the model gives the transistors' own S31 in every sample (-24.2 dB
 worst for both). A 2 % spread of the L-network coils costs as much as the HBTs' area mismatch,

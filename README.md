@@ -59,11 +59,15 @@ rbal_admittance). The corners choose codes 1 (fast), 3 (typical) and 4 (slow).
 ## Results
 
 Every row runs on the extracted core, with the bias block from its schematic, so signoff reports
-each as "met on the schematic" (the bias block has no layout). The figures below are from
-`signoff run signoff/aqc24.toml`, the run that `make check` makes; `make records` keeps its whole
-table, with the commit it ran on, in `doc/records/signoff_run.md`. The tt column is the typical
-corner (tt, 2.5 V, 27 °C) and the last column the worst of the specification's five corners. Every
-figure comes from the transistors except the last two rows', which come from the model fitted to them.
+each as "met on the schematic" (the bias block has no layout). The table below is generated: right
+after `signoff run signoff/aqc24.toml`, `make check` runs `make tables` (`doc/tables.py`), which
+rewrites it from the run's `build/signoff/aqc24/spec/values.csv` and stamps it with the commit that
+was run. `make records` keeps the run's whole table in `doc/records/signoff_run.md`. The tt column
+is the typical corner (tt, 2.5 V, 27 °C) and the last column the worst of the specification's five
+corners. Every figure comes from the transistors except the last two rows', which come from the
+model fitted to them.
+
+<!-- begin generated results -->
 
 | Figure | Limit | tt | Worst of five corners |
 |---|---|---|---|
@@ -94,6 +98,8 @@ figure comes from the transistors except the last two rows', which come from the
 | Divider cascode base branch, 7.5 to 38 GHz (own row, unmet) | ≥ 5 Ω | -249 Ω | -258 Ω (fast_cold) |
 | Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -82 dB | -81 dB (slow_hot) |
 | Model S31 against the transistors' at the chosen code | ≤ 3 dB | 0.001 dB | 0.001 dB (fast_cold) |
+
+<!-- end generated results -->
 
 `signoff run signoff/aqc24.toml` ends in SIGNOFF OPEN: every locked row is met, and the two rows of
 the divider's cascode-base node (vbc) are unmet and listed in `signoff/pending`, with the bias
@@ -168,8 +174,11 @@ them.
 - `make test` runs the product code's tests (pytest), which need ngspice and OpenVAF but not the kit.
 - `make sim` runs the whole circuit at the typical corner, the 20 mismatch samples of S31 included,
   and prints each row once.
-- `make check` runs the tests, then `signoff run signoff/aqc24.toml` and
+- `make check` runs the tests, then `signoff run signoff/aqc24.toml`, `make tables` and
   `signoff run signoff/aqc24_core.toml`.
+- `make tables` rewrites the generated tables of this file and of the datasheet from the last
+  `signoff run signoff/aqc24.toml` and the model's records, and fails without writing if a row, a
+  corner or a figure is missing.
 
 The simulation targets run signoff on two cores. Set `JOBS` to use more (`make sim JOBS=8`).
 `make layout-png` plots the core into `doc/core_layout.png`.
@@ -188,7 +197,7 @@ A few more records, also outside CI, go into `doc/records/`, each file named aft
 | Target | Record |
 |---|---|
 | `make crossings` | the benches at the crossings of the ranges (`benches/crossings.toml`) |
-| `make coil-spread` | S31 at tt over 20 mismatch samples, with and without a 2 % spread of every coil |
+| `make coil-spread` | S31 at tt and at both fast corners over 20 mismatch samples, with a one-sigma spread of every coil's L of 0, 0.5, 1 and 2 % |
 | `make tx-overdrive` | the tone bench from -6 to 0 dBm of TX at fast_hot and fast_cold, with every HBT's peak Vce |
 | `make iref-sweep` | S31, S32, antenna power, echo gain and V(iref) for IREF from 80 to 140 µA at slow_hot and slow_cold |
 | `make bias-draws` | the trim search's operating points under 100 mismatch draws at each slow corner, with seeds of our own (`benches/bias_draws.toml`) |
@@ -198,6 +207,25 @@ The command benches (sparam, noise, tone, sweep and the model's) take two parame
 every coil's L, `coil_spread` (default 0). Each coil is drawn apart, from the run's seed, so a run
 repeats. The tone bench also takes the TX level, `tx_dbm` (default -6). The decks (dcop, loop and
 the others) keep the defaults whatever `--at` says.
+
+### When the verdict is not PASS
+
+The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every check that failed is a known miss listed in `signoff/pending`, one line each with
+its reason. `SIGNOFF FAIL` means that at least one failure is not listed, and `make check` stops
+there, so the tables are not rewritten. In both cases the run's folder, `build/signoff/aqc24/` (or
+`build/signoff/aqc24_core/`), says what happened:
+
+| File | Contents |
+|---|---|
+| `report.json` | the verdict, the figures, and every check with its items |
+| `spec/table.md` | every row with its limit, worst value, where it occurred and its status |
+| `spec/values.csv` | each row's value at every corner and sample |
+| each tool's script, command line and log | extraction, DRC and LVS, and each bench's deck and log under `spec/` |
+
+A failed row names its worst corner, so `signoff sim signoff/aqc24.toml BENCH --corner CORNER`
+reruns that bench alone while the cause is found. A row on the pending list is still run and
+printed, so its figure in `spec/table.md` is the current one.
 
 ## Tools
 

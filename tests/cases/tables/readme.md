@@ -1,0 +1,9 @@
+# results
+
+<!-- begin generated results -->
+
+typed table
+
+<!-- end generated results -->
+
+after

@@ -38,7 +38,7 @@ def write(folder, values, documents):
 
 def test_rows_from_a_known_run(folder):
     configuration = tables.read_configuration(CONFIGURATION)
-    lines = tables.result_rows(configuration, tables.read_values(folder / "spec" / "values.csv"), False, ROWS)
+    lines = tables.result_rows(configuration, tables.read_values(folder / "run" / "values.csv"), False, ROWS)
     assert lines == [
         ["S31 at 24.125 GHz (unmet)", "≤ -25 dB", "-30.0 dB", "-24.5 dB (slow_hot)"],
         ["S31, worst of 2 mismatch samples", "≤ -20 dB", "-24.8 dB", "-21.1 dB (slow_hot)"],
@@ -48,7 +48,7 @@ def test_rows_from_a_known_run(folder):
 
 
 def test_documents_are_written_between_their_markers(folder, documents):
-    write(folder, folder / "spec" / "values.csv", documents)
+    write(folder, folder / "run" / "values.csv", documents)
     readme, datasheet = (path.read_text() for path in documents)
     assert readme.startswith("# results\n\n<!-- begin generated results -->\n\nWritten by `make tables`")
     assert "| S31 at 24.125 GHz (unmet) | ≤ -25 dB | -30.0 dB | -24.5 dB (slow_hot) |" in readme
@@ -79,7 +79,7 @@ def test_a_broken_run_writes_nothing(folder, documents, values, message):
 def test_a_row_absent_from_the_run_fails(folder, documents):
     rows = [*ROWS, ("Least DC HBT Vce", ["vce_min"], 2, False)]
     with pytest.raises(tables.Missing, match="row vce_min is not in the configuration"):
-        tables.write(folder / "spec" / "values.csv", CONFIGURATION, folder / "records", *documents, rows=rows)
+        tables.write(folder / "run" / "values.csv", CONFIGURATION, folder / "records", *documents, rows=rows)
 
 
 def test_a_missing_record_corner_fails(folder, documents, tmp_path):
@@ -88,10 +88,10 @@ def test_a_missing_record_corner_fails(folder, documents, tmp_path):
     text = (records / "model_two_tone.txt").read_text().splitlines()
     (records / "model_two_tone.txt").write_text("\n".join(line for line in text if " slow_hot:" not in line) + "\n")
     with pytest.raises(tables.Missing, match="no model_two_tone line at slow_hot"):
-        tables.write(folder / "spec" / "values.csv", CONFIGURATION, records, *documents, rows=ROWS)
+        tables.write(folder / "run" / "values.csv", CONFIGURATION, records, *documents, rows=ROWS)
 
 
 def test_missing_markers_fail(folder, documents):
     documents[0].write_text("# results\n\ntyped table\n")
     with pytest.raises(tables.Missing, match="markers of the results table"):
-        write(folder, folder / "spec" / "values.csv", documents)
+        write(folder, folder / "run" / "values.csv", documents)

@@ -1,8 +1,4 @@
-"""Result tables of README.md and doc/datasheet.rst, written from a sign-off run and the records.
-
-Each table sits between a begin and an end marker and is replaced whole. Anything missing (a file,
-a row, a corner, a sample, a figure) stops the script before a file is written.
-"""
+"""Writes the generated tables of README.md and doc/datasheet.rst from a sign-off run and the records."""
 
 import argparse
 import csv
@@ -49,6 +45,11 @@ ROWS = [
     ("Divider branch difference in the model, \\|gA - gB\\| over their mean", ["model_branch_balance"], 0, False),
     ("Model S31 against the transistors at the chosen code", ["model_s31"], 3, True),
 ]
+
+# rows of the configuration that no line shows, with the reason
+LEFT_OUT = {
+    "duplex_tt": "the duplex row holds the same figure at tt and at every other corner",
+}
 
 UNITS = {"deg": "°", "ohm": " Ω", "": ""}
 TYPICAL = "tt"
@@ -149,6 +150,10 @@ def missed(spec, value):
 
 def result_rows(configuration, values, datasheet, rows=ROWS):
     corners, specs = configuration
+    listed = {name for _, names, _, _ in rows for name in names}
+    for name, spec in specs.items():
+        if name not in listed and name not in LEFT_OUT and not spec.get("stretch"):
+            raise Missing(f"row {name} of the configuration is on no line of the table; add it to ROWS")
     lines = []
     for label, names, decimals, in_datasheet in rows:
         if datasheet and not in_datasheet:
@@ -243,13 +248,16 @@ def spread(fields, name, path):
     text = fields.get(name, "")
     match = re.fullmatch(r"(\S+)\.\.(\S+)\(sigma (\S+)\)", text)
     try:
-        return tuple(float(part) for part in match.groups()) if match else (float(text), float(text), 0.0)
+        values = tuple(float(part) for part in match.groups()) if match else (float(text), float(text), 0.0)
     except ValueError:
         raise Missing(f"{path}: {name} is {text!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise Missing(f"{path}: {name} is {text}")
+    return values
 
 
-def loadpull_rows(records, corners):
-    path = records / "model_loadpull.txt"
+def loadpull_rows(folder, corners):
+    path = folder / "model_loadpull.txt"
     made, found = read_record(path, "model_loadpull", corners)
     lines = []
     for corner in corners:
@@ -263,8 +271,8 @@ def loadpull_rows(records, corners):
     return path, made, lines
 
 
-def linearity_rows(records, corners):
-    path = records / "model_two_tone.txt"
+def linearity_rows(folder, corners):
+    path = folder / "model_two_tone.txt"
     made, found = read_record(path, "model_two_tone", corners)
     lines = []
     for corner in corners:
@@ -289,8 +297,8 @@ RESIDUAL_CASES = [
 ]
 
 
-def residual_rows(records):
-    path = records / "model_residual.txt"
+def residual_rows(folder):
+    path = folder / "model_residual.txt"
     made, found = read_record(path, "model_residual", [TYPICAL])
     lines = []
     for label, name in RESIDUAL_CASES:

@@ -95,3 +95,8 @@ def test_missing_markers_fail(folder, documents):
     documents[0].write_text("# results\n\ntyped table\n")
     with pytest.raises(tables.Missing, match="markers of the results table"):
         write(folder, folder / "run" / "values.csv", documents)
+
+
+def test_a_row_on_no_line_fails(folder, documents):
+    with pytest.raises(tables.Missing, match="row pdc of the configuration is on no line"):
+        tables.write(folder / "run" / "values.csv", CONFIGURATION, folder / "records", *documents, rows=ROWS[:-1])

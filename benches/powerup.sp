@@ -22,7 +22,7 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 supply trim2 1k
 
-* Gear with a tighter reltol gets the HBTs' self-heating through the first millivolts of supply
+* Gear and a tighter reltol, since self-heating can stall a transient near zero current
 .options method=gear reltol=1e-4
 
 .control

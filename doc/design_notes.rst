@@ -106,6 +106,18 @@ ballast drop. The helper now carries about 11 uA (80 kohm bleed) in place of 45 
 feeds two bases now that the sinks are gone, and the ballast resistors are 500 ohm. V(iref) is 1.69 V at
 slow_cold, which leaves the host 0.69 V at 2.375 V.
 
+**One replica instance moved a whole stage.** Each npn13G2 instance draws its own area (sigma 10 %),
+and with a single Nx = 1 replica one draw of 1.12 moved the pair's current by 7.9 %. Qref, Qcopy,
+Qptatd and Qptato are now four Nx = 1 instances each, on the same nets. Q1's replica is four
+instances and the pair's is eight, each at the current per Nx of the device it copies, with every
+resistor of the replica (base, emitter, collector drop), its PMOS mirror, Rzero and Ccomp repeated
+alike and in parallel. The loop is then four (eight) copies of the old one in parallel and keeps its
+poles and zero, at the cost of 1.4 mA and 0.76 mA more supply current and 3 (7) more 1 pF MIMs.
+Against the single-instance block, Q1's current moves by +0.11 % at tt and -0.25 to +0.46 % over
+the corners, and the pair's by +0.17 % at tt and -0.23 to +0.61 % (largest at slow_hot), read as
+the voltage across Re and across the tail coil's DC resistance in an operating-point hand deck on
+the extracted core. DC power at tt is 43.2 mW (``signoff sim signoff/aqc24.toml dcop --corner tt``).
+
 **The replica loops need a place to be opened.** The loop testbench has to open each loop without
 moving its operating point, and a deck cannot reach inside a cell. The bias cell is therefore a
 wrapper around ``bias_body``, whose sense pins (the replicas' base feeds) the wrapper ties to vbdiv and
@@ -159,6 +171,26 @@ bleeds, and the least mu is then 1/\|S11\| of a bleed (1/0.951 = 1.051 at typica
 show nothing of the active devices' margin. The sparam bench now prints the largest \|S11\|, \|S22\| and
 \|S33\| from 10 MHz to 60 GHz, and rows s11_wide, s22_wide and s33_wide hold each below 1 (0.951,
 0.951 and 0.890 at typical, ``signoff sim signoff/aqc24.toml sparam --corner tt --samples 0``).
+
+**The circuit is shown powering up.** The power-up testbench ramps the supply from 0 to vdd in
+1 us with IREF rising alongside (from its own 0.5 ohm and 1 Mohm as in the fixture), quiet 50 ohm
+ports and code 4, and compares the supply current and the voltages across Re (Q1) and across the
+tail coil (the pair) with the operating point that ``op`` finds at the full supply. Gear with
+reltol 1e-4 is used, since self-heating can stall a transient near zero current (a run
+without them was not tried). Rows powerup_settling (at most
+1 us after the ramp to stay within 1 %) and powerup_end (at most 0.1 % at 4 us) run at every corner,
+about 15 s each.
+
+=========  =========================  =================
+Corner     Settling after the ramp    Largest end error
+=========  =========================  =================
+tt         2.2 ns                     1.4e-6 %
+slow_cold  3.4 ns                     2.4e-6 %
+fast_hot   1.2 ns                     3.1e-6 %
+=========  =========================  =================
+
+The figures are from the schematic of the bias block with the extracted core,
+``signoff sim signoff/aqc24.toml powerup --corner CORNER``.
 
 **The DC Vce row misses the tone.** Row vce reads each HBT at its operating point, while the -6 dBm
 tone swings the divider's and the pair's collectors. The tone bench reads v(c) - v(e) of every HBT
@@ -343,25 +375,34 @@ to 2.3 dB, but S11 went to -5.3 dB, S22 to -8.6 dB and fast_hot S31 to -24.4 dB.
 help here as it did at vbcasc, because the divider's cascodes need their base grounded at 24 GHz for
 the tone. The fix must come from the emitter network (Lr, Cr) or the cascodes' own size.
 
-**A mismatch draw lost the bias operating point, and the cause is open.** Sample 13 of seed 1001
-stopped the sparam bench at slow_hot and slow_cold with a singular matrix at the inner node of
-Rzerocomb, and an HBT's self-heating limiter got NaN. Every operating point of the whole circuit, the
-nominal ones included, fails its first Newton try and is found by dynamic gmin stepping, and the NaN
-appears in the first step. The bias block alone on resistor loads converges at once, and so does the
-core with fixed bias voltages. A 400 kohm rhigh from each replica loop's gain node (div_node,
-comb_node) to its follower's emitter cured that draw, but 3 of 200 draws of our own seeds at the slow
-corners still failed (failed gmin stepping, and a singular matrix at Qref's substrate node), and the
-paths took 1.6 % from the pair's current, so they were taken out. A 20 kohm path from the reference
-collector to ground made the first try succeed, but it takes more than half of IREF. ``make
-bias-draws`` solves the search's operating points 100 times at each slow corner and counts the lines
-that void a bench run.
+**A mismatch draw lost the bias operating point.** Sample 13 of seed 1001 stopped the sparam bench at
+slow_hot and slow_cold with a singular matrix at the inner node of Rzerocomb, and an HBT's
+self-heating limiter got NaN. Every operating point of the whole circuit, the nominal ones too, failed
+its first Newton try and was then found by dynamic gmin stepping. The lines that void a run were
+printed during that lost first try, never during the gmin stepping that follows it.
 
-**Replicas of several instances broke convergence at typical.** Building Qref, Qcopy, Qptatd,
-Qptato and Qrepdiv from four Nx = 1 instances and Qrepcomb from eight, at the same current per
-instance, kept Q1's and the pair's currents within 0.05 % (43.2 mW at tt, loops 89 degrees). But the
-sparam search at nominal tt and the fast_cold measurement then needed true gmin stepping, which the
-benches reject, so the replicas are single instances again until the first Newton failure above is
-understood.
+At 85 C the first try cannot succeed in any circuit that holds an Nx = 1 npn13G2. A lone
+diode-connected Nx = 1 device on a 20 kohm resistor fails it from 66 C up (64 C passes) at every HBT
+corner, and so does a device with its base grounded, while Nx = 10 and selft = 0 pass. ngspice's VBIC
+starts every device at the same junction guess (Vbe at Vcrit, the internal base-collector at -Vcrit),
+whatever its nets, and with the 11 kohm thermal resistance of an Nx = 1 device the first solve puts
+NaN on the thermal node (the "temperature limiting function" message). The NaN then runs through
+the matrix, and in 2 of 100 draws of seed 7301 at slow_hot the pivot search stopped on it and
+printed a singular matrix (sample 96 at Rzerocomb's inner node, sample 44 at Rbs's, in the 27 C
+pass). At 27 C and -20 C the first try fails as well, through the bias block's PMOS mirrors, which see
+the whole supply as Vsg while their gates are still at 0 V: the bias block alone on resistor loads
+fails it, the core on fixed bias voltages passes, and taking out the PTAT branch's mirror (Mcopyc)
+lets the whole circuit pass at tt.
+
+We fix the simulation, not the circuit. Every bench starts its operating points with gmin stepping
+(``options = "noopiter"`` in the benches' spice section), which skips the first try that was always
+lost and changes no operating point, so nothing moves in Q1's or the pair's current. The circuit
+itself has one operating point and reaches it from zero: the power-up testbench ramps the supply and
+IREF together over 1 us and every corner settles within 1 % of its operating point a few ns after
+the ramp (see Benches). Start-up paths were tried before and cost current: a 400 kohm rhigh from
+each gain node to its follower's emitter took 1.6 % from the pair, and 20 kohm from the reference
+collector to ground took more than half of IREF. ``make bias-draws`` solves the search's operating
+points 100 times at each slow corner and counts the lines that void a bench run.
 
 **make sim stopped in a fresh clone.** signoff reads build/layout/core.gds for the extracted core,
 but sim depended only on the netlists, the venv and the model. Every simulation target now depends

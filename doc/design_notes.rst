@@ -398,8 +398,8 @@ We fix the simulation, not the circuit. Every bench starts its operating points 
 (``options = "noopiter"`` in the benches' spice section), which skips the first try that was always
 lost and changes no operating point, so nothing moves in Q1's or the pair's current. The circuit
 itself has one operating point and reaches it from zero: the power-up testbench ramps the supply and
-IREF together over 1 us and every corner settles within 1 % of its operating point a few ns after
-the ramp (see Benches). Start-up paths were tried before and cost current: a 400 kohm rhigh from
+IREF together over 1 us, and at tt, slow_cold and fast_hot it settles within 1 % of its operating
+point a few ns after the ramp (see Benches). Start-up paths were tried before and cost current: a 400 kohm rhigh from
 each gain node to its follower's emitter took 1.6 % from the pair, and 20 kohm from the reference
 collector to ground took more than half of IREF. ``make bias-draws`` solves the search's operating
 points 100 times at each slow corner and counts the lines that void a bench run.

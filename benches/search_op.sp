@@ -26,5 +26,9 @@ while pass < 2
   end
   let pass = pass + 1
 end
+
+* an analog figure beside the count, so that the draws show
+let isupply_ma = -1000*i(vsupply)
+echo "supply current at the last operating point: $&isupply_ma mA"
 .endc
 .end

@@ -12,15 +12,15 @@ riref supply iref 1meg
 xbody iref vcc 0 vbdiv vbcomb vbcasd vbcasc divsense combsense bias_body
 vinjectdiv divsense vbdiv dc 0 ac 1
 vinjectcomb combsense vbcomb dc 0 ac 0
-xloads vcc vbdiv vbcomb vbcasd vbcasc vbc vbcascbase vbc vbcascbase loads
+xloads vcc vbdiv vbcomb vbcasd vbcasc vbc vbc vbcasc vbcbase vbcascbase loads
 
 * closed, the cell itself, for the operating point that the opened loop must keep
 rsupplyclosed supply vccclosed 0.5
 irefclosed supply irefclosed dc 100u
 rirefclosed supply irefclosed 1meg
 xbias irefclosed vccclosed 0 vbdivclosed vbcombclosed vbcasdclosed vbcascclosed bias
-xloadsclosed vccclosed vbdivclosed vbcombclosed vbcasdclosed vbcascclosed vbcclosed vbcascbaseclosed
-+ vbcclosed vbcascbaseclosed loads
+xloadsclosed vccclosed vbdivclosed vbcombclosed vbcasdclosed vbcascclosed vbcclosed vbcclosed
++ vbcascclosed vbcbaseclosed vbcascbaseclosed loads
 
 .control
 op

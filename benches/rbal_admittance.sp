@@ -1,6 +1,6 @@
 * aqc24 rbal admittance at 24.125 GHz code by code, and the drift of a frozen code
 * rbal is reached through the core, whose other pins are grounded
-xdut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rb trim0 trim1 trim2 0 core
+xdut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rb trim0 trim1 trim2 0 core
 vdrive rb 0 dc 0 ac 1
 vtrim0 trim0source 0 dc 0
 rtrim0 trim0source trim0 1k

@@ -15,6 +15,14 @@ set rbal_sizes {
     Rgate2 {w 0.5   l 20 model rppd}
 }
 
+# cascode base grounds, copied from the div_hbt and comb_hbt schematics
+set base_sizes {
+    cbase_div  {w 25.77 l 25.77 model cmim}
+    cbase_comb {w 20    l 20    model cmim}
+    rstop      {w 4     l 0.5   model rppd}
+    rdamp      {w 40    l 0.5   model rppd}
+}
+
 # HBT arrays. A is the NA side's device of a pair (Q2, Q4, Q6) and B the NB side's; the column
 # pattern swaps A and B under the mirror and puts both centroids on the antenna axis.
 set pitch_x 5.8
@@ -58,6 +66,11 @@ foreach device [dict keys $rbal_sizes] {
     } else {
         lappend specs "$cell [size $device model] w=[size $device w]u l=[size $device l]u b=0"
     }
+}
+dict for {cell sizes} $base_sizes {
+    set spec "$cell [dict get $sizes model] w=[dict get $sizes w]u l=[dict get $sizes l]u"
+    if {[dict get $sizes model] eq "rppd"} {append spec " b=0"}
+    lappend specs $spec
 }
 set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 exec klayout -zz -r layout/devices.py -rd out=$out_dir/devices.gds -rd cells=[join $specs ";"] >@ stdout 2>@ stderr
@@ -284,7 +297,7 @@ rect metal1 -[expr {$ground_x + 0.15}] -3.03 [expr {$ground_x + 0.15}] -2.73
 
 # Q2/Q3: one row, collectors up to the na/nb pair, bases and emitters down
 
-track vbc 5.5
+track vbcbase 5.5
 crossed_pair e2 e3 7.5 9.5
 set row_y 14.13
 crossed_pair na nb 19.5 21.5
@@ -300,14 +313,14 @@ proc base_and_emitter {x top base_track emitter_track base emitter} {
 }
 
 hbt_array $row_y 1
-set names {A {na vbc e2} B {nb vbc e3}}
+set names {A {na vbcbase e2} B {nb vbcbase e3}}
 foreach k [lsearch -all $columns *] {
     set x [column_x $k]
     lassign [dict get $names [lindex $columns $k]] collector base emitter
     lassign [collector_line $x] xa xb
     rect metal2 $xa [expr {$row_y + 1.1}] $xb [track_top na]
     tap $collector $xa $xb
-    base_and_emitter $x $row_y vbc e2 $base $emitter
+    base_and_emitter $x $row_y vbcbase e2 $base $emitter
 }
 
 # Q4/Q5 below, Q6/Q7 above; a column's collector line climbs to its cascode's emitter
@@ -320,7 +333,7 @@ crossed_pair x4 x5 96.0 98.0
 set cascode_y 102.63
 set cascode_top [expr {$cascode_y + ($cascode_rows - 1) * $pitch_y}]
 crossed_pair c6 c7 133.0 135.0
-track vbcasc 137.0
+track vbcascbase 137.0
 
 hbt_array $pair_y $pair_rows
 hbt_array $cascode_y $cascode_rows
@@ -343,14 +356,94 @@ foreach k [lsearch -all $columns *] {
     rect metal2 $xa [expr {$cascode_y + 1.1}] $xb [track_top c6]
     tap $collector $xa $xb
     lassign [base_line $x] xa xb
-    rect metal2 $xa [expr {$cascode_y - 1.65}] $xb [track_top vbcasc]
-    tap vbcasc $xa $xb
+    rect metal2 $xa [expr {$cascode_y - 1.65}] $xb [track_top vbcascbase]
+    tap vbcascbase $xa $xb
 }
 
-# gnd: Metal1 down both sides of the arrays
-set top [expr {$cascode_top + 3.33}]
-rect metal1 [expr {-$ground_x - 0.15}] -3.03 [expr {-$ground_x + 0.15}] [expr {$top + 0.15}]
-rect metal1 [expr {$ground_x - 0.15}] -3.03 [expr {$ground_x + 0.15}] [expr {$top + 0.15}]
+# Cascode base grounds. Each shared base track gets a stopper at its left end, whose lower head is
+# the bias pin, and a local MIM centred over it on Metal5 and TopMetal1. The MIM's top plate is a pin
+# of its own: the level above joins it to the track through the track's estimated inductance,
+# because the extraction would otherwise merge plate and bases at 0 pH.
+
+proc base_size {cell key} {
+    return [dict get [dict get $::base_sizes $cell] $key]
+}
+
+# stopper body upright, upper head under the track's extension, lower head down to the bias pin
+proc base_stopper {track bias} {
+    set x0 -30.0
+    set w [base_size rstop w]
+    set y [lindex $::track_of($track) 0]
+    set top [expr {$y - 0.5}]
+    set y0 [expr {$top - [base_size rstop l]}]
+    place rstop $x0 $y0
+
+    rect metal3 $x0 [expr {$y - 0.75}] -$::track_end [expr {$y + 0.75}]
+    via via1 [expr {$x0 + 0.07}] [expr {$top + 0.18}] [expr {$x0 + $w - 0.07}] [expr {$top + 0.38}] 0
+    rect metal2 $x0 [expr {$top + 0.13}] [expr {$x0 + $w}] [expr {$y + 0.75}]
+    via via2 [expr {$x0 + 0.1}] [expr {$y + 0.05}] [expr {$x0 + $w - 0.1}] [expr {$y + 0.65}] 0
+
+    via via1 [expr {$x0 + 0.07}] [expr {$y0 - 0.38}] [expr {$x0 + $w - 0.07}] [expr {$y0 - 0.18}] 0
+    rect metal2 $x0 [expr {$y0 - 2.0}] [expr {$x0 + $w}] [expr {$y0 - 0.13}]
+    pin $bias metal2 [expr {$x0 + $w / 2}] [expr {$y0 - 1.5}]
+}
+
+# MIM centred on the antenna axis at y, its top plate labelled
+proc base_mim {cell y plate} {
+    set half [expr {[base_size $cell w] / 2}]
+    place $cell -$half [expr {$y - [base_size $cell l] / 2}]
+    pin $plate metal6 0 $y
+}
+
+# Metal5 down to a gnd line at x, vias staggered outward (s = 1 on the right, -1 on the left)
+proc ground_stack {x y s} {
+    set y1 [expr {$y + 1.2}]
+    rect metal1 [expr {$x - 0.35}] $y [expr {$x + 0.35}] $y1
+    rect metal2 [expr {$x - $s * 0.35}] $y [expr {$x + $s * 0.9}] $y1
+    rect metal3 [expr {$x + $s * 0.3}] $y [expr {$x + $s * 1.5}] $y1
+    rect metal4 [expr {$x + $s * 0.9}] $y [expr {$x + $s * 2.1}] $y1
+    foreach layer {via1 via2 via3 via4} step {0 0.6 1.2 1.8} {
+        set xv [expr {$x + $s * $step}]
+        rect $layer [expr {$xv - 0.2}] [expr {$y + 0.2}] [expr {$xv + 0.2}] [expr {$y + 1.0}]
+    }
+}
+
+# divider: the MIM's bottom plate is gnd, strapped on Metal5 to both gnd lines
+base_stopper vbcbase vbc
+base_mim cbase_div 5.5 vbcmim
+set strap_y 11.0
+set strap_end [expr {$ground_x + 2.1}]
+rect metal5 -$strap_end $strap_y $strap_end [expr {$strap_y + 1.2}]
+ground_stack $ground_x $strap_y 1
+ground_stack -$ground_x $strap_y -1
+
+# Combiner: the MIM's bottom plate goes to gnd through Rdamp, laid above it. Metal2 to Metal5 bars
+# under Rdamp's lower head carry the plate, their vias staggered so that none stack.
+base_stopper vbcascbase vbcasc
+set mim_y 139.5
+base_mim cbase_comb $mim_y vbcascmim
+set damp_half [expr {[base_size rdamp w] / 2}]
+set damp_y0 [expr {$mim_y + [base_size cbase_comb l] / 2 + 3.0}]
+place rdamp -$damp_half $damp_y0
+set bar_bottom [expr {$damp_y0 - 2.2}]
+set bar_top [expr {$damp_y0 - 0.6}]
+rect metal5 -$damp_half [expr {$bar_bottom - 1.0}] $damp_half $bar_top
+rect metal4 -$damp_half $bar_bottom $damp_half $bar_top
+rect metal3 -$damp_half $bar_bottom $damp_half $bar_top
+rect metal2 -$damp_half $bar_bottom $damp_half [expr {$damp_y0 - 0.13}]
+via via1 [expr {-$damp_half + 0.07}] [expr {$damp_y0 - 0.38}] [expr {$damp_half - 0.07}] [expr {$damp_y0 - 0.18}] 0
+foreach layer {via2 via3 via4} inner {13.5 6.0 0.0} outer {19.5 12.0 4.0} {
+    foreach s {-1 1} {
+        via $layer [expr {$s * $inner}] [expr {$bar_bottom + 0.2}] [expr {$s * $outer}] [expr {$bar_top - 0.2}] 0
+    }
+}
+set damp_top [expr {$damp_y0 + [base_size rdamp l]}]
+rect metal1 [expr {-$ground_x - 0.15}] [expr {$damp_top + 0.13}] [expr {$ground_x + 0.15}] [expr {$damp_top + 0.43}]
+
+# gnd: Metal1 down both sides of the arrays, up to Rdamp's upper head
+set top [expr {$damp_top + 0.43}]
+rect metal1 [expr {-$ground_x - 0.15}] -3.03 [expr {-$ground_x + 0.15}] $top
+rect metal1 [expr {$ground_x - 0.15}] -3.03 [expr {$ground_x + 0.15}] $top
 pin gnd metal1 -$ground_x 0
 
 # rbal: Rfix and three branches side by side under one rb bus, each branch an Rbit over its

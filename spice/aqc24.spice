@@ -10,13 +10,14 @@
 xbias iref vcc gnd vbdiv vbcomb vbcasd vbcasc bias
 
 * every HBT of the divider and the combiner, and rbal, in one drawn cell
-xcore b1 c1 e1 e2 e3 vbc na nb b4 b5 e4 e5 c6 c7 x4 x5 vbcascbase rb trim0 trim1 trim2 gnd core
+xcore b1 c1 e1 e2 e3 vbc vbcbase vbcmim na nb b4 b5 e4 e5 c6 c7 x4 x5 vbcasc vbcascbase vbcascmim rb
++ trim0 trim1 trim2 gnd core
 
 * TX tone onto both nodes in phase
-xdivider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc divider
+xdivider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc vbcbase vbcmim divider
 
 * echo from NA against NB, out to RX
-xcombiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase combiner
+xcombiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase vbcascmim combiner
 
 * antenna side
 xlneta ant na vcc lnet lshunt=680p wmim=12.5u

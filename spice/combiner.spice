@@ -1,5 +1,5 @@
 * Low-noise combiner: differential cascode pair, tail coil and balun to RX
-.subckt combiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase lbypass=0 lfeed=0
+.subckt combiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase vbcascmim lbypass=0 lfeed=0 ltrack=20p
 
 * The bypasses' wiring, lbypass at vbcasc and lfeed at the feed bypasses, is 0 in the product
 * netlist. The bias-node testbench sets 50 and 100 pH to check the nodes with a drawn connection.
@@ -32,20 +32,15 @@ xleb e5 tail coil l=20p
 * halves (4.3 mV), which the pair's replica in the bias block copies.
 xlc tail gnd coil l=1.2n
 
-* cascode base bypass, 1.35 pF
+* cascode base bypass, 1.35 pF, on the bias line and the core's stopper
 lbypass vbcasc bypass {lbypass}
 xccas bypass gnd cap_cmim w=30e-6 l=30e-6
 
-* Base stopper, 53 ohm, and stopper coil, 1.5 nH. The bases of Q6 and Q7 alone go down to -41 ohm
-* near 17 GHz (fast_cold), which no bypass can hide, so the stopper holds the branch 5 ohm above that
-* with rppd 7 % low. Both bases share one track in the core, so the pin carries the common mode only,
-* and one stopper for the pair needs no new pin.
-* The TX tone's common mode reaches c6 and c7, and the cascodes' base-collector capacitance carries it
-* to the shared base. Through the stopper alone this cost about 3 dB of tone at the antenna. The coil
-* leaves the branch's real part as it was (it only adds its own loss), but at 24 GHz its 230 ohm keeps
-* most of the tone's current out of the stopper.
-xrstop vbcasc stopper gnd rppd w=3.8e-6 l=0.5e-6 b=0
-xlstop stopper vbcascbase coil l=1.5n
+* The core's stopper Rstop joins the shared base track of Q6 and Q7 to xccas, and its local MIM
+* Cbase grounds the track for the TX tone's common mode, which reaches the bases from c6 and c7
+* through the cascodes' base-collector capacitance. The MIM's plate is a pin of the core, joined here
+* through the track's inductance, estimated as at the divider's track (20 pH).
+ltrack vbcascbase vbcascmim {ltrack}
 
 * primary shunt, 314 ohm differential, sets the gain and the RX match
 xrsh c6 c7 gnd rppd w=2e-6 l=2.15e-6 b=0

@@ -1,5 +1,5 @@
 * aqc24 in-phase divider
-.subckt divider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc lbypass=0
+.subckt divider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc vbcbase vbcmim lbypass=0 ltrack=20p
 
 * The bypass's wiring, lbypass, is 0 in the product netlist. The bias-node testbench sets 50 and
 * 100 pH to check the node with a drawn connection.
@@ -39,9 +39,16 @@ XCr3 e3 gnd cap_cmim w=10.11u l=10.11u
 * cascode base feed and bypass
 * Rbc 200 ohm hides the bias source's impedance from the cascode bases, 1 mV drop
 XRbc vbcasd vbc gnd rppd w=1.00u l=0.50u b=0
-* Cb 2 pF, 3 ohm at 24 GHz
+* Cb 2 pF, 3 ohm at 24 GHz. The core's stopper Rstop stands between it and the bases.
 Lbypass vbc bypass {lbypass}
 XCb bypass gnd cap_cmim w=36.46u l=36.46u
+
+* The core draws the local MIM Cbase beside the shared base track and leaves its plate as a pin,
+* since Magic extracts no inductance. The track's inductance from the MIM's tap to the farthest base
+* is put back here. Estimate for a straight bar of length l, width w and thickness t,
+* L = 0.2 l (ln(2 l/(w + t)) + 0.5) nH with l in mm: the half track of 25 um at 1.5 um by 0.49 um
+* (Metal3) gives 19 pH, taken as 20 pH with no credit for the bases being spread along it.
+Ltrack vbcbase vbcmim {ltrack}
 
 
 .ends divider

@@ -5,15 +5,15 @@
 * 100 pH to check the node with a drawn connection.
 
 * input match
-* C1 and L1 step the 50 ohm port up to 250 ohm at m, which gives Q1 enough drive for its 25 ohm
+* C1 and L1 step the 50 ohm port up to 200 ohm at m, which gives Q1 enough drive for its 25 ohm
 * emitter resistor. Rsh takes the power that Q1 does not need. vcc is not used inside the block.
-* C1 66 fF, series arm of the step-up, also blocks DC at tx
-XC1 tx m cap_cmim w=6.6u l=6.6u
-* L1 420 pH, shunt arm, tuned against Q1's input susceptance
-XL1 m gnd coil l=420p
-* Rsh 590 ohm sets the 250 ohm level at m. More Rsh gives the slow corners more tone, but Q1's
-* peak Vce at fast_cold then passes 1.6 V (1.604 V at l = 5 um).
-XRsh m gnd gnd rppd w=2.00u l=4.3u b=0
+* C1 76 fF, series arm of the step-up, also blocks DC at tx
+XC1 tx m cap_cmim w=7.09u l=7.09u
+* L1 415 pH, shunt arm, tuned against Q1's input susceptance
+XL1 m gnd coil l=415p
+* Rsh 360 ohm sets the 200 ohm level at m. The slow corners' tone sets the floor, and Q1's and Q2's
+* peak Vce at the fast corners the ceiling.
+XRsh m gnd gnd rppd w=2.00u l=2.51u b=0
 * C2 1 pF, DC block to the base, 7 ohm at 24 GHz
 XC2 m bs cap_cmim w=25.77u l=25.77u
 * Rbs 20 ohm base stopper, keeps Q1's input conductance positive up to 60 GHz

@@ -3,7 +3,7 @@
 
 # rbal sizes in um, copied from the rbal schematic
 set rbal_sizes {
-    Rfix   {w 8     l 1.64 model rppd}
+    Rfix   {w 8     l 1.625 model rppd}
     Rbit0  {w 2     l 0.62 model rhigh}
     Rbit1  {w 4     l 0.62 model rhigh}
     Rbit2  {w 8     l 0.62 model rhigh}

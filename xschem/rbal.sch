@@ -74,7 +74,7 @@ C {ipin.sym} -100 -220 0 0 {name=p9 lab=trim2}
 C {lab_pin.sym} -80 -220 0 1 {name=l10 sig_type=std_logic lab=trim2}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rfix
 w=8u
-l=1.64u
+l=1.625u
 model=rppd
 body=gnd
 spiceprefix=X

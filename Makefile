@@ -14,7 +14,7 @@ JOBS ?= 2
 SIM := signoff sim -j $(JOBS)
 
 .PHONY: all netlist venv layout layout-png model sim records model-records plots crossings coil-spread \
-	tx-overdrive iref-sweep bias-draws test check clean
+	tx-overdrive iref-sweep bias-draws base-kick test check clean
 
 # the tests need no kit, every other target does
 ifneq ($(filter-out venv test clean,$(or $(MAKECMDGOALS),all)),)
@@ -156,6 +156,11 @@ BIAS_DRAWS := benches/bias_draws.toml search_op --corner slow_hot,slow_cold --sa
 bias-draws: all
 	@mkdir -p doc/records
 	{ echo "# made by make bias-draws: signoff sim $(BIAS_DRAWS)"; $(SIM) $(BIAS_DRAWS); } > doc/records/bias_draws.txt
+
+# each shared cascode base kicked by a 2 mA, 10 ps current pulse at every corner, once, outside CI
+base-kick: all
+	@mkdir -p doc/records
+	$(call record,base_kick,base_kick --corner $(CORNERS))
 
 test: venv
 	$(PYTHON) -m pytest -q tests

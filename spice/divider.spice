@@ -40,8 +40,10 @@ XCr3 e3 gnd cap_cmim w=10.11u l=10.11u
 * Rbc 200 ohm hides the bias source's impedance from the cascode bases, 1 mV drop
 XRbc vbcasd vbc gnd rppd w=1.00u l=0.50u b=0
 * Cb 2 pF, 3 ohm at 24 GHz. The core's stopper Rstop stands between it and the bases.
-Lbypass vbc bypass {lbypass}
-XCb bypass gnd cap_cmim w=36.46u l=36.46u
+* The wiring sits on Cb's ground side. On the vbc side its branch left vbc with no usable pivot in
+* the first Newton step of some mismatch draws ("singular matrix: check node vbc").
+XCb vbc bypass cap_cmim w=36.46u l=36.46u
+Lbypass bypass gnd {lbypass}
 
 * The core draws the local MIM Cbase beside the shared base track and leaves its plate as a pin,
 * since Magic extracts no inductance. The track's inductance from the MIM's tap to the farthest base

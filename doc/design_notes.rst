@@ -314,34 +314,122 @@ Entries from the review of the signed-off design. Figures come from ``signoff si
 signoff/aqc24.toml`` of the bench named, on the extracted core with the bias block's schematic,
 unless a hand deck is named (those decks are not kept).
 
-**The combiner's cascode-base node was negative.** With the ideal 1.35 pF bypass vbcasc read
--0.48 ohm at tt, and -16 to -26 ohm with 50 or 100 pH in series with xccas (bench bias_nodes). The
-bases of Q6 and Q7 alone go down to -41 ohm near 17 GHz at fast_cold, and a node behind a bypass C
-cannot show more than 1/(2 omega C) of real part, so no bypass hides it. A 53 ohm rppd between xccas
-and the core's base pin holds the branch above +5 ohm at every corner. Both bases share one track in
-the core, so the pin carries the common mode only and one stopper serves the pair.
+**The cascode bases of both pairs are negative.** Each pair of cascodes shares one base track in
+the core. Seen alone, the bases of Q2 and Q3 reach -5.3 to -5.6 mS of conductance near 35 to 47 GHz
+at every corner and are still at -3 mS at 100 GHz at fast_cold, because Lr and Cr leave their emitters
+a capacitive load in common mode (a Colpitts at the base). The bases of Q6 and Q7 reach -73 to
+-103 mS near 37 to 43 GHz. These figures come from a hand deck run through ``signoff sim`` on the
+schematic core, with the local MIM and the stopper taken off at RF. A node behind a bypass C shows at
+most 1/(2 omega C) of real part, so no outer bypass hides this. With 50 or 100 pH in series with the
+outer bypass, vbcasc read -16 to -26 ohm and vbc -5.6 to -212 ohm at tt (bench bias_nodes).
 
-**That stopper took 3 dB of TX tone.** The tone's common mode reaches c6 and c7, and the cascodes'
-base-collector capacitance carries it to the shared base, where the stopper dissipated about as much
-as reached the antenna (slow_cold -9.76 dBm, bench tone). A 10 pF diagnostic from c6 and c7 to ground
-in a hand deck removed the loss, which located it. Stoppers of 10 to 40 ohm either left the node
-negative (10 and 20 ohm) or cost 1.5 to 2.6 dB of S21, and 0.3 nH feed coils with more divider drive
-won back only 1.4 dB. A 1.5 nH coil in series with the stopper leaves the branch's real part as it
-was (it adds its own loss, +17 ohm least) and keeps most of the tone's current out of the stopper at
-24 GHz. The rest came from more divider drive: Rsh 590 ohm with C1 66 fF and L1 420 pH step the port
-up to 250 ohm at m. Q1's peak Vce caps that drive (1.604 V at fast_cold with Rsh at 675 ohm). The
-L-networks went to 680 pH and 12.5 um (NA) and 650 pH and 14.8 um (NB), NB's found from a fit of
-complex S31 by code at three process corners so that the codes still reach their nulls.
+**A stopper in the bases' path cost tone.** The TX tone's common mode reaches c6 and c7, and the
+cascodes' base-collector capacitance carries it to the shared base. A 53 ohm stopper between xccas
+and the base track held the node but took about 3 dB of tone at the antenna, and a 1.5 nH coil in
+series with it won the tone back only by floating the bases' common mode (53 + j227 ohm at 24 GHz).
+At the divider the same approach failed outright, since its cascodes need their bases grounded at
+24 GHz for the tone: a 277 ohm stopper took 4.5 dB of S21, and retuning Lr and Cr brought the need
+down to 213 ohm at the cost of S11, S22 and fast_hot S31.
 
-**The divider's cascode-base node is negative with bypass wiring, and is still open.** vbc reads
-+0.004 ohm at tt with the ideal Cb, -3.5 ohm with 50 pH and -223 ohm with 100 pH. The bases of Q2 and
-Q3 alone reach -256 ohm near 9 GHz and -51 ohm at 24 GHz, because Lr and Cr make their emitters'
-load capacitive. The tone is common mode at vbc, so a stopper sits in the divider's signal path.
-Attempt 1, a 277 ohm stopper sized to the pins, took S21 down by about 4.5 dB and S22 to -7.1 dB at
-tt (hand deck). Attempt 2, Lr at 600 pH with Cr at 2 um, brought the need down to 213 ohm and S21 back
-to 2.3 dB, but S11 went to -5.3 dB, S22 to -8.6 dB and fast_hot S31 to -24.4 dB. A series coil cannot
-help here as it did at vbcasc, because the divider's cascodes need their base grounded at 24 GHz for
-the tone. The fix must come from the emitter network (Lr, Cr) or the cascodes' own size.
+**Each shared base track now has a local MIM and a stopper.** The MIM grounds the track for the
+tone's common mode, and the stopper (rppd, 50 ohm) joins the track to the outer bypass and damps
+whatever wiring that bypass has. Both sit in the leaves div_hbt and comb_hbt, with the stopper's
+outer end as the leaf's bias pin, so that LVS sees them, and the core draws each MIM centred over its
+track on Metal5 and TopMetal1 and each stopper at the track's left end.
+
+=========================  ==============================  ==============================
+Part                       divider (Q2, Q3)                combiner (Q6, Q7)
+=========================  ==============================  ==============================
+local MIM Cbase            1 pF (25.77 um square)          0.6 pF (20 um square)
+resistor in the MIM's leg  none                            Rdamp, 5 ohm rppd (40/0.5 um)
+stopper Rstop              50 ohm rppd (4/0.5 um)          50 ohm rppd (4/0.5 um)
+outer bypass               Cb, 2 pF, behind Rbc            xccas, 1.35 pF
+track inductance           20 pH estimated                 20 pH estimated
+=========================  ==============================  ==============================
+
+Magic extracts no inductance, and in the flat core the MIM's plate and the bases would be one net at
+0 pH. The MIM's top plate is therefore a pin of the core of its own (vbcmim, vbcascmim), and the
+divider and the combiner join it to the track (vbcbase, vbcascbase) through ltrack, so that every row
+runs with the track's inductance. The estimate treats the half track (25 um of Metal3, 1.5 um wide
+and 0.49 um thick) as a straight bar, L = 0.2 l (ln(2 l/(w + t)) + 0.5) nH with l in mm, which gives
+19 pH, and takes 20 pH with no credit for the bases being spread along the track. The bias_nodes bench
+judges each track node with 100 pH outside and the track at 20 and at 40 pH.
+
+**The combiner's MIM rang without a resistor in its leg.** The bases' -100 mS near 42 GHz is more
+than the stopper's path can beat through 100 pH, so the MIM's own leg must carry the conductance.
+With 0.3 pF alone the track node read -1.65 ohm at tt (bias_nodes on the schematic core), and from
+the bases' admittance a MIM of 0.3 to 1 pF with no resistor left the track between -2.4 and -72 ohm
+at the worst corner and wiring. 0.6 pF with 5 ohm in its leg keeps the track's total conductance
+positive at every frequency to 200 GHz, at 20 and 40 pH of track and 0 to 100 pH outside. The
+divider needs no such resistor: its bases' -5.6 mS is beaten by the stopper's path (about 16 mS near
+45 GHz behind 100 pH), and 1 pF there holds both track values.
+
+With that arrangement every bias-node row holds at the five corners (``signoff sim
+signoff/aqc24.toml bias_nodes --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, extracted core,
+10 MHz to 200 GHz at 200 points a decade). Figures are the least Re Z in ohm. The node figure is the
+least over the outer bypass with 0, 50 and 100 pH and the track node with 100 pH outside and the
+track at 20 and 40 pH. Near +0.054 ohm it is the series resistance of the kit's MIM model at the
+frequency where the bypass dominates.
+
+===========  ==========  ==================  ==========  ==========  ==================  ==========
+Corner       vbc node    vbc track 20/40 pH  vbc branch  vbcasc      vbcasc track        vbcasc
+                                                         node        20/40 pH            branch
+===========  ==========  ==================  ==========  ==========  ==================  ==========
+tt           +0.054      +0.054 / +0.054     +49.3       +0.055      +1.85 / +1.54       +50.2
+slow_hot     +0.054      +0.054 / +0.054     +52.0       +0.055      +2.08 / +1.77       +53.0
+slow_cold    +0.054      +0.054 / +0.054     +53.1       +0.055      +2.13 / +1.70       +53.9
+fast_hot     +0.054      +0.054 / +0.054     +45.4       +0.055      +1.54 / +1.40       +46.3
+fast_cold    +0.054      +0.054 / +0.054     +46.6       +0.055      +1.59 / +1.37       +47.4
+===========  ==========  ==================  ==========  ==========  ==================  ==========
+
+**The divider's bypass wiring broke a mismatch draw's operating point.** With the stopper in place,
+sample 9 of the configuration's seeds at tt stopped the trim search with "singular matrix: check node
+xdut.vbc" in one code's first Newton step. The testbench's wiring inductance (lbypass, 0 in the
+product) sat between vbc and Cb, so vbc carried an inductor branch to a node that only Cb reaches. The
+same deck with the inductor on Cb's ground side solves without the warning, and that is where it now
+sits. The combiner's bypass and feed inductors are unchanged.
+
+**Grounding the combiner's bases raised the gain, and the drive came back down.** With the MIM in
+place the tone at the antenna came back to -5.71 dBm at slow_cold and -5.78 dBm at slow_hot, and S21
+at tt rose from 3.71 to 4.93 dB. The divider's input step-up went from 250 to 200 ohm (Rsh 360 ohm,
+C1 76 fF, L1 415 pH), about 1 dB less drive at Q1's base. That leaves -6.43 dBm at slow_cold and
+-6.40 dBm at slow_hot against the specification's -7 dBm, and S21 at tt 3.75 dB (S21*S32 +10.6 dB).
+All from ``signoff sim signoff/aqc24.toml tone --corner slow_cold`` (and slow_hot) and ``sparam
+--corner tt`` on the extracted core.
+
+**The balances were re-placed with rbal's fixed branch.** NB's series MIM keeps the code line through
+zero and is left as it was. Rfix's length moves every corner's balance along the line together. We
+ran the sparam bench at the five corners for four lengths and kept the one with the least largest
+S31 (``signoff sim signoff/aqc24.toml sparam --corner tt,slow_hot,slow_cold,fast_hot,fast_cold
+--samples 0``, extracted core):
+
+=========  =======  =========  ==========  =========  ==========  =================
+Rfix l     tt       slow_hot   slow_cold   fast_hot   fast_cold   worst, band
+=========  =======  =========  ==========  =========  ==========  =================
+1.640 um   -26.79   -31.53     -27.29      -33.66     -34.03      -26.75 (tt)
+1.630 um   -28.35   -33.16     -27.94      -31.70     -30.37      -27.51 (slow_cold)
+1.625 um   -29.25   -34.09     -28.24      -30.63     -28.99      -27.79 (slow_cold)
+1.620 um   -30.26   -35.11     -28.51      -29.59     -27.79      -27.55 (fast_cold)
+=========  =======  =========  ==========  =========  ==========  =================
+
+S31 is in dB at 24.125 GHz at each corner's own code (2, 4, 4, 1 and 1). At 1.625 um the fast corners
+sit about 0.2 code below code 1 and typical about 0.35 code above code 2. Their half-step figures
+(``s31_half_step_db``) are -22.9 and -21.7 dB at fast_hot and fast_cold, set by S21*S32 of +12.0 and
++13.1 dB there and not by the placement.
+
+**The mismatch row misses on the configuration's seeds, and is open.** The two MIMs and three rppd
+add draws to the kit's mismatch stream, so every later device draws differently and the twenty
+samples are a new set. Sample 9 of that set leaves a residual off the code line that no code reaches
+(at tt codes 2 and 3 give -18.7 and -17.7 dB, at S21*S32 of +11.5 dB), and sample 13 at the fast
+corners has S21*S32 of +14.1 dB with its balance half a step from a code. The worst of twenty is
+-18.67 dB at tt, -19.10 dB at fast_hot and -17.84 dB at fast_cold against the specification's -20 dB
+(``signoff sim signoff/aqc24.toml sparam --corner tt --samples 20``, and fast_hot, fast_cold;
+extracted core). On seed 1001 typical's worst is -23.83 dB here and -23.62 dB on the design before
+this change, and the configuration's seeds gave that design -24.85 dB, so the new circuit is not
+worse on a fresh draw. Three runs on a copy took the new parts apart at tt with the same draws: the
+combiner's MIM held off at RF by a 1 H track (-19.80 dB), the divider's likewise (-17.92 dB), and the
+divider's earlier drive (-17.46 dB). None of them is the cause. Smaller steps where the fast corners
+fall (unequal branch weights) and less gain at the fast corners are the levers left.
 
 **A mismatch draw lost the bias operating point, and the cause is open.** Sample 13 of seed 1001
 stopped the sparam bench at slow_hot and slow_cold with a singular matrix at the inner node of
@@ -385,7 +473,11 @@ must match better than 2 %.
 
 **The TX overdrive margin shrank.** Before the combiner's stopper, Q2 reached 1.6 V at about -4.1 dBm
 at fast_cold, so the absolute-maximum TX level was -5 dBm (record tx_overdrive). The divider's drive
-raised to win back the tone now takes Q1 to 1.576 V at the rated -6 dBm and to 1.6 V at about
--5.6 dBm at fast_cold, which leaves -6 dBm as the absolute maximum. Q1 and Q2 share the supply, and
-at fast_cold both are near 1.6 V at -4 dBm, so moving the cascode base tap trades one against the
-other. This is open.
+raised to win back the tone took Q1 to 1.6 V at about -5.6 dBm at fast_cold, which left -6 dBm. With
+the drive back down, every HBT stays at or below 1.6 V up to -4 dBm at fast_hot (1.574 V, Q2) and
+up to -5 dBm at fast_cold (1.567 V, Q1), and Q1 reaches 1.616 V at -4 dBm and 1.673 V at -3 dBm at
+fast_cold (``signoff sim signoff/aqc24.toml tone --corner fast_hot,fast_cold --samples 0 --at
+tx_dbm=-6,-5,-4,-3``, extracted core). The absolute maximum is therefore -5 dBm, short of the -3 dBm
+aimed for. At -3 dBm Q1 and Q2 together need 3.27 V of peak Vce at fast_cold, so moving the cascode
+base tap cannot bring both to 1.6 V; the fast corners' drive must come down, which the resistor-ratio
+gain is meant to do.

@@ -28,56 +28,76 @@ ikickcomb2x 0 vbcascbase2x dc 0 pulse(0 2m 1.2n 2p 2p 6p 1)
 
 .control
 tran 0.5p 2.2n 0 0.5p
-* Each base's excursion from its level just before the kick. The first peak falls within 100 ps;
-* the ratio compares the largest excursion 100 to 200 ps after the kick with that first 100 ps,
-* and the decay time is when the excursion last passes a tenth of its first peak.
+* Two swings of each base, one period apart, once its kick has ended: the k-th maximum less the k-th
+* minimum. Their ratio, the ringing frequency and the decay time constant (period over the
+* log of the ratio) follow. An overdamped base has no second swing, and its figures are then missing.
 
 * vbc, track at its estimate
-meas tran level_vbc_est find v(vbcbaseest) at=0.2n
-let excursion_vbc_est = abs(v(vbcbaseest) - level_vbc_est)
-meas tran first_vbc_est max excursion_vbc_est from=0.2n to=0.3n
-meas tran second_vbc_est max excursion_vbc_est from=0.3n to=0.4n
-let ratio_vbc_est = second_vbc_est/first_vbc_est
-let tenth_vbc_est = first_vbc_est/10
-meas tran settle_vbc_est when excursion_vbc_est=$&tenth_vbc_est cross=last from=0.2n to=1.1n
-let decay_ps_vbc_est = (settle_vbc_est - 0.2e-9)*1e12
+let slope_vbc_est = deriv(v(vbcbaseest))
+meas tran top1_vbc_est when slope_vbc_est=0 fall=1 from=0.21n to=1.1n
+meas tran low1_vbc_est when slope_vbc_est=0 rise=1 from=0.21n to=1.1n
+meas tran top2_vbc_est when slope_vbc_est=0 fall=2 from=0.21n to=1.1n
+meas tran low2_vbc_est when slope_vbc_est=0 rise=2 from=0.21n to=1.1n
+meas tran vtop1_vbc_est find v(vbcbaseest) at=top1_vbc_est
+meas tran vlow1_vbc_est find v(vbcbaseest) at=low1_vbc_est
+meas tran vtop2_vbc_est find v(vbcbaseest) at=top2_vbc_est
+meas tran vlow2_vbc_est find v(vbcbaseest) at=low2_vbc_est
+let ratio_vbc_est = (vtop2_vbc_est - vlow2_vbc_est)/(vtop1_vbc_est - vlow1_vbc_est)
+let ring_vbc_est = 1e-9/(top2_vbc_est - top1_vbc_est)
+let decay_vbc_est = 1e12*(top2_vbc_est - top1_vbc_est)/ln(1/ratio_vbc_est)
 echo "vbc_est_peak_ratio = $&ratio_vbc_est"
-echo "vbc_est_decay_ps = $&decay_ps_vbc_est"
+echo "vbc_est_ring_ghz = $&ring_vbc_est"
+echo "vbc_est_decay_ps = $&decay_vbc_est"
 
 * vbcasc, track at its estimate
-meas tran level_vbcasc_est find v(vbcascbaseest) at=1.2n
-let excursion_vbcasc_est = abs(v(vbcascbaseest) - level_vbcasc_est)
-meas tran first_vbcasc_est max excursion_vbcasc_est from=1.2n to=1.3n
-meas tran second_vbcasc_est max excursion_vbcasc_est from=1.3n to=1.4n
-let ratio_vbcasc_est = second_vbcasc_est/first_vbcasc_est
-let tenth_vbcasc_est = first_vbcasc_est/10
-meas tran settle_vbcasc_est when excursion_vbcasc_est=$&tenth_vbcasc_est cross=last from=1.2n to=2.1n
-let decay_ps_vbcasc_est = (settle_vbcasc_est - 1.2e-9)*1e12
+let slope_vbcasc_est = deriv(v(vbcascbaseest))
+meas tran top1_vbcasc_est when slope_vbcasc_est=0 fall=1 from=1.21n to=2.1n
+meas tran low1_vbcasc_est when slope_vbcasc_est=0 rise=1 from=1.21n to=2.1n
+meas tran top2_vbcasc_est when slope_vbcasc_est=0 fall=2 from=1.21n to=2.1n
+meas tran low2_vbcasc_est when slope_vbcasc_est=0 rise=2 from=1.21n to=2.1n
+meas tran vtop1_vbcasc_est find v(vbcascbaseest) at=top1_vbcasc_est
+meas tran vlow1_vbcasc_est find v(vbcascbaseest) at=low1_vbcasc_est
+meas tran vtop2_vbcasc_est find v(vbcascbaseest) at=top2_vbcasc_est
+meas tran vlow2_vbcasc_est find v(vbcascbaseest) at=low2_vbcasc_est
+let ratio_vbcasc_est = (vtop2_vbcasc_est - vlow2_vbcasc_est)/(vtop1_vbcasc_est - vlow1_vbcasc_est)
+let ring_vbcasc_est = 1e-9/(top2_vbcasc_est - top1_vbcasc_est)
+let decay_vbcasc_est = 1e12*(top2_vbcasc_est - top1_vbcasc_est)/ln(1/ratio_vbcasc_est)
 echo "vbcasc_est_peak_ratio = $&ratio_vbcasc_est"
-echo "vbcasc_est_decay_ps = $&decay_ps_vbcasc_est"
+echo "vbcasc_est_ring_ghz = $&ring_vbcasc_est"
+echo "vbcasc_est_decay_ps = $&decay_vbcasc_est"
 
 * vbc, track at twice its estimate
-meas tran level_vbc_2x find v(vbcbase2x) at=0.2n
-let excursion_vbc_2x = abs(v(vbcbase2x) - level_vbc_2x)
-meas tran first_vbc_2x max excursion_vbc_2x from=0.2n to=0.3n
-meas tran second_vbc_2x max excursion_vbc_2x from=0.3n to=0.4n
-let ratio_vbc_2x = second_vbc_2x/first_vbc_2x
-let tenth_vbc_2x = first_vbc_2x/10
-meas tran settle_vbc_2x when excursion_vbc_2x=$&tenth_vbc_2x cross=last from=0.2n to=1.1n
-let decay_ps_vbc_2x = (settle_vbc_2x - 0.2e-9)*1e12
+let slope_vbc_2x = deriv(v(vbcbase2x))
+meas tran top1_vbc_2x when slope_vbc_2x=0 fall=1 from=0.21n to=1.1n
+meas tran low1_vbc_2x when slope_vbc_2x=0 rise=1 from=0.21n to=1.1n
+meas tran top2_vbc_2x when slope_vbc_2x=0 fall=2 from=0.21n to=1.1n
+meas tran low2_vbc_2x when slope_vbc_2x=0 rise=2 from=0.21n to=1.1n
+meas tran vtop1_vbc_2x find v(vbcbase2x) at=top1_vbc_2x
+meas tran vlow1_vbc_2x find v(vbcbase2x) at=low1_vbc_2x
+meas tran vtop2_vbc_2x find v(vbcbase2x) at=top2_vbc_2x
+meas tran vlow2_vbc_2x find v(vbcbase2x) at=low2_vbc_2x
+let ratio_vbc_2x = (vtop2_vbc_2x - vlow2_vbc_2x)/(vtop1_vbc_2x - vlow1_vbc_2x)
+let ring_vbc_2x = 1e-9/(top2_vbc_2x - top1_vbc_2x)
+let decay_vbc_2x = 1e12*(top2_vbc_2x - top1_vbc_2x)/ln(1/ratio_vbc_2x)
 echo "vbc_2x_peak_ratio = $&ratio_vbc_2x"
-echo "vbc_2x_decay_ps = $&decay_ps_vbc_2x"
+echo "vbc_2x_ring_ghz = $&ring_vbc_2x"
+echo "vbc_2x_decay_ps = $&decay_vbc_2x"
 
 * vbcasc, track at twice its estimate
-meas tran level_vbcasc_2x find v(vbcascbase2x) at=1.2n
-let excursion_vbcasc_2x = abs(v(vbcascbase2x) - level_vbcasc_2x)
-meas tran first_vbcasc_2x max excursion_vbcasc_2x from=1.2n to=1.3n
-meas tran second_vbcasc_2x max excursion_vbcasc_2x from=1.3n to=1.4n
-let ratio_vbcasc_2x = second_vbcasc_2x/first_vbcasc_2x
-let tenth_vbcasc_2x = first_vbcasc_2x/10
-meas tran settle_vbcasc_2x when excursion_vbcasc_2x=$&tenth_vbcasc_2x cross=last from=1.2n to=2.1n
-let decay_ps_vbcasc_2x = (settle_vbcasc_2x - 1.2e-9)*1e12
+let slope_vbcasc_2x = deriv(v(vbcascbase2x))
+meas tran top1_vbcasc_2x when slope_vbcasc_2x=0 fall=1 from=1.21n to=2.1n
+meas tran low1_vbcasc_2x when slope_vbcasc_2x=0 rise=1 from=1.21n to=2.1n
+meas tran top2_vbcasc_2x when slope_vbcasc_2x=0 fall=2 from=1.21n to=2.1n
+meas tran low2_vbcasc_2x when slope_vbcasc_2x=0 rise=2 from=1.21n to=2.1n
+meas tran vtop1_vbcasc_2x find v(vbcascbase2x) at=top1_vbcasc_2x
+meas tran vlow1_vbcasc_2x find v(vbcascbase2x) at=low1_vbcasc_2x
+meas tran vtop2_vbcasc_2x find v(vbcascbase2x) at=top2_vbcasc_2x
+meas tran vlow2_vbcasc_2x find v(vbcascbase2x) at=low2_vbcasc_2x
+let ratio_vbcasc_2x = (vtop2_vbcasc_2x - vlow2_vbcasc_2x)/(vtop1_vbcasc_2x - vlow1_vbcasc_2x)
+let ring_vbcasc_2x = 1e-9/(top2_vbcasc_2x - top1_vbcasc_2x)
+let decay_vbcasc_2x = 1e12*(top2_vbcasc_2x - top1_vbcasc_2x)/ln(1/ratio_vbcasc_2x)
 echo "vbcasc_2x_peak_ratio = $&ratio_vbcasc_2x"
-echo "vbcasc_2x_decay_ps = $&decay_ps_vbcasc_2x"
+echo "vbcasc_2x_ring_ghz = $&ring_vbcasc_2x"
+echo "vbcasc_2x_decay_ps = $&decay_vbcasc_2x"
 .endc
 .end

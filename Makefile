@@ -157,10 +157,14 @@ bias-draws: all
 	@mkdir -p doc/records
 	{ echo "# made by make bias-draws: signoff sim $(BIAS_DRAWS)"; $(SIM) $(BIAS_DRAWS); } > doc/records/bias_draws.txt
 
-# each shared cascode base kicked by a 2 mA, 10 ps current pulse at every corner, once, outside CI
+# Each shared cascode base kicked by a 2 mA pulse of about 10 ps at every corner, once, outside CI.
+# signoff's summary line is cut short, so each corner's swing figures are copied from its log.
+KICK_RUNS := build/signoff/aqc24.sim.base_kick/spec/base_kick
 base-kick: all
 	@mkdir -p doc/records
 	$(call record,base_kick,base_kick --corner $(CORNERS))
+	for corner in $(subst $(comma), ,$(CORNERS)); do echo "# $$corner"; \
+		grep -E '_(peak_ratio|ring_ghz|decay_ps) = ' $(KICK_RUNS)/$$corner/run.log || exit 1; done >> doc/records/base_kick.txt
 
 test: venv
 	$(PYTHON) -m pytest -q tests

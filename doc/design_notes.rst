@@ -382,6 +382,13 @@ fast_hot     +0.054      +0.054 / +0.054     +45.4       +0.055      +1.54 / +1.
 fast_cold    +0.054      +0.054 / +0.054     +46.6       +0.055      +1.59 / +1.37       +47.4
 ===========  ==========  ==================  ==========  ==========  ==================  ==========
 
+A kick of 2 mA for about 10 ps into each track shows how fast it rings down (``make base-kick``,
+record base_kick, extracted core, 100 pH outside). The divider's track rings near 120 to 135 GHz with
+a swing ratio of 0.18 to 0.46 a period (5 to 10 ps decay time constant) at its 20 pH estimate, and
+near 84 to 99 GHz with 0.35 to 0.68 (11 to 26 ps, fast_cold worst) at 40 pH. The combiner's track,
+with Rdamp in its leg, gives 0.012 to 0.052 at 20 pH and 0.22 to 0.25 at 40 pH. The divider's MIM
+would take a leg resistor of its own if its track turns out longer than estimated.
+
 **The divider's bypass wiring broke a mismatch draw's operating point.** With the stopper in place,
 sample 9 of the configuration's seeds at tt stopped the trim search with "singular matrix: check node
 xdut.vbc" in one code's first Newton step. The testbench's wiring inductance (lbypass, 0 in the

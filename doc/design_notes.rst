@@ -431,8 +431,8 @@ samples are a new set. Sample 9 of that set leaves a residual off the code line 
 corners has S21*S32 of +14.1 dB with its balance half a step from a code. The worst of twenty is
 -18.67 dB at tt, -19.10 dB at fast_hot and -17.84 dB at fast_cold against the specification's -20 dB
 (``signoff sim signoff/aqc24.toml sparam --corner tt --samples 20``, and fast_hot, fast_cold;
-extracted core). On seed 1001 typical's worst is -23.83 dB here and -23.62 dB on the design before
-this change, and the configuration's seeds gave that design -24.85 dB, so the new circuit is not
+extracted core). On seed 1001 the worst is -23.83 dB at tt and -24.05 dB at fast_cold here, and
+-23.62 dB at tt on the design before this change, and the configuration's seeds gave that design -24.85 dB, so the new circuit is not
 worse on a fresh draw. Three runs on a copy took the new parts apart at tt with the same draws: the
 combiner's MIM held off at RF by a 1 H track (-19.80 dB), the divider's likewise (-17.92 dB), and the
 divider's earlier drive (-17.46 dB). None of them is the cause. Smaller steps where the fast corners

@@ -432,8 +432,8 @@ corners has S21*S32 of +14.1 dB with its balance half a step from a code. The wo
 -18.67 dB at tt, -19.10 dB at fast_hot and -17.84 dB at fast_cold against the specification's -20 dB
 (``signoff sim signoff/aqc24.toml sparam --corner tt --samples 20``, and fast_hot, fast_cold;
 extracted core). On seed 1001 the worst is -23.83 dB at tt and -24.05 dB at fast_cold here, and
--23.62 dB at tt on the design before this change, and the configuration's seeds gave that design -24.85 dB, so the new circuit is not
-worse on a fresh draw. Three runs on a copy took the new parts apart at tt with the same draws: the
+-23.62 dB at tt on the design before this change, whose configuration's seeds gave -24.85 dB, so
+the new circuit is not worse on a fresh draw. Three runs on a copy took the new parts apart at tt with the same draws: the
 combiner's MIM held off at RF by a 1 H track (-19.80 dB), the divider's likewise (-17.92 dB), and the
 divider's earlier drive (-17.46 dB). None of them is the cause. Smaller steps where the fast corners
 fall (unequal branch weights) and less gain at the fast corners are the levers left.

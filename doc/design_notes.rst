@@ -414,6 +414,13 @@ fast_hot     +0.054      +0.054 / +0.054     +45.4       +0.055      +1.54 / +1.
 fast_cold    +0.054      +0.054 / +0.054     +46.6       +0.055      +1.59 / +1.37       +47.4
 ===========  ==========  ==================  ==========  ==========  ==================  ==========
 
+A kick of 2 mA for about 10 ps into each track shows how fast it rings down (``make base-kick``,
+record base_kick, extracted core, 100 pH outside). The divider's track rings near 120 to 135 GHz with
+a swing ratio of 0.18 to 0.46 a period (5 to 10 ps decay time constant) at its 20 pH estimate, and
+near 84 to 99 GHz with 0.35 to 0.68 (11 to 26 ps, fast_cold worst) at 40 pH. The combiner's track,
+with Rdamp in its leg, gives 0.012 to 0.052 at 20 pH and 0.22 to 0.25 at 40 pH. The divider's MIM
+would take a leg resistor of its own if its track turns out longer than estimated.
+
 **The divider's bypass wiring broke a mismatch draw's operating point.** With the stopper in place,
 sample 9 of the configuration's seeds at tt stopped the trim search with "singular matrix: check node
 xdut.vbc" in one code's first Newton step. The testbench's wiring inductance (lbypass, 0 in the
@@ -456,9 +463,9 @@ samples are a new set. Sample 9 of that set leaves a residual off the code line 
 corners has S21*S32 of +14.1 dB with its balance half a step from a code. The worst of twenty is
 -18.67 dB at tt, -19.10 dB at fast_hot and -17.84 dB at fast_cold against the specification's -20 dB
 (``signoff sim signoff/aqc24.toml sparam --corner tt --samples 20``, and fast_hot, fast_cold;
-extracted core). On seed 1001 typical's worst is -23.83 dB here and -23.62 dB on the design before
-this change, and the configuration's seeds gave that design -24.85 dB, so the new circuit is not
-worse on a fresh draw. Three runs on a copy took the new parts apart at tt with the same draws: the
+extracted core). On seed 1001 the worst is -23.83 dB at tt and -24.05 dB at fast_cold here, and
+-23.62 dB at tt on the design before this change, whose configuration's seeds gave -24.85 dB, so
+the new circuit is not worse on a fresh draw. Three runs on a copy took the new parts apart at tt with the same draws: the
 combiner's MIM held off at RF by a 1 H track (-19.80 dB), the divider's likewise (-17.92 dB), and the
 divider's earlier drive (-17.46 dB). None of them is the cause. Smaller steps where the fast corners
 fall (unequal branch weights) and less gain at the fast corners are the levers left.

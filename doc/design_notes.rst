@@ -108,15 +108,26 @@ slow_cold, which leaves the host 0.69 V at 2.375 V.
 
 **One replica instance moved a whole stage.** Each npn13G2 instance draws its own area (sigma 10 %),
 and with a single Nx = 1 replica one draw of 1.12 moved the pair's current by 7.9 %. Qref, Qcopy,
-Qptatd and Qptato are now four Nx = 1 instances each, on the same nets. Q1's replica is four
-instances and the pair's is eight, each at the current per Nx of the device it copies, with every
-resistor of the replica (base, emitter, collector drop), its PMOS mirror, Rzero and Ccomp repeated
-alike and in parallel. The loop is then four (eight) copies of the old one in parallel and keeps its
-poles and zero, at the cost of 1.4 mA and 0.76 mA more supply current and 3 (7) more 1 pF MIMs.
-Against the single-instance block, Q1's current moves by +0.11 % at tt and -0.25 to +0.46 % over
-the corners, and the pair's by +0.17 % at tt and -0.23 to +0.61 % (largest at slow_hot), read as
-the voltage across Re and across the tail coil's DC resistance in an operating-point hand deck on
-the extracted core. DC power at tt is 43.2 mW (``signoff sim signoff/aqc24.toml dcop --corner tt``).
+Qptatd and Qptato are now four Nx = 1 instances each, on the same nets. Q1's replica and the pair's
+are four instances each, at the current per Nx of the device they copy, with every resistor of the
+replica (base, emitter, collector drop), its PMOS mirror, Rzero and Ccomp repeated alike and in
+parallel. Each loop is then four copies of the old one in parallel and keeps its poles and zero
+(phase margin 86 to 91 degrees, ``signoff sim signoff/aqc24.toml loop`` at the five corners), at the
+cost of 1.4 mA and 0.32 mA more supply current and six more 1 pF MIMs. DC power at tt is 42.2 mW
+(``signoff sim signoff/aqc24.toml dcop --corner tt``). The pair's follower takes the extra base
+current through its 12 kohm, and its Vce at slow_hot and 2.375 V falls from 0.583 to 0.563 V, the
+least of any HBT (row vce_min, 0.5 V).
+
+Against the single-instance block, Q1's current moves by +0.11 % at tt and by -0.25 to +0.46 % over
+the corners, and the pair's by +0.16 % at tt and by -0.23 to +0.59 % (largest at slow_hot). These
+are read as the voltage across Re and across the tail coil's DC resistance in an operating-point
+hand deck on the extracted core. The supply current rises by 1.4 to 2.1 mA, and V(iref) falls by 33
+to 49 mV because Qref now runs at a quarter of its old current per instance. Under mismatch at tt
+the least S32 of 20 samples rose from 5.78 to 6.55 dB and its sigma fell from 0.53 to 0.27 dB
+(``signoff sim signoff/aqc24.toml sparam --corner tt --samples 20``, on the single-instance block
+and then on this one).
+
+Eight instances for the pair's replica cost operating points at the cold corners (see Hazards).
 
 **The replica loops need a place to be opened.** The loop testbench has to open each loop without
 moving its operating point, and a deck cannot reach inside a cell. The bias cell is therefore a
@@ -184,9 +195,11 @@ about 15 s each.
 =========  =========================  =================
 Corner     Settling after the ramp    Largest end error
 =========  =========================  =================
-tt         2.2 ns                     1.4e-6 %
-slow_cold  3.4 ns                     2.4e-6 %
-fast_hot   1.2 ns                     3.1e-6 %
+tt         2.4 ns                     1.7e-6 %
+slow_hot   1.5 ns                     6.9e-7 %
+slow_cold  3.6 ns                     2.5e-6 %
+fast_hot   1.4 ns                     1.7e-6 %
+fast_cold  2.7 ns                     5.8e-6 %
 =========  =========================  =================
 
 The figures are from the schematic of the bias block with the extracted core,
@@ -398,11 +411,32 @@ We fix the simulation, not the circuit. Every bench starts its operating points 
 (``options = "noopiter"`` in the benches' spice section), which skips the first try that was always
 lost and changes no operating point, so nothing moves in Q1's or the pair's current. The circuit
 itself has one operating point and reaches it from zero: the power-up testbench ramps the supply and
-IREF together over 1 us, and at tt, slow_cold and fast_hot it settles within 1 % of its operating
-point a few ns after the ramp (see Benches). Start-up paths were tried before and cost current: a 400 kohm rhigh from
+IREF together over 1 us, and at every corner it settles within 1 % of its operating point less
+than 4 ns after the ramp (see Benches). Start-up paths were tried before and cost current: a 400 kohm rhigh from
 each gain node to its follower's emitter took 1.6 % from the pair, and 20 kohm from the reference
 collector to ground took more than half of IREF. ``make bias-draws`` solves the search's operating
-points 100 times at each slow corner and counts the lines that void a bench run.
+points 100 times at each slow corner and counts the lines that void a bench run, and prints the
+supply current of the last operating point beside the count so that the draws can be seen to act.
+
+**Eight instances in the pair's replica lost operating points in the cold.** With the gmin-stepping
+start, dynamic gmin stepping failed at -20 C in 2 of 100 draws of seed 7301 at slow_cold and in 2 of
+20 draws of seed 4242 at fast_cold (in one of them true gmin stepping failed as well and source
+stepping found the point), while slow_hot, tt and seed 1001 at both slow corners had none. No node
+was near floating (the solutions at gmin 1e-9 and 1e-12 differ by less than 1 mV anywhere). A finer
+gmin factor (5) or gmin at 1e-11 cleared those four draws, but each failed one or two others of 108
+corner operating points drawn again from the same seeds, so neither was kept. With four instances
+in the pair's replica the same 108 points pass.
+
+The draws on the four-instance block, each solving the search's 16 operating points
+(``signoff sim benches/bias_draws.toml search_op --corner CORNERS --samples N --seed SEED``):
+
+=====  ===================  ==========  =========================
+Seed   Corners              Draws       Draws with a voiding line
+=====  ===================  ==========  =========================
+7301   slow_hot, slow_cold  100 each    0
+1001   slow_hot, slow_cold  20 each     0
+4242   tt, fast_cold        20 each     0
+=====  ===================  ==========  =========================
 
 **make sim stopped in a fresh clone.** signoff reads build/layout/core.gds for the extracted core,
 but sim depended only on the netlists, the venv and the model. Every simulation target now depends

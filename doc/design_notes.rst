@@ -394,7 +394,7 @@ self-heating limiter got NaN. Every operating point of the whole circuit, the no
 its first Newton try and was then found by dynamic gmin stepping. The lines that void a run were
 printed during that lost first try, never during the gmin stepping that follows it.
 
-At 85 C the first try cannot succeed in any circuit that holds an Nx = 1 npn13G2. A lone
+At 85 C the first try cannot succeed in any circuit that holds an Nx = 1 npn13G2. In hand decks, a lone
 diode-connected Nx = 1 device on a 20 kohm resistor fails it from 66 C up (64 C passes) at every HBT
 corner, and so does a device with its base grounded, while Nx = 10 and selft = 0 pass. ngspice's VBIC
 starts every device at the same junction guess (Vbe at Vcrit, the internal base-collector at -Vcrit),

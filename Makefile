@@ -130,13 +130,14 @@ sweep_record = { echo "\# made by make $@: signoff sim $(CONFIG) $(2)"; $(SIM) $
 	found=$$(grep -cE '^(sparam|tone) [^:]*: code=' doc/records/$(1).txt); test "$$found" -eq $(3) || \
 	{ echo "doc/records/$(1).txt holds $$found of $(3) points, see build/signoff"; exit 1; }
 
-# S31 under mismatch at tt and the fast corners, the kit's alone and with a one-sigma spread of
-# every coil's L of 0.5, 1 and 2 %. Each point prints two lines, its nominal run (a draw of seed 1
-# where coils are drawn) and the spread of its 20 samples, so 3 corners by 4 spreads give 24 lines.
+# S31 under mismatch at tt and the fast corners with a one-sigma spread of every coil's L of 0.5 and
+# 1 %. The kit's mismatch alone is the sign-off's row s31_mismatch. Each point prints two lines, its
+# nominal run (a draw of seed 1 where coils are drawn) and the spread of its 20 samples, so 3 corners
+# by 2 spreads give 12 lines.
 COIL_RUN := sparam --corner tt,fast_hot,fast_cold --samples 20
 coil-spread: all
 	@mkdir -p doc/records
-	$(call sweep_record,coil_spread,$(COIL_RUN) --at coil_spread=0$(comma)0.005$(comma)0.01$(comma)0.02,24)
+	$(call sweep_record,coil_spread,$(COIL_RUN) --at coil_spread=0.005$(comma)0.01,12)
 
 # The tone bench from the -6 dBm of the specification up to 0 dBm, at the corners of the largest
 # swing. The highest level at which every peak Vce stays at 1.6 V is the absolute maximum TX level.

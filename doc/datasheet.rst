@@ -24,9 +24,10 @@ Block diagram
 
 The divider's Q1 idles near 4.7 mA and conducts for about 240° of each cycle of the TX tone. Its
 current splits equally into the two cascodes, so NA and NB carry the tone in phase. The combiner is
-a differential cascode with a tail coil that only the common mode sees, its cascodes' base fed
-through a stopper that keeps the base passive, and a balun gives the
-single-ended RX output. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The
+a differential cascode with a tail coil that only the common mode sees, and a balun gives the
+single-ended RX output. Each pair of cascodes (Q2/Q3 and Q6/Q7) shares one base track, grounded for
+the tone by a MIM inside the core and fed from its outer bypass through a 50 Ω stopper, which keeps
+the bases passive whatever wiring the bypass has. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The
 drawn core holds the HBTs of the divider and the combiner and the rbal array.
 
 Pins
@@ -61,38 +62,38 @@ supplies). Model figures come from the model bench in the same run.
 
 .. begin generated characteristics
 
-=========================================== ============= =============== ==========================
-Figure                                      Limit         Typical         Worst corner
-=========================================== ============= =============== ==========================
-S31 at 24.125 GHz                           ≤ -25 dB      -30.0 dB        -27.8 dB (slow_cold)
-S31 across the band                         ≤ -25 dB      -29.9 dB        -27.3 dB (slow_cold)
-S31, worst of 20 mismatch samples           ≤ -20 dB      -24.8 dB        -21.1 dB (fast_cold)
-S32 across the band                         ≥ 3 dB        6.9 dB          5.6 dB (slow_hot)
-S32, least of 20 mismatch samples           ≥ 3 dB        5.8 dB          4.3 dB (slow_hot)
-S22 across the band                         ≤ -8 dB       -14.2 dB        -13.1 dB (slow_cold)
-µ, 10 MHz to 60 GHz                         ≥ 1           1.051           1.046 (slow_hot)
-NF across the band (estimate from .noise)   ≤ 11 dB       6.3 dB          7.6 dB (slow_hot)
-Antenna power from a -6 dBm TX tone         ≥ -7 dBm      -5.1 dBm        -6.5 dBm (slow_cold)
-TX tone at RX, below the TX power           ≥ 22 dB       33.5 dB         31.6 dB (slow_cold)
-Echo gain, -40 dBm under the TX tone        ≥ 3 dB        6.7 dB          5.6 dB (slow_hot)
-Echo gain, least of 20 mismatch samples     ≥ 3 dB        (slow_hot only) 4.3 dB (slow_hot)
-DC power                                    ≤ 70 mW       37.8 mW         (typical only)
-Largest DC HBT Vce at 2.625 V               ≤ 1.6 V       1.37 V          1.40 V (fast_hot)
-Supply current overshoot, +10 % IREF step   ≤ 10 %        0.00 %          0.09 % (slow_cold)
-Model S31 against the transistors           ≤ 3 dB        0.001 dB        0.001 dB (fast_cold)
-=========================================== ============= =============== ==========================
+Written by ``make tables`` (doc/tables.py) from the values of ``signoff run signoff/aqc24.toml`` on commit ec9609f-dirty. Every figure is from the extracted core, with the bias block from its schematic.
+
+======================================================= ======== =============== ====================
+Figure                                                  Limit    Typical         Worst corner
+======================================================= ======== =============== ====================
+S31 at 24.125 GHz, own code                             ≤ -25 dB -29.3 dB        -28.2 dB (slow_cold)
+S31 across 24.0 to 24.25 GHz                            ≤ -25 dB -29.2 dB        -27.8 dB (slow_cold)
+S31, worst of 20 mismatch samples, each at its own code ≤ -20 dB -22.7 dB        -21.4 dB (fast_hot)
+S32, least across the band                              ≥ 3 dB   6.8 dB          5.6 dB (slow_hot)
+S32, least of 20 mismatch samples (own row)             ≥ 3 dB   6.5 dB          5.2 dB (slow_hot)
+S22, worst across the band                              ≤ -8 dB  -25.9 dB        -23.9 dB (fast_cold)
+µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz     ≥ 1      1.051           1.046 (slow_hot)
+NF, worst across the band (an estimate from .noise)     ≤ 11 dB  6.4 dB          7.6 dB (slow_hot)
+Antenna power from a -6 dBm TX tone                     ≥ -7 dBm -4.9 dBm        -6.4 dBm (slow_cold)
+TX tone at RX, below the available TX power             ≥ 22 dB  33.3 dB         31.4 dB (slow_cold)
+Echo gain, -40 dBm echo under the TX tone               ≥ 3 dB   6.3 dB          5.3 dB (slow_hot)
+Echo gain, least of 20 mismatch samples (own row)       ≥ 3 dB   (slow_hot only) 4.9 dB (slow_hot)
+DC power                                                ≤ 70 mW  42.2 mW         (typical only)
+Largest DC HBT Vce at 2.625 V                           ≤ 1.6 V  1.37 V          1.43 V (fast_hot)
+Supply current overshoot, +10 % IREF step               ≤ 10 %   0.00 %          0.00 % (slow_cold)
+Model S31 against the transistors at the chosen code    ≤ 3 dB   0.000 dB        0.001 dB (fast_hot)
+======================================================= ======== =============== ====================
 
 .. end generated characteristics
 
 The stretch targets are printed only: NF ≤ 9 dB holds at every corner, and S31 ≤ -35 dB at typical
-does not (-30.0 dB).
+does not (-29.3 dB).
 
-The divider's cascode-base node (vbc) is not yet stable against its bypass's wiring: with 50 pH or
-more in series with Cb its real part goes negative (-212 Ω at typical with 100 pH, -305 Ω at
-slow_hot), and the bases of Q2 and Q3 alone show -239 to -258 Ω near 13 GHz. The combiner's
-cascode-base node is held passive by its stopper at every corner. Both are rows of the project's
-own, and the vbc rows stand unmet in ``signoff/pending``. With an ideal bypass vbc is only just
-passive (+0.003 Ω least), so no wiring inductance of Cb is shown to be safe yet.
+Both cascode-base nodes are held passive from 10 MHz to 200 GHz at every corner with 0, 50 and
+100 pH in series with their outer bypass, and with each base track at its estimated 20 pH and at
+twice it. A short current kick into a track rings down within about 10 ps at the estimate and 26 ps
+at twice it (``make base-kick``, ``doc/records/base_kick.txt``).
 
 The crossings of the ranges are not corners of the specification and are recorded apart, without a
 verdict (``make crossings``, ``doc/records/crossings.txt``). Slow passives with fast HBTs at
@@ -116,9 +117,9 @@ that balances NB against the antenna moves with process, because rppd and rhigh 
 
 In simulation the corners choose codes 1 (fast), 2 (typical) and 4 (slow). A part whose balance
 falls half a step from its code is the hardest case, because one step moves S31 by about
-S21·S32 - 30 dB: half a step from its code a fast part reaches -22 to -23 dB, a typical part about
--26 dB (``doc/records/alignment.txt``). Mismatch is taken out the same way, and the worst of 20
-samples, each at its own code, is -21.1 dB.
+S21·S32 - 30 dB: half a step from its code a fast part reaches -21.8 to -23.0 dB, missing -25 dB,
+and a typical part about -26 dB (``doc/records/alignment.txt``). Mismatch is taken out the same way,
+and the worst of 20 samples, each at its own code, is -21.4 dB.
 
 Holding the code over temperature and supply costs little, because rbal's switched branches are
 rhigh against the switches' own slope. A frozen code moves 0.12 code or less from -20 to 85 °C at
@@ -195,19 +196,17 @@ gives each block's share of the output noise. It writes the fitted parameters to
 
 .. begin generated model
 
-=================== ============ ============= ============ ============= ============ ===========
-Corner              S31 model    S31 trans.    S21 model    S32 model     NF model     NF trans.
-=================== ============ ============= ============ ============= ============ ===========
-tt                  -28.75 dB    -28.75 dB     3.11 dB      6.49 dB       6.61 dB      6.59 dB
-slow_hot            -30.76 dB    -30.76 dB     1.43 dB      5.15 dB       7.91 dB      7.89 dB
-slow_cold           -27.91 dB    -27.91 dB     1.88 dB      6.03 dB       6.42 dB      6.40 dB
-fast_hot            -31.49 dB    -31.49 dB     4.19 dB      6.63 dB       7.09 dB      7.07 dB
-fast_cold           -38.92 dB    -38.92 dB     4.54 dB      7.39 dB       5.74 dB      5.71 dB
-rc_fast_hbt_slow    -33.97 dB    -33.97 dB     2.17 dB      4.06 dB       7.40 dB      7.38 dB
-=================== ============ ============= ============ ============= ============ ===========
+Written by ``make tables`` (doc/tables.py) from the model bench's figures in ``signoff run signoff/aqc24.toml`` on commit ec9609f-dirty, at 24.125 GHz and each corner's code. The transistors' columns are the extracted core with the bias block from its schematic.
 
-(Model and transistors at 24.125 GHz, at each corner's code, ``signoff sim signoff/aqc24.toml model
---corner`` with the six corners. S21 and S32 agree within 0.001 dB.)
+========= ========= ========== ========= ========== ========= ========== ======== =========
+Corner    S31 model S31 trans. S21 model S21 trans. S32 model S32 trans. NF model NF trans.
+========= ========= ========== ========= ========== ========= ========== ======== =========
+tt        -29.28 dB -29.27 dB  3.71 dB   3.71 dB    6.91 dB   6.91 dB    6.39 dB  6.36 dB
+slow_hot  -34.07 dB -34.07 dB  1.75 dB   1.75 dB    5.64 dB   5.64 dB    7.61 dB  7.59 dB
+slow_cold -28.22 dB -28.22 dB  2.29 dB   2.29 dB    6.49 dB   6.49 dB    6.17 dB  6.14 dB
+fast_hot  -30.70 dB -30.71 dB  4.70 dB   4.70 dB    7.22 dB   7.22 dB    6.71 dB  6.68 dB
+fast_cold -29.06 dB -29.06 dB  5.08 dB   5.08 dB    7.96 dB   7.96 dB    5.40 dB  5.37 dB
+========= ========= ========== ========= ========== ========= ========== ======== =========
 
 .. end generated model
 
@@ -221,16 +220,17 @@ with the antenna on a 2:1 VSWR circle, 24 angles, and one angle (the worst) run 
 
 .. begin generated loadpull
 
-================== =============== =============== ===============================
-Corner             S31 at 50 Ω     Circle          Worst angle, model / transistors
-================== =============== =============== ===============================
-tt                 -28.8 dB        -0.1 to +0.2 dB 330°, +0.18 / +0.17 dB
-slow_hot           -30.8 dB        -3.5 to -2.4 dB 165°, -2.44 / -2.44 dB
-slow_cold          -27.9 dB        -2.2 to -1.1 dB 180°, -1.13 / -1.13 dB
-fast_hot           -31.5 dB        +0.9 to +1.6 dB 120°, +1.64 / +1.64 dB
-fast_cold          -38.9 dB        +2.2 to +2.6 dB 135°, +2.61 / +2.61 dB
-rc_fast_hbt_slow   -34.0 dB        -3.9 to -2.7 dB 105°, -2.71 / -2.71 dB
-================== =============== =============== ===============================
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_loadpull.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_loadpull --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in e8c07b9. The model runs on the extracted core's block runs, with the bias block from its schematic.
+
+========= =========== =============== ================================
+Corner    S31 at 50 Ω Circle          Worst angle, model / transistors
+========= =========== =============== ================================
+tt        -30.0 dB    +0.4 to +2.0 dB 165°, +1.97 / +1.97 dB
+slow_hot  -35.1 dB    -2.6 to -0.9 dB 195°, -0.93 / -0.93 dB
+slow_cold -27.8 dB    -1.4 to +0.4 dB 195°, +0.39 / +0.39 dB
+fast_hot  -31.8 dB    +2.0 to +2.8 dB 135°, +2.77 / +2.77 dB
+fast_cold -29.6 dB    +3.0 to +3.6 dB 150°, +3.61 / +3.61 dB
+========= =========== =============== ================================
 
 .. end generated loadpull
 
@@ -245,17 +245,17 @@ run on the transistors:
 
 .. begin generated linearity
 
-================== ============ ============ ============ ============ ================================
-Corner             TX input     Antenna      TX to ANT    RX path      Check at the TX input P1dB:
-                   P1dB         P1dB         IIP3         IIP3         antenna, model / transistors
-================== ============ ============ ============ ============ ================================
-tt                 -9.9 dBm     -7.9 dBm     -0.8 dBm     +1.6 dBm     -7.86 / -8.00 dBm
-slow_hot           -8.6 dBm     -8.3 dBm     +0.3 dBm     +1.2 dBm     -8.24 / -8.28 dBm
-slow_cold          -10.0 dBm    -9.3 dBm     -1.2 dBm     -0.5 dBm     -9.25 / -9.43 dBm
-fast_hot           -9.2 dBm     -6.1 dBm     -0.3 dBm     +4.9 dBm     -6.06 / -6.21 dBm
-fast_cold          -10.5 dBm    -7.0 dBm     -1.7 dBm     +2.4 dBm     -7.04 / -7.45 dBm
-rc_fast_hbt_slow   -9.8 dBm     -8.7 dBm     -0.9 dBm     +0.5 dBm     -8.73 / -8.87 dBm
-================== ============ ============ ============ ============ ================================
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_two_tone.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_two_tone --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in e8c07b9. The model runs on the extracted core's block runs, with the bias block from its schematic.
+
+========= ============= ============ ============== ============ ===============================================
+Corner    TX input P1dB Antenna P1dB TX to ANT IIP3 RX path IIP3 Check at the TX input P1dB, model / transistors
+========= ============= ============ ============== ============ ===============================================
+tt        -11.5 dBm     -8.8 dBm     -2.7 dBm       +1.8 dBm     -8.86 / -9.20 dBm
+slow_hot  -10.5 dBm     -9.6 dBm     -1.7 dBm       +1.1 dBm     -9.51 / -9.59 dBm
+slow_cold -11.6 dBm     -10.3 dBm    -2.8 dBm       -0.3 dBm     -10.26 / -10.62 dBm
+fast_hot  -11.0 dBm     -7.4 dBm     -2.2 dBm       +5.2 dBm     -7.42 / -7.76 dBm
+fast_cold -11.7 dBm     -7.9 dBm     -3.1 dBm       +3.0 dBm     -7.96 / -8.71 dBm
+========= ============= ============ ============== ============ ===============================================
 
 .. end generated linearity
 
@@ -274,16 +274,19 @@ matched coils inside the divider and the combiner are part of the block runs and
 
 .. begin generated residual
 
-========================================================= ========== ========== ========
-Spread                                                    Worst      Best       Sigma
-========================================================= ========== ========== ========
-none (the code step alone)                                -28.8 dB   -28.8 dB   0
-HBT mismatch alone                                        -20.3 dB   -31.0 dB   2.8 dB
-rbal against the antenna (rbal's resistors and switches)  -28.5 dB   -33.0 dB   1.3 dB
-coils alone, 2 %                                          -19.5 dB   -30.6 dB   3.0 dB
-every library's mismatch (the specification's row)        -24.2 dB   -33.4 dB   2.7 dB
-every library's mismatch and the coils                    -19.6 dB   -33.2 dB   3.4 dB
-========================================================= ========== ========== ========
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_residual.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_residual --corner tt --samples 20``, committed in e8c07b9. The model runs on the extracted core's block runs, with the bias block from its schematic.
+
+======================================================== ======== ======== ======
+Spread                                                   Worst    Best     Sigma
+======================================================== ======== ======== ======
+none (the code step alone)                               -30.0 dB -30.0 dB 0.0 dB
+HBT mismatch alone                                       -23.9 dB -38.8 dB 3.6 dB
+rbal against the antenna (rbal's resistors and switches) -26.0 dB -29.9 dB 1.1 dB
+coils alone, 2 %                                         -19.1 dB -32.1 dB 4.0 dB
+every library's mismatch (the specification's row)       -24.9 dB -31.5 dB 2.2 dB
+every library's mismatch and the coils                   -18.6 dB -32.7 dB 4.1 dB
+the transistors, every library's mismatch                -24.8 dB -31.5 dB 2.2 dB
+======================================================== ======== ======== ======
 
 .. end generated residual
 

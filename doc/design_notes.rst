@@ -469,19 +469,26 @@ sit about 0.2 code below code 1 and typical about 0.35 code above code 2. Their 
 (``s31_half_step_db``) are -22.9 and -21.7 dB at fast_hot and fast_cold, set by S21*S32 of +12.0 and
 +13.1 dB there and not by the placement.
 
-**The mismatch row misses on the configuration's seeds, and is open.** The two MIMs and three rppd
-add draws to the kit's mismatch stream, so every later device draws differently and the twenty
-samples are a new set. Sample 9 of that set leaves a residual off the code line that no code reaches
-(at tt codes 2 and 3 give -18.7 and -17.7 dB, at S21*S32 of +11.5 dB), and sample 13 at the fast
-corners has S21*S32 of +14.1 dB with its balance half a step from a code. The worst of twenty is
--18.67 dB at tt, -19.10 dB at fast_hot and -17.84 dB at fast_cold against the specification's -20 dB
-(``signoff sim signoff/aqc24.toml sparam --corner tt --samples 20``, and fast_hot, fast_cold;
-extracted core). On seed 1001 the worst is -23.83 dB at tt and -24.05 dB at fast_cold here, and
--23.62 dB at tt on the design before this change, whose configuration's seeds gave -24.85 dB, so
-the new circuit is not worse on a fresh draw. Three runs on a copy took the new parts apart at tt with the same draws: the
-combiner's MIM held off at RF by a 1 H track (-19.80 dB), the divider's likewise (-17.92 dB), and the
-divider's earlier drive (-17.46 dB). None of them is the cause. Smaller steps where the fast corners
-fall (unequal branch weights) and less gain at the fast corners are the levers left.
+**The mismatch row's margin depends on the draw.** The two MIMs and three rppd add draws to the kit's
+mismatch stream, so every later device draws differently and the configuration's twenty samples
+became a new set. With the cascode bases' parts alone (the bias block's replicas still single), the
+worst of twenty was -18.67 dB at tt, -19.10 dB at fast_hot and -17.84 dB at fast_cold against the
+specification's -20 dB (``signoff sim signoff/aqc24.toml sparam --corner tt --samples 20``, and
+fast_hot, fast_cold; extracted core). Sample 9 left a residual off the code line that no code reaches
+(at tt codes 2 and 3 gave -18.7 and -17.7 dB, at S21*S32 of +11.5 dB), and sample 13 at the fast
+corners had S21*S32 of +14.1 dB with its balance half a step from a code. On seed 1001 the same
+circuit gave -23.83 dB at tt and -24.05 dB at fast_cold, and the design before this change -23.62 dB
+at tt, so the new parts did not make a fresh draw worse. Three runs on a copy took the new parts
+apart at tt with the same draws: the combiner's MIM held off at RF by a 1 H track (-19.80 dB), the
+divider's likewise (-17.92 dB), and the divider's earlier drive (-17.46 dB). None of them is the
+cause.
+
+The bias block's replicas of four instances change the stream once more. On the circuit with both
+changes the worst of twenty is -22.7 dB at tt and -21.4 dB at worst (fast_hot, sample 3), so the row
+is met (``signoff run signoff/aqc24.toml``, extracted core). A worst of twenty that moves by 3 dB
+from one set of draws to the next leaves 1.4 dB of margin that we cannot count on. Smaller steps
+where the fast corners fall (unequal branch weights) and less gain at the fast corners are the
+levers left.
 
 **A mismatch draw lost the bias operating point.** Sample 13 of seed 1001 stopped the sparam bench at
 slow_hot and slow_cold with a singular matrix at the inner node of Rzerocomb, and an HBT's

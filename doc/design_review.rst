@@ -215,7 +215,8 @@ Review of the signed-off design
 The signed-off design was reviewed from its netlists, its extracted core, the model and the
 documents, with its benches rerun one corner at a time, a second mismatch seed, internal nodes driven
 by a test current, and the README followed from a fresh clone with an empty HOME. The cases below are
-the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still open.
+the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still open, and W5 is
+open in part.
 
 .. list-table::
    :header-rows: 1
@@ -233,24 +234,22 @@ the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still ope
        divider's vbc reads -3.5 ohm with 50 pH and -223 ohm with 100 pH, and the bases of Q2 and Q3
        alone reach -256 ohm near 9 GHz.
      - critical
-     - vbcasc: a 53 ohm rppd stopper with a 1.5 nH coil in series between the bypass and the
-       core's base pin. Both sides' bases share one track in the core, so one stopper serves the
-       pair. The stopper alone cost 3 dB of TX tone at the antenna, which the coil and more divider
-       drive (Rsh 590 ohm) won back, with both L-networks retuned. vbc: not fixed. A 277 ohm stopper
-       sized to the pins cost about 4.5 dB of S21 and took S22 to -7.1 dB, and a retuned Lr and Cr lowered the need
-       to 213 ohm at the cost of S11 and fast_hot S31 (design notes, Hazards).
-     - Bench bias_nodes: rows vbcasc_node, vbc_node, vbdiv_node and vbcomb_node (0 ohm or more with
-       0, 50 and 100 pH) and vbcasc_branch and vbc_branch (+5 ohm or more, 7.5 to 38 GHz) at every
-       corner. vbc_node and vbc_branch are unmet and listed in signoff/pending.
+     - A local MIM on each pair's shared base track inside the core and a 50 ohm rppd stopper from
+       the track to the outer bypass, in div_hbt and comb_hbt (Y1 and Y3 below). The combiner's
+       earlier 53 ohm stopper with a 1.5 nH coil is gone.
+     - Bench bias_nodes, 10 MHz to 200 GHz at 200 points a decade: rows vbcasc_node, vbc_node,
+       vbdiv_node and vbcomb_node (0 ohm or more with 0, 50 and 100 pH, and each track at 20 and
+       40 pH) and vbcasc_branch and vbc_branch (+5 ohm or more through the stopper) at every corner.
    * - W3
      - Each bias replica is one Nx = 1 instance, so one area draw (1.12) moves the pair's current
        7.9 %. S32 has a sigma of 0.56 dB at tt.
      - serious
-     - Not fixed. Replicas of four and eight instances at the same current per instance kept Q1's
-       and the pair's currents within 0.05 %, but the whole circuit's operating point then needed
-       true gmin stepping at tt and fast_cold, which the benches void, so the change was withdrawn.
+     - Qref, Qcopy, Qptatd, Qptato and the replicas of Q1 and of a pair side are four Nx = 1
+       instances each, with their resistors, mirrors and compensation repeated alike. Eight in the
+       pair's replica lost operating points in 4 cold draws and was set back to four. S32's sigma
+       at tt went from 0.53 to 0.27 dB.
      - Rows s32_mismatch (S32 over 20 samples at every corner) and duplex_mismatch (echo gain over 20
-       samples at slow_hot, where it is least). The replicas stay listed in signoff/pending.
+       samples at slow_hot, where it is least).
    * - W4
      - The IREF window was not stated. At a crossing S32 was 2.60 dB at 80 uA.
      - minor
@@ -261,11 +260,11 @@ the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still ope
    * - W5
      - Q2's peak Vce reaches 1.64 V at -3 dBm and 1.76 V at 0 dBm at fast_hot.
      - serious
-     - Not fixed. The datasheet gives the absolute-maximum TX level from the record: -6 dBm, the
-       rated level, since Q1 reaches 1.6 V at about -5.6 dBm at fast_cold. Before the combiner's
-       stopper it was -5 dBm (Q2 at -4.1 dBm). The divider's drive raised for that stopper spends
-       Q1's headroom, and Q1 and Q2 share the supply (design notes, Hazards). Listed in
-       signoff/pending.
+     - Partly fixed. With the combiner's bases grounded the divider's drive came down by about
+       1 dB, and every HBT stays at 1.6 V or less up to -5 dBm at fast_cold and -4 dBm at fast_hot,
+       so the absolute-maximum TX level is -5 dBm, short of the -3 dBm aimed at. At -3 dBm Q1 and
+       Q2 together need 3.27 V of peak Vce at fast_cold, so no cascode tap serves both, and the
+       fast corners' drive must come down. Listed in signoff/pending.
      - Record tx_overdrive (-6 to 0 dBm at fast_hot and fast_cold, every HBT's peak Vce).
    * - W6
      - rbal's dummy on NA's side is floating metal, and NB's network absorbs rb's capacitance by a
@@ -285,11 +284,11 @@ the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still ope
      - Seed 1001, sample 13, at slow_hot and slow_cold: "singular matrix" at the inner node of the
        bias block's comb compensation resistor, with an HBT's self-heating limiter given NaN.
      - critical
-     - Not fixed. Every operating point of the whole circuit fails its first Newton try and is found
-       by gmin stepping, and the NaN appears in the first step. A DC path at each replica loop's gain
-       node cured that draw, but other draws still failed, so it was taken out again.
-     - Bench search_op (benches/bias_draws.toml, make bias-draws): 100 draws at each slow corner with
-       our own seeds. Listed in signoff/pending.
+     - The NaN comes from the simulator's first Newton try, which is lost at 85 C for any Nx = 1
+       npn13G2 and at 27 and -20 C through the PMOS mirrors' gates at 0 V, and its debris printed the
+       singular matrix. Every bench starts its operating points with gmin stepping (Y4), and the
+       power-up testbench shows the circuit reaching its point from zero.
+     - Record bias_draws and rows powerup_settling and powerup_end (Y4).
    * - W11
      - aqc24.toml had six corners and the crossings configuration eight.
      - serious
@@ -311,3 +310,125 @@ the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still ope
        (tone.isolation_db, tone.echo_gain_db) are functions of the product package.
      - pytest, tests/test_ports.py: a swapped-port case and known-sign cases, each of which fails on
        its break.
+
+Review of the stopper landing
+-----------------------------
+
+The design with the combiner's stopper coil was reviewed in a clean clone with an empty HOME, with
+hand decks on the extracted core, three more mismatch seeds, the benches' code mutated in a copy, and
+every document read against the run. The plan was then revised and read once more (Z1 to Z4, below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The divider's tied cascode bases are a Colpitts in common mode, because Lr leads to Q1's
+       collector, a current source. vbc read -212 ohm at tt and -305 ohm at slow_hot with 100 pH in
+       series with Cb, and the branch -249 ohm.
+     - critical
+     - A 1 pF MIM on the shared base track of Q2 and Q3 inside the core and a 50 ohm rppd stopper
+       from the track to Cb, both in div_hbt. The MIM's plate is a core pin of its own, joined to
+       the track through its estimated 20 pH.
+     - Rows vbc_node (0, 50 and 100 pH outside, and the track at 20 and 40 pH with 100 pH outside)
+       and vbc_branch (through the stopper), 10 MHz to 200 GHz, every corner: +0.054 ohm and
+       +45 ohm or more. Record base_kick.
+   * - Y2
+     - The bias-node bench stopped at 60 GHz at 100 points a decade, below the 50 pH resonance at
+       73 GHz and past the -369 ohm peak, and read the branches only to 38 GHz.
+     - serious
+     - The bench sweeps 10 MHz to 200 GHz at 200 points a decade, reads each branch from the outer
+       bypass's side through its stopper, and judges each shared base track at 20 and 40 pH with
+       100 pH outside. A short current kick into each track records how fast it rings down.
+     - Rows vbcasc_node, vbc_node, vbcasc_branch, vbc_branch, vbdiv_node and vbcomb_node at every
+       corner. Record base_kick (make base-kick).
+   * - Y3
+     - The combiner's 1.5 nH stopper coil floated the bases' common mode (53 + j227 ohm at 24 GHz),
+       and a lumped coil has no self-resonance where it decides stability.
+     - serious
+     - The coil is gone. Q6 and Q7 get the divider's arrangement, with a 0.6 pF MIM and 5 ohm in its
+       leg, since their bases reach -73 to -103 mS near 40 GHz and an undamped MIM with its track
+       rang. The divider's drive came down by about 1 dB (input step-up from 250 to 200 ohm).
+     - Rows vbcasc_node and vbcasc_branch at every corner, rows tx_power, vce_tone, s31 and
+       s31_band. Record base_kick.
+   * - Y4
+     - Every operating point failed its first Newton step, and a draw lost the bias point.
+     - serious
+     - The first try is lost by the simulator at 85 C for any Nx = 1 npn13G2 (VBIC's common
+       junction guess against its 11 kohm thermal resistance), and at 27 and -20 C through the PMOS
+       mirrors' gates at 0 V. Every bench starts its operating points with gmin stepping (noopiter),
+       which moves no operating point. The circuit is shown to reach its point from zero by a 1 us
+       ramp of supply and IREF together.
+     - Rows powerup_settling and powerup_end at every corner. Record bias_draws (make bias-draws):
+       DRAWS_HERE
+   * - Y5
+     - With the antenna read for RX in bench.isolation_at or bench.search, ports swapped in
+       bench.port_table, or the sign flipped in the tone bench's call, every test passed.
+     - serious
+     - The search, sparam and tone benches take the circuit builder as an argument, and tests drive
+       them on a known trimmed three-port (tests/cases/trimmed_three_port.cir).
+     - pytest, tests/test_benches.py. Each of the four slips, applied to a copy, fails 1 to 5 tests.
+   * - Y6
+     - README and the datasheet gave figures of an older circuit.
+     - serious
+     - doc/tables.py writes README's results table and the datasheet's tables from the sign-off
+       run's values and the records, stamped with the commit, and fails on a missing row, corner or
+       value. make check runs it after the sign-off run.
+     - pytest, tests/test_tables.py (a known run and a missing corner). Records rerun on the
+       final circuit are listed in README.
+   * - Y7
+     - The fast corners' mismatch sits on the quantisation floor: their half step is -22 to -23 dB.
+     - serious
+     - Open, with W9. On the circuit with both local MIMs the fast corners' half step is -23.0 dB
+       (fast_hot) and -21.8 dB (fast_cold) at S21·S32 of +11.9 and +13.0 dB.
+     - Row s31_mismatch (worst of 20 at every corner).
+   * - Y8
+     - The coil spread that the mismatch row tolerates was not stated.
+     - minor
+     - The datasheet states the matching the coils need, from the record.
+     - Record coil_spread (0, 0.5, 1 and 2 % at tt and both fast corners). COIL_HERE
+
+Review of the plan revised for Y1 to Y8
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - NB's MIM moves S31 at about 60 degrees to the code line, so it cannot move a balance onto a
+       code.
+     - serious
+     - The balances are placed along the code line by rbal's fixed branch (Rfix 1.625 um long, from
+       a sweep of four lengths at the five corners). NB's MIM is unchanged and keeps the line through
+       zero.
+     - Rows s31 and s31_band at every corner. The sweep is in the design notes (Hazards).
+   * - Z2
+     - One drive cut cannot serve typical's step and the slow corners' tone at once.
+     - serious
+     - The cut was sized from the tone at both slow corners with the MIMs in place: -6.4 dBm at
+       slow_hot and slow_cold against -7 dBm.
+     - Row tx_power at every corner.
+   * - Z3
+     - The local track's inductance was in no netlist that a row runs.
+     - serious
+     - Each MIM's plate is a core pin of its own (vbcmim, vbcascmim), joined to its track in the
+       divider and the combiner through ltrack (20 pH, from a straight-bar estimate of the half
+       track).
+     - Every row runs with it. Rows vbc_node and vbcasc_node judge the track at 20 and 40 pH.
+   * - Z4
+     - The leaves lacked the new devices, so LVS would fail.
+     - minor
+     - The MIMs, the stoppers and the combiner's damping resistor are in div_hbt and comb_hbt, with
+       the stopper's outer end as the leaf's bias pin.
+     - signoff run signoff/aqc24_core.toml: DRC, LVS and the extracted core's S31 row.

@@ -33,11 +33,15 @@ run from a copy of IREF scaled by an rsil over an rppd resistor, which rises abo
 transconductances hold over temperature. The cascode bases are diodes on a tap of the supply, so
 the CE devices keep their Vce and the cascodes take the supply's spread.
 
-A cascode's base behind its bypass shows negative resistance, because the emitter's load is
-capacitive. The combiner's Q6/Q7 bases alone reach -41 Ω near 17 GHz, so they are fed from their
-bypass through a 53 Ω stopper with a 1.5 nH coil in series, which keeps the TX tone's common mode out
-of the stopper at 24 GHz. The divider's Q2/Q3 bases (vbc) have no stopper yet, and their node goes
-negative once the bypass has 50 pH or more of wiring (signoff/pending and the design notes, Hazards).
+A cascode's base behind its bypass shows negative resistance, because in common mode the emitter's
+load is capacitive (at the divider Lr leads to Q1's collector, a current source). Each pair of
+cascodes shares one base track in the core, and that track is grounded for the TX tone's common mode
+by a local MIM (1 pF at the divider, 0.6 pF with 5 Ω in its leg at the combiner) and fed from its
+outer bypass through a 50 Ω rppd stopper, which damps whatever wiring that bypass has. Magic
+extracts no inductance, so each MIM's plate is a core pin of its own (vbcmim, vbcascmim), joined to
+its track in the divider and the combiner through the track's estimated 20 pH. The bias block's
+replicas are four Nx = 1 instances each, so one instance's area draw moves a stage's current by a
+quarter of what it did.
 
 ## Ports
 
@@ -52,9 +56,10 @@ negative once the bypass has 50 pH or more of wiring (signoff/pending and the de
 
 The trim code is chosen per process corner at 27 °C and 2.5 V by the code of least S31 at
 24.125 GHz, then held over supply and temperature. Code 0 is 59.5 Ω and code 7 is 40.5 Ω at
-typical, in equal conductance steps of 1.13 mS. The switched branches are rhigh against the
-switches' own temperature slope, so a frozen code moves little from -20 to 85 °C (record
-rbal_admittance). The corners choose codes 1 (fast), 3 (typical) and 4 (slow).
+typical, in equal conductance steps of about 1.1 mS (record rbal_admittance gives each code's
+admittance at every corner). The switched branches are rhigh against the switches' own temperature
+slope, so a frozen code moves little from -20 to 85 °C. The fixed branch places the corners'
+balances along the code line, and the corners choose codes 1 (fast), 2 (typical) and 4 (slow).
 
 ## Results
 
@@ -69,52 +74,66 @@ model fitted to them.
 
 <!-- begin generated results -->
 
+Written by `make tables` (doc/tables.py) from the values of `signoff run signoff/aqc24.toml` on commit ec9609f-dirty. Every figure is from the extracted core, with the bias block from its schematic.
+
 | Figure | Limit | tt | Worst of five corners |
 |---|---|---|---|
-| S31 at 24.125 GHz, own code | ≤ -25 dB | -30.0 dB (code 2) | -27.8 dB (slow_cold) |
-| S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -29.9 dB | -27.3 dB (slow_cold) |
-| S31, worst of 20 mismatch samples, each at its own code | ≤ -20 dB | -24.8 dB | -21.1 dB (fast_cold) |
-| S32, least across the band | ≥ 3 dB | 6.9 dB | 5.6 dB (slow_hot) |
-| S32, least of 20 mismatch samples (own row) | ≥ 3 dB | 5.8 dB | 4.3 dB (slow_hot) |
-| S22, worst across the band | ≤ -8 dB | -14.2 dB | -13.1 dB (slow_cold) |
+| S31 at 24.125 GHz, own code | ≤ -25 dB | -29.3 dB | -28.2 dB (slow_cold) |
+| S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -29.2 dB | -27.8 dB (slow_cold) |
+| S31, worst of 20 mismatch samples, each at its own code | ≤ -20 dB | -22.7 dB | -21.4 dB (fast_hot) |
+| S32, least across the band | ≥ 3 dB | 6.8 dB | 5.6 dB (slow_hot) |
+| S32, least of 20 mismatch samples (own row) | ≥ 3 dB | 6.5 dB | 5.2 dB (slow_hot) |
+| S22, worst across the band | ≤ -8 dB | -25.9 dB | -23.9 dB (fast_cold) |
 | µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz | ≥ 1 | 1.051 | 1.046 (slow_hot) |
 | µ, third port on 73 sampled reflections (own row) | ≥ 1 | 1.051 | 1.046 (slow_hot) |
-| Largest \|S11\|, \|S22\|, \|S33\|, 10 MHz to 60 GHz (own rows) | < 1 | 0.951, 0.951, 0.919 | 0.956, 0.956, 0.932 (slow_hot) |
-| NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.3 dB | 7.6 dB (slow_hot) |
-| Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -5.1 dBm | -6.5 dBm (slow_cold) |
-| TX tone at RX, below the available TX power | ≥ 22 dB | 33.5 dB | 31.6 dB (slow_cold) |
-| Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 6.7 dB | 5.6 dB (slow_hot) |
-| Echo gain, least of 20 mismatch samples (own row) | ≥ 3 dB | (slow_hot only) | 4.3 dB (slow_hot) |
-| Q1 conduction angle at the TX tone (own row) | 200 to 280° | 227° | 219° (fast_cold) to 244° (slow_hot) |
-| Largest peak HBT Vce under the TX tone (own row) | ≤ 1.6 V | 1.50 V | 1.58 V (fast_cold) |
-| DC power | ≤ 70 mW | 37.8 mW | (typical only) |
-| Largest DC HBT Vce at 2.625 V | ≤ 1.6 V | 1.37 V | 1.40 V (fast_hot) |
-| Least DC HBT Vce (own row) | ≥ 0.5 V | 0.79 V | 0.58 V (slow_hot) |
-| Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.09 % (slow_cold) |
-| Phase margin of the bias replica loops (own row) | ≥ 45° | 84° | 83° (fast_cold) |
-| Least Re Z at vbcasc, vbdiv and vbcomb, 0 to 100 pH in the bypass (own rows) | ≥ 0 Ω | 0.055, 1.81, 1.74 Ω | 0.055 (slow_hot), 0.72 (fast_hot), 1.42 Ω (fast_cold) |
-| Combiner cascode base branch, 7.5 to 38 GHz (own row) | ≥ 5 Ω | 21.0 Ω | 17.3 Ω (fast_hot) |
-| Least Re Z at vbc, 0 to 100 pH in the bypass (own row, unmet) | ≥ 0 Ω | -212 Ω | -305 Ω (slow_hot) |
-| Divider cascode base branch, 7.5 to 38 GHz (own row, unmet) | ≥ 5 Ω | -249 Ω | -258 Ω (fast_cold) |
-| Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -82 dB | -81 dB (slow_hot) |
-| Model S31 against the transistors' at the chosen code | ≤ 3 dB | 0.001 dB | 0.001 dB (fast_cold) |
+| Largest \|S11\|, \|S22\|, \|S33\|, 10 MHz to 60 GHz (own rows) | ≤ 0.999 | 0.951, 0.951, 0.922 | 0.956 (slow_hot), 0.956 (slow_hot), 0.934 (slow_hot) |
+| NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.4 dB | 7.6 dB (slow_hot) |
+| Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -4.9 dBm | -6.4 dBm (slow_cold) |
+| TX tone at RX, below the available TX power | ≥ 22 dB | 33.3 dB | 31.4 dB (slow_cold) |
+| Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 6.3 dB | 5.3 dB (slow_hot) |
+| Echo gain, least of 20 mismatch samples (own row) | ≥ 3 dB | (slow_hot only) | 4.9 dB (slow_hot) |
+| Q1 conduction angle at the TX tone (own row) | 200 to 280° | 234° | 222° (fast_cold) to 253° (slow_hot) |
+| Largest peak HBT Vce under the TX tone (own row) | ≤ 1.6 V | 1.46 V | 1.53 V (fast_hot) |
+| DC power | ≤ 70 mW | 42.2 mW | (typical only) |
+| Largest DC HBT Vce at 2.625 V | ≤ 1.6 V | 1.37 V | 1.43 V (fast_hot) |
+| Least DC HBT Vce (own row) | ≥ 0.5 V | 0.75 V | 0.56 V (slow_hot) |
+| Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.00 % (slow_cold) |
+| Phase margin of the bias replica loops (own row) | ≥ 45° | 88° | 86° (fast_hot) |
+| Least Re Z at vbcasc, vbdiv and vbcomb, 0 to 100 pH in the bypass, tracks at 20 and 40 pH, to 200 GHz (own rows) | ≥ 0 Ω | 0.05 Ω, 3.38 Ω, 1.52 Ω | 0.05 Ω (tt), 2.53 Ω (fast_hot), 1.22 Ω (fast_hot) |
+| Combiner cascode base branch through its stopper, to 200 GHz (own row) | ≥ 5 Ω | 50.2 Ω | 46.3 Ω (fast_hot) |
+| Least Re Z at vbc, 0 to 100 pH in the bypass, track at 20 and 40 pH, to 200 GHz (own row) | ≥ 0 Ω | 0.05 Ω | 0.05 Ω (fast_hot) |
+| Divider cascode base branch through its stopper, to 200 GHz (own row) | ≥ 5 Ω | 49.3 Ω | 45.4 Ω (fast_hot) |
+| Power-up, settling after a 1 µs ramp of supply and IREF (own row) | ≤ 1000 ns | 2.4 ns | 3.6 ns (slow_cold) |
+| Power-up, largest current error 3 µs after the ramp (own row) | ≤ 0.1 % | 0.0000 % | 0.0000 % (tt) |
+| Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -49 dB | -48 dB (slow_hot) |
+| Model S31 against the transistors at the chosen code | ≤ 3 dB | 0.000 dB | 0.001 dB (fast_hot) |
 
 <!-- end generated results -->
 
-`signoff run signoff/aqc24.toml` ends in SIGNOFF OPEN: every locked row is met, and the two rows of
-the divider's cascode-base node (vbc) are unmet and listed in `signoff/pending`, with the bias
-block's two open hazards (single-instance replicas, and an operating point that every draw finds
-only by gmin stepping). `signoff run signoff/aqc24_core.toml` ends in SIGNOFF PASS. Three slips are
-planted as patches on a copy and each is caught: the tail coil's value written 1.2p for 1.2n fails
-S22, and one divider Cr at a tenth of its value fails the TX isolation and, through the model's
-divider gains, its own row model_branch_balance. The stretch rows are printed only: NF ≤ 9 dB is
-met at every corner (7.6 dB at worst), and S31 ≤ -35 dB at typical is not (-30.0 dB).
+`signoff run signoff/aqc24.toml` ends in SIGNOFF PASS, and so does `signoff run
+signoff/aqc24_core.toml`. Three slips are planted as patches on a copy and each is caught: the tail
+coil's value written 1.2p for 1.2n fails S22, and one divider Cr at a tenth of its value fails the TX
+isolation and, through the model's divider gains, its own row model_branch_balance. The stretch rows
+are printed only: NF ≤ 9 dB is met at every corner, and S31 ≤ -35 dB at typical is not. What is
+known to miss outside the rows (the TX overdrive aim, the crossing rc_slow_hbt_fast, the coils'
+matching) is listed in `signoff/pending`.
 
-Small-signal S21·S32 (sparam.s21s32_db) runs from +7.8 dB at slow_hot to +12.8 dB at fast_cold. One
-code step moves S31 by about S21·S32 - 30 dB, so a part whose balance falls half a step from a code
-gets -22 to -23 dB at the fast corners (figure s31_half_step_db, `doc/records/alignment.txt`). The
-corners themselves sit close to their codes. The design notes (Corners) say how the spread was
-brought down from 9.6 dB, and the design notes (Hazards) why the divider's drive was raised again.
+Every operating point is started with gmin stepping (`options = "noopiter"` in
+`benches/benches.toml`), because ngspice's first Newton try is lost at 85 °C for any Nx = 1 npn13G2
+and at 27 and -20 °C through the bias block's PMOS mirrors, and a mismatch draw once printed a
+singular matrix from that lost try. No operating point moves with it. The rows powerup_settling and
+powerup_end show the circuit itself reaching its operating point from a 1 µs ramp of supply and
+IREF, and `make bias-draws` solves the trim search's operating points under 100 draws at each slow
+corner (`doc/records/bias_draws.txt`).
+
+Small-signal S21·S32 (sparam.s21s32_db) runs from +7.4 dB at slow_hot to +13.0 dB at fast_cold
+(`doc/records/alignment.txt`). One code step moves S31 by about S21·S32 - 30 dB, so a part whose
+balance falls half a step from a code misses -25 dB at the fast corners: the half step gives
+-23.0 dB at fast_hot and -21.8 dB at fast_cold (figure s31_half_step_db). The corners themselves sit
+within about 0.35 code of their codes. The mismatch row's worst of 20 is -21.4 dB (fast_hot), so
+its margin is 1.4 dB. The design notes (Corners) say how the spread was brought down from 9.6 dB,
+and the design notes (Hazards) how the drive and rbal's fixed branch were set around the cascode
+bases' MIMs.
 
 The same benches at the crossings of the ranges (slow and cold, fast and hot at 2.375 V, fast
 passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`.
@@ -197,7 +216,7 @@ A few more records, also outside CI, go into `doc/records/`, each file named aft
 | Target | Record |
 |---|---|
 | `make crossings` | the benches at the crossings of the ranges (`benches/crossings.toml`) |
-| `make coil-spread` | S31 at tt and at both fast corners over 20 mismatch samples, with a one-sigma spread of every coil's L of 0, 0.5, 1 and 2 % |
+| `make coil-spread` | S31 at tt and at both fast corners over 20 mismatch samples, with a one-sigma spread of every coil's L of 0.5 and 1 % |
 | `make tx-overdrive` | the tone bench from -6 to 0 dBm of TX at fast_hot and fast_cold, with every HBT's peak Vce |
 | `make iref-sweep` | S31, S32, antenna power, echo gain and V(iref) for IREF from 80 to 140 µA at slow_hot and slow_cold |
 | `make bias-draws` | the trim search's operating points under 100 mismatch draws at each slow corner, with seeds of our own (`benches/bias_draws.toml`) |

@@ -39,10 +39,10 @@ Pin        Use and levels
 tx         TX input, 50 Ω, AC coupled (2 kΩ to ground at DC). -6 dBm is the rated tone
 ant        antenna, 50 Ω, AC coupled (2 kΩ to ground at DC)
 rx         RX output, 50 Ω, from the balun secondary, which ties it to ground at DC
-vcc        supply, 2.375 to 2.625 V, 12.9 to 18.0 mA over the corners (15.1 mA at typical)
+vcc        supply, 2.375 to 2.625 V, 14.3 to 19.8 mA over the corners (16.9 mA at typical)
 gnd        ground
-iref       100 µA into the pin from the host. The pin sits at 1.42 to 1.69 V over the corners
-           (1.57 V at typical), so the source must comply up to 1.7 V, which leaves it 0.69 V
+iref       100 µA into the pin from the host. The pin sits at 1.37 to 1.65 V over the corners
+           (1.53 V at typical), so the source must comply up to 1.65 V, which leaves it 0.72 V
            at 2.375 V when it runs from vcc
 trim0..2   static trim code of rbal, trim2 the MSB. Each pin is 0 V or vcc (a switch gate behind
            20 kΩ, no DC current). The code must not change while the part is in use
@@ -97,15 +97,15 @@ at twice it (``make base-kick``, ``doc/records/base_kick.txt``).
 
 The crossings of the ranges are not corners of the specification and are recorded apart, without a
 verdict (``make crossings``, ``doc/records/crossings.txt``). Slow passives with fast HBTs at
-27 °C (rc_slow_hbt_fast) misses the S31 limit there (-24.7 dB at 24.125 GHz, -24.1 dB across the
+27 °C (rc_slow_hbt_fast) misses the S31 limit there (-24.6 dB at 24.125 GHz, -24.1 dB across the
 band), because its balance falls between two codes. Fast passives with slow HBTs keeps S32 at
-4.76 dB and the echo gain at 4.59 dB.
+4.68 dB and the echo gain at 4.05 dB.
 
 Trim procedure
 --------------
 
 rbal is a fixed rppd resistor with three switched rhigh branches in parallel, so the codes step its
-conductance in equal steps of 1.10 mS (59.5 Ω at code 0, 40.5 Ω at code 7 at typical). The code
+conductance in equal steps of 1.10 mS (58.3 Ω at code 0, 40.2 Ω at code 7 at typical). The code
 that balances NB against the antenna moves with process, because rppd and rhigh spread ±10 % and
 ±25 %, and the HBTs' areas move the node impedances. The code is therefore found once per part, at
 27 °C and 2.5 V, with the antenna fitted.
@@ -137,33 +137,35 @@ Operating range
 ======================== ===============================================================
 Supply                   2.375 to 2.625 V
 Temperature              -20 to 85 °C
-IREF                     100 µA rated; every row swept holds from 90 to 120 µA (below), and a
-                         10 % step settles with 0.1 % overshoot of the supply
-TX power                 -6 dBm rated, which is also the absolute maximum (below); the model's
-                         input 1 dB compression is about -10 dBm
+IREF                     100 µA rated; every row swept holds from 91 to 132 µA (below), and a
+                         10 % step settles with 0.001 % or less overshoot of the supply
+TX power                 -6 dBm rated, -5 dBm absolute maximum (below); the model's input
+                         1 dB compression is about -10 dBm
 Band                     24.0 to 24.25 GHz
 ======================== ===============================================================
 
 The divider is class AB, so its gain is already compressed at the rated tone: S21 is +3.7 dB at
-small signal and the antenna gets -5.1 dBm from -6 dBm at typical. Every HBT keeps its peak Vce under
-the tone below the model's 1.6 V (1.58 V at worst, fast_cold), and its DC Vce at 0.58 V or more.
+small signal and the antenna gets -4.9 dBm from -6 dBm at typical. Every HBT keeps its peak Vce under
+the tone below the model's 1.6 V (1.53 V at worst, fast_hot), and its DC Vce at 0.56 V or more.
 
 **IREF window.** ``make iref-sweep`` (``doc/records/iref_sweep.txt``) runs the sparam and tone benches
 at slow_hot and slow_cold, where S32, the echo gain, the antenna power and S31 are least, with IREF
-from 80 to 140 µA. Below about 88 µA the antenna power falls under -7 dBm (-7.42 dBm at 80 µA,
-slow_hot), and above about 128 µA S31 across the band at slow_cold passes -25 dB (-24.98 dB at
-130 µA), because more gain widens the half step. S32 (4.2 dB least) and the echo gain (4.2 dB least)
-hold over the whole sweep. The host should hold IREF within 90 to 120 µA. The pin sits at 1.44 to
-1.72 V over that sweep, and at 1.42 V (fast_hot) to 1.69 V (slow_cold) at 100 µA, so the source
-must comply up to 1.72 V. The fast corners were not swept.
+from 80 to 140 µA. Below about 91 µA the antenna power falls under -7 dBm (-7.02 dBm at 90 µA and
+-7.69 dBm at 80 µA, slow_hot), and above about 132 µA S31 across the band at slow_cold passes
+-25 dB (-25.11 dB at 130 µA, -24.44 dB at 140 µA), because more gain widens the residual. S32
+(4.1 dB least) and the echo gain (3.8 dB least) hold over the whole sweep. The host should hold IREF
+within 95 to 125 µA, so the window is narrower than the 90 µA floor that was aimed for by about
+1 µA (listed in ``signoff/pending``). The pin sits at 1.39 to 1.68 V over the sweep, and at 1.37 V
+(fast_hot) to 1.65 V (slow_cold) at 100 µA, so the source must comply up to 1.68 V. The fast
+corners were not swept.
 
 **Absolute-maximum TX level.** ``make tx-overdrive`` (``doc/records/tx_overdrive.txt``) runs the tone
-bench at fast_hot and fast_cold, where the swing is largest, from -6 to 0 dBm. Q1's peak Vce reaches
-the model's 1.6 V at about -5.6 dBm at fast_cold (1.576 V at -6 dBm, 1.619 V at -5 dBm) and at about
--4.5 dBm at fast_hot, so the absolute-maximum TX level in 1 dB steps is the rated -6 dBm, with 0.4 dB
-to spare. The divider's drive was raised to win back the tone that the combiner's stopper took, and
-that drive is what Q1's swing now spends. At 0 dBm and fast_cold the supply current had not settled
-within the bench's 10 ns, and that point has no figures.
+bench at fast_hot and fast_cold, where the swing is largest, from -6 to 0 dBm. Every HBT's peak Vce
+stays at the model's 1.6 V or below up to -5 dBm at fast_cold (1.566 V, Q1) and up to -4 dBm at
+fast_hot (1.572 V). Q1 passes it between -5 and -4 dBm at fast_cold (1.616 V at -4 dBm), so the
+absolute-maximum TX level is -5 dBm, 1 dB above the rated tone. A level of -3 dBm is not reached:
+there Q1 and Q2 together would need 3.27 V of peak Vce at fast_cold, so the fast corners' drive
+must come down first (listed in ``signoff/pending``).
 
 Behavioural model
 -----------------

@@ -540,6 +540,10 @@ Seed   Corners              Draws       Draws with a voiding line
 4242   tt, fast_cold        20 each     0
 =====  ===================  ==========  =========================
 
+These draws ran on the bias block alone with the core before its cascode-base MIMs. On the circuit
+with both, ``make bias-draws`` (seed 7301, 100 draws at each slow corner) again finds every operating
+point with no voiding line (``doc/records/bias_draws.txt``).
+
 **make sim stopped in a fresh clone.** signoff reads build/layout/core.gds for the extracted core,
 but sim depended only on the netlists, the venv and the model. Every simulation target now depends
 on the whole build.

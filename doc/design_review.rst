@@ -365,7 +365,7 @@ every document read against the run. The plan was then revised and read once mor
        which moves no operating point. The circuit is shown to reach its point from zero by a 1 us
        ramp of supply and IREF together.
      - Rows powerup_settling and powerup_end at every corner. Record bias_draws (make bias-draws):
-       DRAWS_HERE
+       200 draws at the slow corners (seed 7301), none with a voiding line.
    * - Y5
      - With the antenna read for RX in bench.isolation_at or bench.search, ports swapped in
        bench.port_table, or the sign flipped in the tone bench's call, every test passed.

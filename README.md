@@ -55,7 +55,7 @@ quarter of what it did.
 | trim0, trim1, trim2 | static trim code of rbal (trim2 the MSB), 0 or vcc |
 
 The trim code is chosen per process corner at 27 °C and 2.5 V by the code of least S31 at
-24.125 GHz, then held over supply and temperature. Code 0 is 59.5 Ω and code 7 is 40.5 Ω at
+24.125 GHz, then held over supply and temperature. Code 0 is 58.3 Ω and code 7 is 40.2 Ω at
 typical, in equal conductance steps of about 1.1 mS (record rbal_admittance gives each code's
 admittance at every corner). The switched branches are rhigh against the switches' own temperature
 slope, so a frozen code moves little from -20 to 85 °C. The fixed branch places the corners'
@@ -139,10 +139,10 @@ The same benches at the crossings of the ranges (slow and cold, fast and hot at 
 passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`.
 The crossings are not corners of the specification, so they stay out of the sign-off run, and the
 record gives their figures without a verdict. Slow passives with fast HBTs at 27 °C
-(rc_slow_hbt_fast) misses the S31 limit there: -24.7 dB at 24.125 GHz and -24.1 dB across the
-band, because its balance falls between codes 4 and 5 under S21·S32 of +13.2 dB. It is listed in
-`signoff/pending`. Fast passives with slow HBTs (rc_fast_hbt_slow) keeps S32 at 4.76 dB and the
-echo gain at 4.59 dB. Every other figure of the record is within the specification's limits.
+(rc_slow_hbt_fast) misses the S31 limit there: -24.6 dB at 24.125 GHz and -24.1 dB across the
+band, because its balance falls between codes 4 and 5 under S21·S32 of +13.5 dB. It is listed in
+`signoff/pending`. Fast passives with slow HBTs (rc_fast_hbt_slow) keeps S32 at 4.68 dB and the
+echo gain at 4.05 dB. Every other figure of the record is within the specification's limits.
 
 ## Layout
 

@@ -292,11 +292,17 @@ the transistors, every library's mismatch                -24.8 dB -31.5 dB 2.2 d
 
 .. end generated residual
 
-With every library's mismatch the model gives the transistors' own S31 in every sample (-24.2 dB
-worst for both). A 2 % spread of the L-network coils costs as much as the HBTs' area mismatch,
-because each coil tunes its node against the node's capacitance. With both, the worst of 20 falls
-just past -20 dB, so the L-network coils must match to better than 2 % for the mismatch row to keep
-its margin.
+With every library's mismatch the model gives the transistors' own S31 sample by sample (the last
+two lines of the table). The coil spread of the split is on the two L-network coils only.
+
+**Coil matching.** ``make coil-spread`` (``doc/records/coil_spread.txt``) spreads every coil's L, the
+divider's and the combiner's included, on top of the kit's mismatch, over 20 samples at tt and at both
+fast corners. At 0.5 % (one sigma) the worst S31 is -22.7 dB at tt, but -18.0 dB at fast_hot and
+-18.4 dB at fast_cold, and at 1 % it is -19.8, -15.6 and -15.7 dB, all against the specification's
+-20 dB. A spread above zero also changes the kit's draws, so these are other samples than the
+sign-off's (whose worst is -21.4 dB). The coils must therefore match to better than 0.5 % for the
+fast corners to keep the mismatch row. This is not met by any stated coil yet and is listed in
+``signoff/pending``.
 
 Curves
 ------

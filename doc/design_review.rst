@@ -391,7 +391,9 @@ every document read against the run. The plan was then revised and read once mor
      - The coil spread that the mismatch row tolerates was not stated.
      - minor
      - The datasheet states the matching the coils need, from the record.
-     - Record coil_spread (0, 0.5, 1 and 2 % at tt and both fast corners). COIL_HERE
+     - Record coil_spread (0.5 and 1 % at tt and both fast corners): at 0.5 % the worst of 20 is
+       -22.7 dB at tt and -18.0 dB at fast_hot, so the fast corners need better than 0.5 %. Listed
+       in signoff/pending.
 
 Review of the plan revised for Y1 to Y8
 ---------------------------------------

@@ -128,7 +128,7 @@ the codes the corners choose (``doc/records/rbal_admittance.txt``). The S31 figu
 
 The balance holds only for an antenna near 50 Ω. rbal is a resistor, so the code can absorb an
 antenna resistance within its 40 to 60 Ω span but no reactance. On a 2:1 VSWR antenna the TX tone
-is reflected into the echo path, and S31 rises to between -4 and +3 dB round the circle (see the
+is reflected into the echo path, and S31 rises to between -2.4 and +3.9 dB round the circle (see the
 load-pull record below). The antenna's match sets the isolation that the system gets.
 
 Operating range
@@ -237,7 +237,7 @@ fast_cold -29.6 dB    +3.0 to +3.6 dB 150°, +3.61 / +3.61 dB
 .. end generated loadpull
 
 The reflected tone arrives at NA alone and is amplified like an echo, so S31 on the circle is close
-to S21·Γ·S32, which is -9.5 dB below S21·S32 (+6.6 to +11.9 dB over the corners).
+to S21·Γ·S32, which is -9.5 dB below S21·S32 (+7.4 to +13.0 dB over the corners).
 
 **Linearity** (``make model-records``, ``model_two_tone.txt``). From transients of the model at each
 corner's code: the TX tone swept from -24 to +4 dBm for the antenna power's 1 dB compression, and two

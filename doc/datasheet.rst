@@ -62,7 +62,7 @@ supplies). Model figures come from the model bench in the same run.
 
 .. begin generated characteristics
 
-Written by ``make tables`` (doc/tables.py) from the values of ``signoff run signoff/aqc24.toml`` on commit ec9609f-dirty. Every figure is from the extracted core, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from the values of ``signoff run signoff/aqc24.toml`` on commit bad8a34. Every figure is from the extracted core, with the bias block from its schematic.
 
 ======================================================= ======== =============== ====================
 Figure                                                  Limit    Typical         Worst corner
@@ -198,7 +198,7 @@ gives each block's share of the output noise. It writes the fitted parameters to
 
 .. begin generated model
 
-Written by ``make tables`` (doc/tables.py) from the model bench's figures in ``signoff run signoff/aqc24.toml`` on commit ec9609f-dirty, at 24.125 GHz and each corner's code. The transistors' columns are the extracted core with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from the model bench's figures in ``signoff run signoff/aqc24.toml`` on commit bad8a34, at 24.125 GHz and each corner's code. The transistors' columns are the extracted core with the bias block from its schematic.
 
 ========= ========= ========== ========= ========== ========= ========== ======== =========
 Corner    S31 model S31 trans. S21 model S21 trans. S32 model S32 trans. NF model NF trans.
@@ -222,16 +222,16 @@ with the antenna on a 2:1 VSWR circle, 24 angles, and one angle (the worst) run 
 
 .. begin generated loadpull
 
-Written by ``make tables`` (doc/tables.py) from ``doc/records/model_loadpull.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_loadpull --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in e8c07b9. The model runs on the extracted core's block runs, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_loadpull.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_loadpull --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in 6f469eb. The model runs on the extracted core's block runs, with the bias block from its schematic.
 
 ========= =========== =============== ================================
 Corner    S31 at 50 Ω Circle          Worst angle, model / transistors
 ========= =========== =============== ================================
-tt        -30.0 dB    +0.4 to +2.0 dB 165°, +1.97 / +1.97 dB
-slow_hot  -35.1 dB    -2.6 to -0.9 dB 195°, -0.93 / -0.93 dB
-slow_cold -27.8 dB    -1.4 to +0.4 dB 195°, +0.39 / +0.39 dB
-fast_hot  -31.8 dB    +2.0 to +2.8 dB 135°, +2.77 / +2.77 dB
-fast_cold -29.6 dB    +3.0 to +3.6 dB 150°, +3.61 / +3.61 dB
+tt        -29.3 dB    +0.9 to +1.3 dB 120°, +1.28 / +1.28 dB
+slow_hot  -34.1 dB    -2.4 to -1.9 dB 150°, -1.94 / -1.94 dB
+slow_cold -28.2 dB    -1.0 to -0.5 dB 225°, -0.51 / -0.51 dB
+fast_hot  -30.7 dB    +2.0 to +2.7 dB 15°, +2.72 / +2.72 dB
+fast_cold -29.1 dB    +3.1 to +3.9 dB 345°, +3.86 / +3.86 dB
 ========= =========== =============== ================================
 
 .. end generated loadpull
@@ -247,16 +247,16 @@ run on the transistors:
 
 .. begin generated linearity
 
-Written by ``make tables`` (doc/tables.py) from ``doc/records/model_two_tone.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_two_tone --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in e8c07b9. The model runs on the extracted core's block runs, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_two_tone.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_two_tone --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in 6f469eb. The model runs on the extracted core's block runs, with the bias block from its schematic.
 
 ========= ============= ============ ============== ============ ===============================================
 Corner    TX input P1dB Antenna P1dB TX to ANT IIP3 RX path IIP3 Check at the TX input P1dB, model / transistors
 ========= ============= ============ ============== ============ ===============================================
-tt        -11.5 dBm     -8.8 dBm     -2.7 dBm       +1.8 dBm     -8.86 / -9.20 dBm
-slow_hot  -10.5 dBm     -9.6 dBm     -1.7 dBm       +1.1 dBm     -9.51 / -9.59 dBm
-slow_cold -11.6 dBm     -10.3 dBm    -2.8 dBm       -0.3 dBm     -10.26 / -10.62 dBm
-fast_hot  -11.0 dBm     -7.4 dBm     -2.2 dBm       +5.2 dBm     -7.42 / -7.76 dBm
-fast_cold -11.7 dBm     -7.9 dBm     -3.1 dBm       +3.0 dBm     -7.96 / -8.71 dBm
+tt        -10.6 dBm     -8.0 dBm     -1.7 dBm       +1.4 dBm     -7.98 / -8.24 dBm
+slow_hot  -9.5 dBm      -8.8 dBm     -0.6 dBm       +0.4 dBm     -8.81 / -8.91 dBm
+slow_cold -10.8 dBm     -9.6 dBm     -2.0 dBm       -1.1 dBm     -9.61 / -9.91 dBm
+fast_hot  -9.9 dBm      -6.3 dBm     -1.2 dBm       +5.2 dBm     -6.29 / -6.55 dBm
+fast_cold -11.0 dBm     -7.1 dBm     -2.3 dBm       +3.2 dBm     -7.01 / -7.63 dBm
 ========= ============= ============ ============== ============ ===============================================
 
 .. end generated linearity
@@ -276,18 +276,18 @@ matched coils inside the divider and the combiner are part of the block runs and
 
 .. begin generated residual
 
-Written by ``make tables`` (doc/tables.py) from ``doc/records/model_residual.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_residual --corner tt --samples 20``, committed in e8c07b9. The model runs on the extracted core's block runs, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_residual.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_residual --corner tt --samples 20``, committed in bad8a34. The model runs on the extracted core's block runs, with the bias block from its schematic.
 
 ======================================================== ======== ======== ======
 Spread                                                   Worst    Best     Sigma
 ======================================================== ======== ======== ======
-none (the code step alone)                               -30.0 dB -30.0 dB 0.0 dB
-HBT mismatch alone                                       -23.9 dB -38.8 dB 3.6 dB
-rbal against the antenna (rbal's resistors and switches) -26.0 dB -29.9 dB 1.1 dB
-coils alone, 2 %                                         -19.1 dB -32.1 dB 4.0 dB
-every library's mismatch (the specification's row)       -24.9 dB -31.5 dB 2.2 dB
-every library's mismatch and the coils                   -18.6 dB -32.7 dB 4.1 dB
-the transistors, every library's mismatch                -24.8 dB -31.5 dB 2.2 dB
+none (the code step alone)                               -29.3 dB -29.3 dB 0.0 dB
+HBT mismatch alone                                       -24.6 dB -31.1 dB 1.6 dB
+rbal against the antenna (rbal's resistors and switches) -26.3 dB -30.1 dB 1.0 dB
+coils alone, 2 %                                         -19.6 dB -30.7 dB 3.4 dB
+every library's mismatch (the specification's row)       -22.7 dB -30.5 dB 2.0 dB
+every library's mismatch and the coils                   -19.4 dB -31.0 dB 2.9 dB
+the transistors, every library's mismatch                -22.7 dB -30.5 dB 2.0 dB
 ======================================================== ======== ======== ======
 
 .. end generated residual

@@ -74,7 +74,7 @@ model fitted to them.
 
 <!-- begin generated results -->
 
-Written by `make tables` (doc/tables.py) from the values of `signoff run signoff/aqc24.toml` on commit ec9609f-dirty. Every figure is from the extracted core, with the bias block from its schematic.
+Written by `make tables` (doc/tables.py) from the values of `signoff run signoff/aqc24.toml` on commit bad8a34. Every figure is from the extracted core, with the bias block from its schematic.
 
 | Figure | Limit | tt | Worst of five corners |
 |---|---|---|---|
@@ -104,7 +104,7 @@ Written by `make tables` (doc/tables.py) from the values of `signoff run signoff
 | Least Re Z at vbc, 0 to 100 pH in the bypass, track at 20 and 40 pH, to 200 GHz (own row) | ≥ 0 Ω | 0.05 Ω | 0.05 Ω (fast_hot) |
 | Divider cascode base branch through its stopper, to 200 GHz (own row) | ≥ 5 Ω | 49.3 Ω | 45.4 Ω (fast_hot) |
 | Power-up, settling after a 1 µs ramp of supply and IREF (own row) | ≤ 1000 ns | 2.4 ns | 3.6 ns (slow_cold) |
-| Power-up, largest current error 3 µs after the ramp (own row) | ≤ 0.1 % | 0.0000 % | 0.0000 % (tt) |
+| Power-up, largest current error 3 µs after the ramp (own row) | ≤ 0.1 % | 0.0000480 % | 0.0000480 % (tt) |
 | Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -49 dB | -48 dB (slow_hot) |
 | Model S31 against the transistors at the chosen code | ≤ 3 dB | 0.000 dB | 0.001 dB (fast_hot) |
 

@@ -21,6 +21,9 @@ SEARCH_TEMP = 27.0
 SEARCH_VDD = 2.5
 CENTRE = 24.125e9
 BAND = (24.0e9, 24.125e9, 24.25e9)
+# the code chosen at 27 C and 2.5 V is also held at the range's other ends, whatever the corner
+HELD_POINTS = {"cold_low": (-20.0, 2.375), "cold_high": (-20.0, 2.625), "hot_low": (85.0, 2.375),
+               "hot_high": (85.0, 2.625)}
 PORTS = sparams.PORTS
 
 TX_DBM = -6.0
@@ -155,6 +158,10 @@ def measure_sparam(setting, build=circuit):
     # the code beside, for a part whose balance falls between the two
     lines += sparams.isolation_drive() + conditions(setting.temp, setting.vdd, next_code) + [
         f"ac lin 1 {CENTRE:g} {CENTRE:g}", "wrdata next.txt v(tx) v(ant) v(rx)"]
+
+    # the chosen code held at the process's other supplies and temperatures
+    for point, (temp, vdd) in HELD_POINTS.items():
+        lines += conditions(temp, vdd, code) + [f"ac lin 1 {CENTRE:g} {CENTRE:g}", f"wrdata held_{point}.txt v(tx) v(ant) v(rx)"]
     ngspice.run(build(setting, "S-parameters") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "sparam")
     check_repeat(setting, searched)
 
@@ -162,8 +169,11 @@ def measure_sparam(setting, build=circuit):
     wide = sparams.from_drives([port_table(setting.folder / f"wide_{port}.txt", None) for port in PORTS])
     chosen = sparams.s31(band)[BAND.index(CENTRE)]
     beside = isolation_at(setting.folder / "next.txt")
+    held = {f"s31_held_{point}_db": float(sparams.db(isolation_at(setting.folder / f"held_{point}.txt")))
+            for point in HELD_POINTS}
     print_figures({"code": code, **sparams.figures(band, wide, BAND.index(CENTRE)), "next_code": next_code,
-                   "s31_next_db": float(sparams.db(beside)), "s31_half_step_db": trim.half_step_db(chosen, beside)})
+                   "s31_next_db": float(sparams.db(beside)), "s31_half_step_db": trim.half_step_db(chosen, beside),
+                   **held, "s31_held_db": trim.worst(list(held.values()))})
 
 
 def noise_run(setting, code, searched, name, points, start, stop, build=circuit):

@@ -9,8 +9,8 @@ from aqc24 import bench, ngspice, sparams, tone
 S11, S22, S33, S21, S32 = 0.2, -0.25, 0.5, -0.6, -1.5
 
 
-def s31(code):
-    return 0.04 * (code - 5.25)
+def s31(code, temp=27):
+    return 0.04 * (code - 5.25 - 0.002 * (temp - 27))
 
 
 def db(value):
@@ -83,6 +83,14 @@ def test_sparam_bench_figures(setting, build, capsys):
         "s11_wide_max": abs(S11), "s22_wide_max": abs(S22), "s33_wide_max": abs(S33),
     }
     assert {name: figures[name] for name in expected} == pytest.approx(expected, abs=1e-4)
+
+
+def test_sparam_bench_holds_the_code(setting, build, capsys):
+    bench.measure_sparam(setting, build)
+    figures = printed(capsys.readouterr().out)
+    held = {f"s31_held_{point}_db": db(s31(5, temp)) for point, (temp, _) in bench.HELD_POINTS.items()}
+    assert {name: figures[name] for name in held} == pytest.approx(held, abs=1e-4)
+    assert figures["s31_held_db"] == pytest.approx(db(s31(5, 85)), abs=1e-4)
 
 
 def test_tone_bench_figures(setting, build, capsys):

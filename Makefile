@@ -14,7 +14,7 @@ JOBS ?= 2
 SIM := signoff sim -j $(JOBS)
 
 .PHONY: all netlist venv layout layout-png model sim records model-records plots crossings coil-spread \
-	tx-overdrive iref-sweep bias-draws base-kick test tables check clean
+	tx-overdrive iref-sweep bias-draws base-kick mismatch-seed test tables check clean
 
 # the tests need no kit, every other target does
 ifneq ($(filter-out venv test tables clean,$(or $(MAKECMDGOALS),all)),)
@@ -138,6 +138,13 @@ COIL_RUN := sparam --corner tt,fast_hot,fast_cold --samples 20
 coil-spread: all
 	@mkdir -p doc/records
 	$(call sweep_record,coil_spread,$(COIL_RUN) --at coil_spread=0.005$(comma)0.01,12)
+
+# The mismatch row's 20 samples at every corner on a seed of our own, beside the configuration's
+# seeds of the sign-off run. Each corner prints its nominal run and the spread of its samples.
+MISMATCH_SEED_RUN := sparam --corner $(CORNERS) --samples 20 --seed 5150
+mismatch-seed: all
+	@mkdir -p doc/records
+	$(call sweep_record,mismatch_seed,$(MISMATCH_SEED_RUN),10)
 
 # The tone bench from the -6 dBm of the specification up to 0 dBm, at the corners of the largest
 # swing. The highest level at which every peak Vce stays at 1.6 V is the absolute maximum TX level.

@@ -7,7 +7,7 @@
 xbias iref vcc 0 vbdiv vbcomb vbcasd vbcasc bias
 xcombiner na nb rx vcc 0 vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase vbcascmim combiner
 * the pair and its cascodes, from the core, whose other pins are grounded
-xcore 0 0 0 0 0 0 0 0 0 0 b4 b5 e4 e5 c6 c7 x4 x5 vbcasc vbcascbase vbcascmim 0 0 0 0 0 core
+xcore 0 0 0 0 0 0 0 0 0 0 b4 b5 e4 e5 c6 c7 x4 x5 vbcasc vbcascbase vbcascmim 0 0 0 0 0 0 0 0 0 core
 
 vsupply supply 0 dc {vdd}
 rsupply supply vcc 0.5

@@ -1,18 +1,18 @@
 # aqc24 core: the divider's and combiner's HBTs and rbal, drawn as one cell.
 # Run from the project's root by make layout (magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl).
 
-# rbal sizes in um, copied from the rbal schematic
+# rbal sizes in um, copied from the rbal schematic. Every unit is drawn from Runit, Munit and Rgate.
 set rbal_sizes {
-    Rfix   {w 8     l 1.625 model rppd}
-    Rbit0  {w 2     l 0.62 model rhigh}
-    Rbit1  {w 4     l 0.62 model rhigh}
-    Rbit2  {w 8     l 0.62 model rhigh}
-    Mbit0  {w 5.36  l 0.45 ng 2}
-    Mbit1  {w 10.72 l 0.45 ng 4}
-    Mbit2  {w 21.44 l 0.45 ng 8}
-    Rgate0 {w 0.5   l 20 model rppd}
-    Rgate1 {w 0.5   l 20 model rppd}
-    Rgate2 {w 0.5   l 20 model rppd}
+    Rfix  {w 8    l 1.7  model rppd}
+    Runit {w 1    l 2.06 model rppd}
+    Munit {w 5    l 0.45 ng 2}
+    Rgate {w 0.5  l 20   model rppd}
+}
+
+# the gate that switches each unit, row by row from the bottom; Rfix opens the bottom row
+set rbal_rows {
+    {gate1 gate2 gate5 gate5 gate3}
+    {gate4 gate6 gate6 gate7 gate7}
 }
 
 # cascode base grounds, copied from the div_hbt and comb_hbt schematics
@@ -446,110 +446,95 @@ rect metal1 [expr {-$ground_x - 0.15}] -3.03 [expr {-$ground_x + 0.15}] $top
 rect metal1 [expr {$ground_x - 0.15}] -3.03 [expr {$ground_x + 0.15}] $top
 pin gnd metal1 -$ground_x 0
 
-# rbal: Rfix and three branches side by side under one rb bus, each branch an Rbit over its
-# switch, with the gate resistor hanging below. In local um, y = 0 at the switches' diffusion.
-# The nmosHV cell puts its first gate 0.34 um in and its fingers l + 0.38 um apart.
+# rbal: two rows of unit branches, each row under its own rb bus, with Rfix at the left of the
+# bottom row. A unit is Runit over its switch, with Rgate hanging below. In local um, y = 0 at the
+# bottom row's diffusion. The nmosHV cell puts its first gate 0.34 um in and its fingers l + 0.38 um
+# apart.
 
-proc finger {bit} {
-    return [expr {[size Mbit$bit w] / [size Mbit$bit ng]}]
+proc finger {} {
+    return [expr {double([size Munit w]) / [size Munit ng]}]
 }
 
-proc finger_pitch {bit} {
-    return [expr {[size Mbit$bit l] + 0.38}]
+proc finger_pitch {} {
+    return [expr {[size Munit l] + 0.38}]
 }
 
-proc rbal_branch_x {} {
-    set x [expr {[size Rfix w] + 2.5}]
-    set xs {}
-    foreach bit {0 1 2} {
-        lappend xs $x
-        set width [expr {max([size Mbit$bit ng] * [finger_pitch $bit] + 0.3, [size Rbit$bit w])}]
-        set x [expr {$x + $width + 2.5}]
-    }
-    return [list $xs [expr {$x - 2.5}]]
+proc unit_pitch {} {
+    return [expr {max([size Munit ng] * [finger_pitch] + 0.3, [size Runit w]) + 2.5}]
 }
 
-proc rbal {} {
-    lassign [rbal_branch_x] branch_x right
+# Runit clears its switch's thick-oxide edge by 0.5 um, and the gnd band must fit the finger.
+proc rbal_top {} {
+    return [expr {ceil(([finger] + 1.63 + [size Runit l]) * 20) / 20.0}]
+}
 
-    # Each Rbit clears its switch's thick-oxide edge by 0.5 um; the gnd band must fit the
-    # narrowest finger.
-    set top 0
-    set narrowest 1e9
-    foreach bit {0 1 2} {
-        set top [expr {max($top, [finger $bit] + 1.63 + [size Rbit$bit l])}]
-        set narrowest [expr {min($narrowest, [finger $bit])}]
-    }
-    set top [expr {ceil($top * 20) / 20.0}]
-    if {$narrowest < 1.5} {
-        error "rbal: switch fingers of [format %.2f $narrowest] um leave no room for the gnd band"
-    }
-    set band [expr {$narrowest - 0.5}]
+# one unit at x0: Runit up to the rb bus, switch sources to the gnd band, Rgate down to its pad
+proc rbal_unit {x0 top band} {
+    set fingers [size Munit ng]
+    set pitch [finger_pitch]
+    set height [finger]
+    set w [size Runit w]
+    set y0 [expr {$top - [size Runit l]}]
 
-    # rb bus over the resistors' upper contacts, gnd band over the switches
+    place runit $x0 $y0
+    rect metal1 [expr {$x0 + 0.02}] [expr {$top + 0.13}] [expr {$x0 + $w - 0.02}] [expr {$top + 0.43}]
+    via via1 [expr {$x0 + 0.07}] [expr {$top + 0.18}] [expr {$x0 + $w - 0.07}] [expr {$top + 0.38}] 0
+
+    place munit $x0 0
+    set last_drain 0
+    for {set f 0} {$f <= $fingers} {incr f} {
+        set cx [expr {$x0 + 0.15 + $f * $pitch}]
+        if {$f % 2 == 0} {
+            rect metal1 [expr {$cx - 0.15}] 0.55 [expr {$cx + 0.15}] [expr {$band - 0.05}]
+            via via1 [expr {$cx - 0.1}] 0.6 [expr {$cx + 0.1}] [expr {$band - 0.1}] 0
+        } else {
+            rect metal1 [expr {$cx - 0.08}] [expr {$height - 0.14}] [expr {$cx + 0.08}] [expr {$height + 0.86}]
+            set last_drain $cx
+        }
+    }
+    set bar [expr {$height + 0.46}]
+    rect metal1 [expr {$x0 + 0.02}] $bar [expr {max($last_drain + 0.08, $x0 + $w - 0.02)}] [expr {$bar + 0.4}]
+    rect metal1 [expr {$x0 + 0.02}] $bar [expr {$x0 + $w - 0.02}] [expr {$y0 - 0.13}]
+
+    # gates: each finger to a poly contact below, one Metal1 bar to Rgate
+    for {set g 0} {$g < $fingers} {incr g} {
+        set gx [expr {$x0 + 0.34 + [size Munit l] / 2 + $g * $pitch}]
+        rect poly [expr {$gx - 0.225}] -0.95 [expr {$gx + 0.225}] -0.1
+        rect pc [expr {$gx - 0.18}] -0.9 [expr {$gx + 0.18}] -0.54
+    }
+    rect metal1 [expr {$x0 + 0.02}] -0.9 [expr {$gx + 0.18}] -0.54
+
+    set length [size Rgate l]
+    set width [size Rgate w]
+    set yg [expr {-1.3 - $length - 0.61}]
+    place rgate $x0 $yg
+    rect metal1 [expr {$x0 + 0.02}] [expr {$yg + $length + 0.13}] [expr {$x0 + $width - 0.02}] -0.54
+    rect metal1 [expr {$x0 + 0.02}] [expr {$yg - 0.43}] [expr {$x0 + $width - 0.02}] [expr {$yg - 0.13}]
+    via via1 [expr {$x0 + $width / 2 - 0.1}] [expr {$yg - 0.38}] [expr {$x0 + $width / 2 + 0.1}] [expr {$yg - 0.18}] 0
+    rect metal2 $x0 [expr {$yg - 0.13}] [expr {$x0 + $width}] [expr {$yg - 2.0}]
+
+    # substrate tie left of the switch
+    rect psc [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] [expr {$band + 0.5}]
+    rect metal1 [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] [expr {$band + 0.5}]
+    via via1 [expr {$x0 - 1.12}] 0.6 [expr {$x0 - 0.92}] [expr {$band - 0.1}] 0
+    return $yg
+}
+
+# a row's units from x, under an rb bus from -2 um; the units of one gate sit side by side and
+# share one gate pad
+proc rbal_row {gates x right top band} {
     rect metal2 -2.0 [expr {$top + 0.13}] $right [expr {$top + 1.13}]
-    pin rb metal2 -1.5 [expr {$top + 0.63}]
     rect metal2 -2.0 0.5 [expr {$right + 2.0}] $band
-
-    # Rfix straight from rb to gnd
-    set w [size Rfix w]
-    place rfix 0 [expr {$top - [size Rfix l]}]
-    rect metal1 0.02 [expr {$top + 0.13}] [expr {$w - 0.02}] [expr {$top + 0.43}]
-    via via1 0.07 [expr {$top + 0.18}] [expr {$w - 0.07}] [expr {$top + 0.38}] 0
-    rect metal1 0.02 0.6 [expr {$w - 0.02}] [expr {$top - [size Rfix l] - 0.13}]
-    via via1 0.2 0.7 [expr {$w - 0.2}] [expr {$band - 0.2}] 0
-
-    foreach bit {0 1 2} x0 $branch_x {
-        set fingers [size Mbit$bit ng]
-        set pitch [finger_pitch $bit]
-        set height [finger $bit]
-        set w [size Rbit$bit w]
-        set y0 [expr {$top - [size Rbit$bit l]}]
-
-        place rbit$bit $x0 $y0
-        rect metal1 [expr {$x0 + 0.02}] [expr {$top + 0.13}] [expr {$x0 + $w - 0.02}] [expr {$top + 0.43}]
-        via via1 [expr {$x0 + 0.07}] [expr {$top + 0.18}] [expr {$x0 + $w - 0.07}] [expr {$top + 0.38}] 0
-
-        # switch: sources to the gnd band, drains up to Rbit
-        place mbit$bit $x0 0
-        set last_drain 0
-        for {set f 0} {$f <= $fingers} {incr f} {
-            set cx [expr {$x0 + 0.15 + $f * $pitch}]
-            if {$f % 2 == 0} {
-                rect metal1 [expr {$cx - 0.15}] 0.55 [expr {$cx + 0.15}] [expr {$band - 0.05}]
-                via via1 [expr {$cx - 0.1}] 0.6 [expr {$cx + 0.1}] [expr {$band - 0.1}] 0
-            } else {
-                rect metal1 [expr {$cx - 0.08}] [expr {$height - 0.14}] [expr {$cx + 0.08}] [expr {$height + 0.86}]
-                set last_drain $cx
-            }
+    set previous ""
+    foreach gate $gates {
+        set yg [rbal_unit $x $top $band]
+        if {$gate eq $previous} {
+            rect metal2 [expr {$x - [unit_pitch]}] [expr {$yg - 2.0}] [expr {$x + [size Rgate w]}] [expr {$yg - 1.5}]
+        } else {
+            pin $gate metal2 [expr {$x + [size Rgate w] / 2}] [expr {$yg - 1.8}]
         }
-        set bar [expr {$height + 0.46}]
-        rect metal1 [expr {$x0 + 0.02}] $bar [expr {max($last_drain + 0.08, $x0 + $w - 0.02)}] [expr {$bar + 0.4}]
-        rect metal1 [expr {$x0 + 0.02}] $bar [expr {$x0 + $w - 0.02}] [expr {$y0 - 0.13}]
-
-        # gates: each finger to a poly contact below, one Metal1 bar to Rgate
-        for {set g 0} {$g < $fingers} {incr g} {
-            set gx [expr {$x0 + 0.34 + [size Mbit$bit l] / 2 + $g * $pitch}]
-            rect poly [expr {$gx - 0.225}] -0.95 [expr {$gx + 0.225}] -0.1
-            rect pc [expr {$gx - 0.18}] -0.9 [expr {$gx + 0.18}] -0.54
-        }
-        rect metal1 [expr {$x0 + 0.02}] -0.9 [expr {$gx + 0.18}] -0.54
-
-        # Rgate hangs below, its far end to the trim pin
-        set length [size Rgate$bit l]
-        set width [size Rgate$bit w]
-        set yg [expr {-1.3 - $length - 0.61}]
-        place rgate$bit $x0 $yg
-        rect metal1 [expr {$x0 + 0.02}] [expr {$yg + $length + 0.13}] [expr {$x0 + $width - 0.02}] -0.54
-        rect metal1 [expr {$x0 + 0.02}] [expr {$yg - 0.43}] [expr {$x0 + $width - 0.02}] [expr {$yg - 0.13}]
-        via via1 [expr {$x0 + $width / 2 - 0.1}] [expr {$yg - 0.38}] [expr {$x0 + $width / 2 + 0.1}] [expr {$yg - 0.18}] 0
-        rect metal2 $x0 [expr {$yg - 0.13}] [expr {$x0 + $width}] [expr {$yg - 2.0}]
-        pin trim$bit metal2 [expr {$x0 + $width / 2}] [expr {$yg - 1.8}]
-
-        # substrate tie left of the switch
-        rect psc [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] [expr {$band + 0.5}]
-        rect metal1 [expr {$x0 - 1.2}] 0 [expr {$x0 - 0.84}] [expr {$band + 0.5}]
-        via via1 [expr {$x0 - 1.12}] 0.6 [expr {$x0 - 0.92}] [expr {$band - 0.1}] 0
+        set previous $gate
+        set x [expr {$x + [unit_pitch]}]
     }
     foreach x [list [expr {$right + 0.84}] -1.2] {
         rect psc $x 0 [expr {$x + 0.36}] [expr {$band + 0.5}]
@@ -561,6 +546,46 @@ proc rbal {} {
     set reach [expr {$::rbal_x - $::ground_x + 0.15}]
     rect metal2 -2.0 0.5 -$reach $band
     via via1 [expr {-$reach + 0.05}] 0.6 [expr {-$reach + 0.25}] [expr {$band - 0.1}] 0
+}
+
+proc rbal {} {
+    set top [rbal_top]
+    if {[finger] < 1.5} {
+        error "rbal: switch fingers of [format %.2f [finger]] um leave no room for the gnd band"
+    }
+    set band [expr {[finger] - 0.5}]
+    set first [expr {[size Rfix w] + 2.5}]
+    set count [llength [lindex $::rbal_rows 0]]
+    set right [expr {$first + $count * [unit_pitch] - 2.5}]
+
+    # A row above clears the rb bus below by 1 um with its gate pads.
+    set row_height [expr {ceil(($top + 1.13 + 1.0 + 1.3 + [size Rgate l] + 0.61 + 2.0) * 2) / 2.0}]
+    set base_y $::origin_y
+
+    # Rfix straight from rb to gnd in the bottom row
+    set w [size Rfix w]
+    place rfix 0 [expr {$top - [size Rfix l]}]
+    rect metal1 0.02 [expr {$top + 0.13}] [expr {$w - 0.02}] [expr {$top + 0.43}]
+    via via1 0.07 [expr {$top + 0.18}] [expr {$w - 0.07}] [expr {$top + 0.38}] 0
+    rect metal1 0.02 0.6 [expr {$w - 0.02}] [expr {$top - [size Rfix l] - 0.13}]
+    via via1 0.2 0.7 [expr {$w - 0.2}] [expr {$band - 0.2}] 0
+    pin rb metal2 -1.5 [expr {$top + 0.63}]
+
+    set row 0
+    foreach gates $::rbal_rows {
+        set ::origin_y [expr {$base_y + $row * $row_height}]
+        rbal_row $gates $first $right $top $band
+        incr row
+    }
+    set ::origin_y $base_y
+
+    # the rows' rb buses joined on Metal3 at the left end
+    set last [expr {($row - 1) * $row_height}]
+    rect metal3 -2.0 [expr {$top + 0.13}] -1.0 [expr {$last + $top + 1.13}]
+    for {set k 0} {$k < $row} {incr k} {
+        set y [expr {$k * $row_height + $top}]
+        via via2 -2.0 [expr {$y + 0.13}] -1.0 [expr {$y + 1.13}] 0.1
+    }
 }
 
 frame $rbal_x $rbal_y 1 on

@@ -11,7 +11,7 @@ xbias iref vcc gnd vbdiv vbcomb vbcasd vbcasc bias
 
 * every HBT of the divider and the combiner, and rbal, in one drawn cell
 xcore b1 c1 e1 e2 e3 vbc vbcbase vbcmim na nb b4 b5 e4 e5 c6 c7 x4 x5 vbcasc vbcascbase vbcascmim rb
-+ trim0 trim1 trim2 gnd core
++ gate1 gate2 gate3 gate4 gate5 gate6 gate7 gnd core
 
 * TX tone onto both nodes in phase
 xdivider tx na nb vcc gnd vbdiv vbcasd b1 c1 e1 e2 e3 vbc vbcbase vbcmim divider

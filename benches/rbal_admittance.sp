@@ -1,90 +1,107 @@
 * aqc24 rbal admittance at 24.125 GHz code by code, and the drift of a frozen code
 * rbal is reached through the core, whose other pins are grounded
-xdut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rb trim0 trim1 trim2 0 core
+xdut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rb gate1 gate2 gate3 gate4 gate5 gate6 gate7 0 core
 vdrive rb 0 dc 0 ac 1
-vtrim0 trim0source 0 dc 0
-rtrim0 trim0source trim0 1k
-vtrim1 trim1source 0 dc 0
-rtrim1 trim1source trim1 1k
-vtrim2 trim2source 0 dc 0
-rtrim2 trim2source trim2 1k
 
-* the host's trim level follows the supply
-vlevel level 0 dc {vdd}
-rlevel level 0 1meg
+* Stand-in of the bias block's held level, for this testbench only. A replica switch and a
+* reference rppd of the unit's size carry equal currents, and a high-gain amplifier sets the
+* replica's gate so that its drain sits at the reference's drop, which holds Ron at 600 ohm (tt).
+* The amplifier saturates at 0 and 3 V, because unbounded it can settle on a false operating point.
+ireplica 0 replica 20u
+ireference 0 reference 20u
+xreplica replica level 0 0 sg13_hv_nmos w=5u l=0.45u ng=2
+xreference reference 0 0 rppd w=1u l=2.06u b=0
+blevel level 0 v = 1.5 + 1.5*tanh(1e4*(v(replica) - v(reference))/1.5)
+
+* gate k at the level when the code is k or more, else at gnd
+vcode code 0 dc 0
+bgate1 gate1 0 v = v(level)*u(v(code) - 0.5)
+bgate2 gate2 0 v = v(level)*u(v(code) - 1.5)
+bgate3 gate3 0 v = v(level)*u(v(code) - 2.5)
+bgate4 gate4 0 v = v(level)*u(v(code) - 3.5)
+bgate5 gate5 0 v = v(level)*u(v(code) - 4.5)
+bgate6 gate6 0 v = v(level)*u(v(code) - 5.5)
+bgate7 gate7 0 v = v(level)*u(v(code) - 6.5)
 
 .control
 set num_threads=1
-op
-let supply = v(level)
-set supply = "$&supply"
 
-* each code is chosen at 27 C and 2.5 V, then held at the corner's supply from -20 to 85 C
-foreach b2 0 1
-  foreach b1 0 1
-    foreach b0 0 1
-      let code = 4*$b2 + 2*$b1 + $b0
-      set code = "$&code"
-      let v0 = 2.5*$b0
-      let v1 = 2.5*$b1
-      let v2 = 2.5*$b2
-      alter vtrim0 dc = v0
-      alter vtrim1 dc = v1
-      alter vtrim2 dc = v2
-      option temp=27
-      ac lin 1 24.125g 24.125g
-      let g = real(-i(vdrive))*1000
-      let b = imag(-i(vdrive))*1000
-      set g = "$&g"
-      set b = "$&b"
-      let v0 = $supply*$b0
-      let v1 = $supply*$b1
-      let v2 = $supply*$b2
-      alter vtrim0 dc = v0
-      alter vtrim1 dc = v1
-      alter vtrim2 dc = v2
-      option temp=-20
-      ac lin 1 24.125g 24.125g
-      let cold = real(-i(vdrive))*1000 - $g
-      set cold = "$&cold"
-      option temp=85
-      ac lin 1 24.125g 24.125g
-      let hot = real(-i(vdrive))*1000 - $g
-      set hot = "$&hot"
-      let drift = max(abs($cold), abs($hot))
-      set drift$code = "$&drift"
-      echo "g_ms_$code = $g"
-      echo "b_ms_$code = $b"
-      if $code = 0
-        set first = $g
-      end
-      if $code = 7
-        set last = $g
-      end
-    end
-  end
+* held level at each temperature
+option temp=-20
+op
+let level = v(level)
+echo "level_v_cold = $&level"
+option temp=27
+op
+let level = v(level)
+echo "level_v_typical = $&level"
+option temp=85
+op
+let level = v(level)
+echo "level_v_hot = $&level"
+
+* Each code is read at 27 C, then held from -20 to 85 C. The stand-in does not see the supply,
+* so the corner's supply moves nothing here. Figures pass between plots in lists, where code k
+* is element k+1.
+set g = ( )
+set b = ( )
+set cold = ( )
+set hot = ( )
+foreach code 0 1 2 3 4 5 6 7
+  alter vcode dc = $code
+  option temp=27
+  ac lin 1 24.125g 24.125g
+  let value = real(-i(vdrive))*1000
+  set g = ( $g "$&value" )
+  let value = imag(-i(vdrive))*1000
+  set b = ( $b "$&value" )
+  option temp=-20
+  ac lin 1 24.125g 24.125g
+  let value = real(-i(vdrive))*1000
+  set cold = ( $cold "$&value" )
+  option temp=85
+  ac lin 1 24.125g 24.125g
+  let value = real(-i(vdrive))*1000
+  set hot = ( $hot "$&value" )
 end
 
-* drift of each frozen code from -20 to 85 C, in steps of the code table at 27 C
-let step_ms = ($last - $first)/7
-echo "step_ms = $&step_ms"
-let drift = $drift0/step_ms
-echo "drift_code_0 = $&drift"
-let drift = $drift1/step_ms
-echo "drift_code_1 = $&drift"
-let drift = $drift2/step_ms
-echo "drift_code_2 = $&drift"
-let drift = $drift3/step_ms
-echo "drift_code_3 = $&drift"
-let drift = $drift4/step_ms
-echo "drift_code_4 = $&drift"
-let drift = $drift5/step_ms
-echo "drift_code_5 = $&drift"
-let drift = $drift6/step_ms
-echo "drift_code_6 = $&drift"
-let drift = $drift7/step_ms
-echo "drift_code_7 = $&drift"
-let drift_max_code = max(max(max($drift0, $drift1), max($drift2, $drift3)), max(max($drift4, $drift5), max($drift6, $drift7)))/step_ms
-echo "drift_max_code = $&drift_max_code"
+* step k goes from code k-1 to code k, and is element k of its list
+set step = ( )
+foreach code 1 2 3 4 5 6 7
+  let after = $code + 1
+  set after = "$&after"
+  let value = $g[$after] - $g[$code]
+  set step = ( $step "$&value" )
+  echo "step_ms_$code = $&value"
+end
+
+* Each drift is divided by the smaller step beside its code, so code 4 by step 4 (one unit).
+let worst = 0
+foreach code 0 1 2 3 4 5 6 7
+  let element = $code + 1
+  set element = "$&element"
+  echo "g_ms_$code = $g[$element]"
+  echo "b_ms_$code = $b[$element]"
+  set below = $code
+  set above = $element
+  if $code = 0
+    set below = 1
+  end
+  if $code = 7
+    set above = 7
+  end
+  if $step[$above] < $step[$below]
+    set below = $above
+  end
+  echo "drift of code $code is in units of step $below ($step[$below] mS)"
+  let cold = ($cold[$element] - $g[$element])/$step[$below]
+  let hot = ($hot[$element] - $g[$element])/$step[$below]
+  echo "drift_cold_$code = $&cold"
+  echo "drift_hot_$code = $&hot"
+  let drift = max(abs(cold), abs(hot))
+  echo "drift_code_$code = $&drift"
+  let worst = max(worst, drift)
+end
+echo "drift_max_code = $&worst"
 .endc
 .end

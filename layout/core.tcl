@@ -3,8 +3,8 @@
 
 # rbal sizes in um, copied from the rbal schematic. Every unit is drawn from Runit, Munit and Rgate.
 set rbal_sizes {
-    Rfix  {w 8    l 1.7  model rppd}
-    Runit {w 1    l 2.06 model rppd}
+    Rfix  {w 8    l 1.665 model rppd}
+    Runit {w 1    l 1.98 model rppd}
     Munit {w 5    l 0.45 ng 2}
     Rgate {w 0.5  l 20   model rppd}
 }
@@ -520,10 +520,10 @@ proc rbal_unit {x0 top band} {
     return $yg
 }
 
-# a row's units from x, under an rb bus from -2 um; the units of one gate sit side by side and
+# a row's units from x, under an rb bus from start; the units of one gate sit side by side and
 # share one gate pad
-proc rbal_row {gates x right top band} {
-    rect metal2 -2.0 [expr {$top + 0.13}] $right [expr {$top + 1.13}]
+proc rbal_row {gates x right top band start} {
+    rect metal2 $start [expr {$top + 0.13}] $right [expr {$top + 1.13}]
     rect metal2 -2.0 0.5 [expr {$right + 2.0}] $band
     set previous ""
     foreach gate $gates {
@@ -571,20 +571,22 @@ proc rbal {} {
     via via1 0.2 0.7 [expr {$w - 0.2}] [expr {$band - 0.2}] 0
     pin rb metal2 -1.5 [expr {$top + 0.63}]
 
+    # Rows above start their rb bus at the units, to keep rb's wiring short.
+    set strap [expr {$first - 2.0}]
     set row 0
     foreach gates $::rbal_rows {
         set ::origin_y [expr {$base_y + $row * $row_height}]
-        rbal_row $gates $first $right $top $band
+        rbal_row $gates $first $right $top $band [expr {$row == 0 ? -2.0 : $strap}]
         incr row
     }
     set ::origin_y $base_y
 
-    # the rows' rb buses joined on Metal3 at the left end
+    # the rows' rb buses joined on Metal3 left of the units
     set last [expr {($row - 1) * $row_height}]
-    rect metal3 -2.0 [expr {$top + 0.13}] -1.0 [expr {$last + $top + 1.13}]
+    rect metal3 $strap [expr {$top + 0.13}] [expr {$strap + 1.0}] [expr {$last + $top + 1.13}]
     for {set k 0} {$k < $row} {incr k} {
         set y [expr {$k * $row_height + $top}]
-        via via2 -2.0 [expr {$y + 0.13}] -1.0 [expr {$y + 1.13}] 0.1
+        via via2 $strap [expr {$y + 0.13}] [expr {$strap + 1.0}] [expr {$y + 1.13}] 0.1
     }
 }
 

@@ -8,11 +8,11 @@ T {Balance resistor: Rfix and ten unit branches in thermometer order. gate1 to g
 gate5 to gate7 two each, so codes 0 to 4 step by one unit and 4 to 7 by two} -120 -560 0 0 0.35 0.35 {}
 T {Rfix: sets code 0 with every unit open (17.15 mS at tt,
 24.125 GHz), wide so that contact spread stays small} 150 -25 0 0 0.22 0.22 {}
-T {Runit1..Runit10: the reference's own rppd (600 ohm at tt),
-so each unit tracks it over process and temperature.
-A unit adds 0.77 mS, 0.7 of the old equal step} 800 -25 0 0 0.22 0.22 {}
+T {Runit1..Runit10: 1 um wide like the reference rppd, so each
+unit tracks it over process and temperature. 580 ohm, so that a
+unit adds 0.77 mS (0.7 of the old equal step) on the drawn core} 800 -25 0 0 0.22 0.22 {}
 T {Munit1..Munit10: 5 um, Ron 600 ohm at the held level, so the
-switch is half of its unit. A smaller share would cut the residual
+switch is 0.51 of its unit. A smaller share would cut the residual
 drift but raise the susceptance tilt as (1-s)/s} 780 175 0 0 0.22 0.22 {}
 T {Rgate1..Rgate10: 10.5 kohm lets the gate float at RF,
 so the level's driver does not load the switch} 680 375 0 0 0.22 0.22 {}
@@ -47,7 +47,7 @@ N 0 -30 0 -50 {lab=rb}
 N 0 30 0 50 {lab=gnd}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rfix
 w=8u
-l=1.7u
+l=1.665u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -66,7 +66,7 @@ N 530 370 530 350 {lab=gate1}
 N 530 430 530 450 {lab=unit1_gate}
 C {sg13g2_pr/rppd.sym} 650 0 0 0 {name=Runit1
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -113,7 +113,7 @@ N 1180 370 1180 350 {lab=gate2}
 N 1180 430 1180 450 {lab=unit2_gate}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=Runit2
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -160,7 +160,7 @@ N 1830 370 1830 350 {lab=gate3}
 N 1830 430 1830 450 {lab=unit3_gate}
 C {sg13g2_pr/rppd.sym} 1950 0 0 0 {name=Runit3
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -207,7 +207,7 @@ N 2480 370 2480 350 {lab=gate4}
 N 2480 430 2480 450 {lab=unit4_gate}
 C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=Runit4
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -254,7 +254,7 @@ N 3130 370 3130 350 {lab=gate5}
 N 3130 430 3130 450 {lab=unit5_gate}
 C {sg13g2_pr/rppd.sym} 3250 0 0 0 {name=Runit5
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -301,7 +301,7 @@ N 3780 370 3780 350 {lab=gate5}
 N 3780 430 3780 450 {lab=unit6_gate}
 C {sg13g2_pr/rppd.sym} 3900 0 0 0 {name=Runit6
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -348,7 +348,7 @@ N 4430 370 4430 350 {lab=gate6}
 N 4430 430 4430 450 {lab=unit7_gate}
 C {sg13g2_pr/rppd.sym} 4550 0 0 0 {name=Runit7
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -395,7 +395,7 @@ N 5080 370 5080 350 {lab=gate6}
 N 5080 430 5080 450 {lab=unit8_gate}
 C {sg13g2_pr/rppd.sym} 5200 0 0 0 {name=Runit8
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -442,7 +442,7 @@ N 5730 370 5730 350 {lab=gate7}
 N 5730 430 5730 450 {lab=unit9_gate}
 C {sg13g2_pr/rppd.sym} 5850 0 0 0 {name=Runit9
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -489,7 +489,7 @@ N 6380 370 6380 350 {lab=gate7}
 N 6380 430 6380 450 {lab=unit10_gate}
 C {sg13g2_pr/rppd.sym} 6500 0 0 0 {name=Runit10
 w=1u
-l=2.06u
+l=1.98u
 model=rppd
 body=gnd
 spiceprefix=X

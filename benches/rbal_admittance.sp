@@ -6,12 +6,13 @@ vdrive rb 0 dc 0 ac 1
 * Stand-in of the bias block's held level, for this testbench only. A replica switch and a
 * reference rppd of the unit's size carry equal currents, and a high-gain amplifier sets the
 * replica's gate so that its drain sits at the reference's drop, which holds Ron at 600 ohm (tt).
-* The amplifier saturates at 0 and 3 V, because unbounded it can settle on a false operating point.
+* The amplifier swings between gnd and the supply, as the bias block's would. Unbounded, it can
+* settle on a false operating point.
 ireplica 0 replica 20u
 ireference 0 reference 20u
 xreplica replica level 0 0 sg13_hv_nmos w=5u l=0.45u ng=2
 xreference reference 0 0 rppd w=1u l=2.06u b=0
-blevel level 0 v = 1.5 + 1.5*tanh(1e4*(v(replica) - v(reference))/1.5)
+blevel level 0 v = {vdd/2}*(1 + tanh(1e6*(v(replica) - v(reference))/{vdd/2}))
 
 * gate k at the level when the code is k or more, else at gnd
 vcode code 0 dc 0
@@ -40,8 +41,8 @@ op
 let level = v(level)
 echo "level_v_hot = $&level"
 
-* Each code is read at 27 C, then held from -20 to 85 C. The stand-in does not see the supply,
-* so the corner's supply moves nothing here. Figures pass between plots in lists, where code k
+* Each code is read at 27 C, then held from -20 to 85 C. The stand-in sees the supply only
+* through its swing, so the corner's supply moves nothing here while the level has headroom. Figures pass between plots in lists, where code k
 * is element k+1.
 set g = ( )
 set b = ( )

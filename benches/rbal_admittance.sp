@@ -27,23 +27,24 @@ bgate7 gate7 0 v = v(level)*u(v(code) - 6.5)
 .control
 set num_threads=1
 
-* held level at each temperature
+* Held level at each temperature. Only the hot one is a figure, because the summary keeps 30
+* figures and the level needs the most headroom hot.
 option temp=-20
 op
 let level = v(level)
-echo "level_v_cold = $&level"
+echo "held level at -20 C: $&level V"
 option temp=27
 op
 let level = v(level)
-echo "level_v_typical = $&level"
+echo "held level at 27 C: $&level V"
 option temp=85
 op
 let level = v(level)
 echo "level_v_hot = $&level"
 
 * Each code is read at 27 C, then held from -20 to 85 C. The stand-in sees the supply only
-* through its swing, so the corner's supply moves nothing here while the level has headroom. Figures pass between plots in lists, where code k
-* is element k+1.
+* through its swing, so the corner's supply moves nothing here while the level has headroom.
+* Figures pass between plots in lists, where code k is element k+1.
 set g = ( )
 set b = ( )
 set cold = ( )
@@ -73,10 +74,15 @@ foreach code 1 2 3 4 5 6 7
   set after = "$&after"
   let value = $g[$after] - $g[$code]
   set step = ( $step "$&value" )
-  echo "step_ms_$code = $&value"
+  echo "step $code: $&value mS"
 end
+let value = ($g[5] - $g[1])/4
+echo "unit_step_ms = $&value"
+let value = ($g[8] - $g[5])/3
+echo "pair_step_ms = $&value"
 
 * Each drift is divided by the smaller step beside its code, so code 4 by step 4 (one unit).
+* The signed drifts go in text lines, the larger of each pair in a figure.
 let worst = 0
 foreach code 0 1 2 3 4 5 6 7
   let element = $code + 1
@@ -94,11 +100,9 @@ foreach code 0 1 2 3 4 5 6 7
   if $step[$above] < $step[$below]
     set below = $above
   end
-  echo "drift of code $code is in units of step $below ($step[$below] mS)"
   let cold = ($cold[$element] - $g[$element])/$step[$below]
   let hot = ($hot[$element] - $g[$element])/$step[$below]
-  echo "drift_cold_$code = $&cold"
-  echo "drift_hot_$code = $&hot"
+  echo "code $code held: $&cold at -20 C and $&hot at 85 C, in units of step $below ($step[$below] mS)"
   let drift = max(abs(cold), abs(hot))
   echo "drift_code_$code = $&drift"
   let worst = max(worst, drift)

@@ -223,13 +223,45 @@ goes as 1/T) about 2.5 dB, resistor and capacitor corners under 1 dB each. These
 
 **A switched rppd branch drifted by up to 0.84 code.** The switch's Ron rises about 27 % from 27 to
 85 C at 2.375 V, and it was 0.44 of its branch. At 0.3 of the branch it still drifted 0.63 code,
-because the branch's rppd hardly moves. Each switched branch is now an rhigh resistor (-2300 ppm/K)
+because the branch's rppd hardly moves. Each switched branch then became an rhigh resistor (-2300 ppm/K)
 with the switch at 0.37 of the branch (+4600 ppm/K with the gate drive), so the two cancel. The
 frozen code's drift from -20 to 85 C, in steps of the 27 C table, is in the rbal_admittance record
 for every code and corner, on the extracted core. At the codes that the corners choose it is 0.12
 code or less (slow, code 4), with 0.22 code at code 7 of the slow corners, which no corner chooses.
 rhigh spreads ±25 % with process, so the step is 0.92 mS at wcs and 1.35 mS at bcs against 1.10 mS
 at tt.
+
+**rbal went back to rppd, with the switches' Ron held.** rhigh branches are not the rppd array that
+the specification asks for, so rbal is now Rfix and ten identical rppd units (1 um by 1.98 um, 582
+ohm), each over a 5 um sg13_hv_nmos. The gates sit at a level that holds each switch's Ron at 600
+ohm against an rppd reference, so a unit tracks rppd and the switch is 0.51 of it. gate1 to gate4
+switch one unit each and gate5 to gate7 two each, so the fast corners and typical, whose balances
+fall near codes 1 and 2.4, get steps of 0.7 of the old equal step, and the slow corners, near code
+4.3, steps of 1.4. Until the bias block makes the level, the rbal_admittance testbench drives the
+gates from a stand-in of it (a replica switch and a reference rppd on 20 uA each, with an ideal
+amplifier). From ``signoff sim signoff/aqc24.toml rbal_admittance --corner
+tt,slow_hot,slow_cold,fast_hot,fast_cold -j 2`` on the extracted core:
+
+=========  ===========  ===========  ============  ============  =========  ===================
+Corner     Code 0 (mS)  Code 7 (mS)  Steps 1 to 4  Steps 5 to 7  b, code 0  Largest drift
+=========  ===========  ===========  ============  ============  =========  ===================
+tt         17.156       24.874       0.772 mS      1.544 mS      5.99 mS    0.034 step (code 7)
+ss, wcs    16.003       22.947       0.694 mS      1.389 mS      5.98 mS    0.045 step (code 7)
+ff, bcs    18.548       27.173       0.862 mS      1.725 mS      6.00 mS    0.039 step (code 0)
+=========  ===========  ===========  ============  ============  =========  ===================
+
+Each drift is the code read at 27 C and held at -20 and 85 C, divided by the smaller step beside
+its code. The stand-in holds Ron exactly, so the bias block's own residual (about ±4 %, or 0.08
+step at codes 4 and 6) comes on top. Three things failed on the way:
+
+- The layout script took a finger as 5 / 2 in Tcl's integer arithmetic, so each switch's drain bar
+  landed on its source contacts and shorted every drain to gnd. LVS caught it. The finger is now
+  computed in floating point.
+- The stand-in's amplifier, with no limit, settled at 2e5 V with the replica's drain at 21 V.
+  It now swings between gnd and the supply.
+- rb carries more than before: b at code 0 is 5.99 mS against 4.16 mS with the rhigh branches
+  (about 12 fF more, from the second row's bus and strap and the larger total switch width), so
+  NB's network must be tuned again on this core.
 
 **The corners' balances fell between codes.** With the first cut's NB network the ideal balance x*
 was 3.2 at typical, 5.0 at the slow corners and 1.5 at the fast ones, so the fast corners were half

@@ -81,11 +81,13 @@ cellname create core
 load core
 
 # Drawing primitives. Local coordinates go through an offset and a mirror in x, so that rbal's
-# wiring can be drawn again as its dummy; with devices off, only metal and vias are painted.
+# wiring can be drawn again as its dummy; with devices off, only metal and vias are painted. A flip
+# in y (upside down, devices and all) draws rbal's upper row.
 
 set origin_x 0.0
 set origin_y 0.0
 set mirror 1
+set flip 1
 set devices on
 
 proc frame {x y m d} {
@@ -98,8 +100,8 @@ proc frame {x y m d} {
 proc box_at {x1 y1 x2 y2} {
     set xa [snap [expr {$::origin_x + $::mirror * $x1}]]
     set xb [snap [expr {$::origin_x + $::mirror * $x2}]]
-    set ya [snap [expr {$::origin_y + $y1}]]
-    set yb [snap [expr {$::origin_y + $y2}]]
+    set ya [snap [expr {$::origin_y + $::flip * $y1}]]
+    set yb [snap [expr {$::origin_y + $::flip * $y2}]]
     if {$xa > $xb} {lassign [list $xb $xa] xa xb}
     if {$ya > $yb} {lassign [list $yb $ya] ya yb}
     box ${xa}um ${ya}um ${xb}um ${yb}um
@@ -114,9 +116,13 @@ proc rect {layer x1 y1 x2 y2} {
 proc place {cell x y} {
     if {$::devices eq "off"} return
     set gx [snap [expr {$::origin_x + $::mirror * $x}]]
-    set gy [snap [expr {$::origin_y + $y}]]
+    set gy [snap [expr {$::origin_y + $::flip * $y}]]
     box ${gx}um ${gy}um ${gx}um ${gy}um
-    getcell $cell child 0 0
+    if {$::flip < 0} {
+        getcell $cell v child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
 }
 
 proc pin {name layer x y} {
@@ -446,8 +452,8 @@ rect metal1 [expr {-$ground_x - 0.15}] -3.03 [expr {-$ground_x + 0.15}] $top
 rect metal1 [expr {$ground_x - 0.15}] -3.03 [expr {$ground_x + 0.15}] $top
 pin gnd metal1 -$ground_x 0
 
-# rbal: two rows of unit branches, each row under its own rb bus, with Rfix at the left of the
-# bottom row. A unit is Runit over its switch, with Rgate hanging below. In local um, y = 0 at the
+# rbal: two rows of unit branches on one rb bus, the upper row drawn upside down, with Rfix at the
+# left of the lower row. A unit is Runit over its switch, with Rgate hanging below. In local um, y = 0 at the
 # bottom row's diffusion. The nmosHV cell puts its first gate 0.34 um in and its fingers l + 0.38 um
 # apart.
 
@@ -558,11 +564,12 @@ proc rbal {} {
     set count [llength [lindex $::rbal_rows 0]]
     set right [expr {$first + $count * [unit_pitch] - 2.5}]
 
-    # A row above clears the rb bus below by 1 um with its gate pads.
-    set row_height [expr {ceil(($top + 1.13 + 1.0 + 1.3 + [size Rgate l] + 0.61 + 2.0) * 2) / 2.0}]
     set base_y $::origin_y
+    if {[llength $::rbal_rows] != 2} {
+        error "rbal: the rows share one rb bus, so there must be exactly two"
+    }
 
-    # Rfix straight from rb to gnd in the bottom row
+    # Rfix straight from rb to gnd in the lower row
     set w [size Rfix w]
     place rfix 0 [expr {$top - [size Rfix l]}]
     rect metal1 0.02 [expr {$top + 0.13}] [expr {$w - 0.02}] [expr {$top + 0.43}]
@@ -571,23 +578,15 @@ proc rbal {} {
     via via1 0.2 0.7 [expr {$w - 0.2}] [expr {$band - 0.2}] 0
     pin rb metal2 -1.5 [expr {$top + 0.63}]
 
-    # Rows above start their rb bus at the units, to keep rb's wiring short.
-    set strap [expr {$first - 2.0}]
-    set row 0
-    foreach gates $::rbal_rows {
-        set ::origin_y [expr {$base_y + $row * $row_height}]
-        rbal_row $gates $first $right $top $band [expr {$row == 0 ? -2.0 : $strap}]
-        incr row
-    }
+    # The upper row is the lower one flipped about a line 0.3 um above the bus's centre, so that the
+    # two rows' Runit heads keep their EXTBlock spacing and their buses overlap into one.
+    lassign $::rbal_rows lower upper
+    rbal_row $lower $first $right $top $band -2.0
+    set ::flip -1
+    set ::origin_y [expr {$base_y + 2 * ($top + 0.93)}]
+    rbal_row $upper $first $right $top $band [expr {$first - 2.0}]
+    set ::flip 1
     set ::origin_y $base_y
-
-    # the rows' rb buses joined on Metal3 left of the units
-    set last [expr {($row - 1) * $row_height}]
-    rect metal3 $strap [expr {$top + 0.13}] [expr {$strap + 1.0}] [expr {$last + $top + 1.13}]
-    for {set k 0} {$k < $row} {incr k} {
-        set y [expr {$k * $row_height + $top}]
-        via via2 $strap [expr {$y + 0.13}] [expr {$strap + 1.0}] [expr {$y + 1.13}] 0.1
-    }
 }
 
 frame $rbal_x $rbal_y 1 on

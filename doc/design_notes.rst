@@ -232,7 +232,7 @@ rhigh spreads ±25 % with process, so the step is 0.92 mS at wcs and 1.35 mS at 
 at tt.
 
 **rbal went back to rppd, with the switches' Ron held.** rhigh branches are not the rppd array that
-the specification asks for, so rbal is now Rfix and ten identical rppd units (1 um by 1.98 um, 582
+the specification asks for, so rbal is now Rfix and ten identical rppd units (1 um by 1.98 um, about 580
 ohm), each over a 5 um sg13_hv_nmos. The gates sit at a level that holds each switch's Ron at 600
 ohm against an rppd reference, so a unit tracks rppd and the switch is 0.51 of it. gate1 to gate4
 switch one unit each and gate5 to gate7 two each, so the fast corners and typical, whose balances
@@ -243,25 +243,27 @@ amplifier). From ``signoff sim signoff/aqc24.toml rbal_admittance --corner
 tt,slow_hot,slow_cold,fast_hot,fast_cold -j 2`` on the extracted core:
 
 =========  ===========  ===========  ============  ============  =========  ===================
-Corner     Code 0 (mS)  Code 7 (mS)  Steps 1 to 4  Steps 5 to 7  b, code 0  Largest drift
+Corner     g, code 0    g, code 7    Steps 1 to 4  Steps 5 to 7  b, code 0  Largest drift
 =========  ===========  ===========  ============  ============  =========  ===================
-tt         17.156       24.874       0.772 mS      1.544 mS      5.99 mS    0.034 step (code 7)
-ss, wcs    16.003       22.947       0.694 mS      1.389 mS      5.98 mS    0.045 step (code 7)
-ff, bcs    18.548       27.173       0.862 mS      1.725 mS      6.00 mS    0.039 step (code 0)
+tt         17.156 mS    24.875 mS    0.772 mS      1.544 mS      5.25 mS    0.034 step (code 7)
+ss, wcs    16.003 mS    22.947 mS    0.694 mS      1.389 mS      5.23 mS    0.045 step (code 7)
+ff, bcs    18.548 mS    27.174 mS    0.862 mS      1.725 mS      5.25 mS    0.038 step (code 0)
 =========  ===========  ===========  ============  ============  =========  ===================
 
 Each drift is the code read at 27 C and held at -20 and 85 C, divided by the smaller step beside
-its code. The stand-in holds Ron exactly, so the bias block's own residual (about ±4 %, or 0.08
-step at codes 4 and 6) comes on top. Three things failed on the way:
+its code. The stand-in holds Ron exactly, so the bias block's own residual comes on top: ±4 % of
+Ron moves a unit by 2 %, which is 0.08 step at codes 4 and 6 (by arithmetic, not simulated). Three things failed on the way:
 
 - The layout script took a finger as 5 / 2 in Tcl's integer arithmetic, so each switch's drain bar
   landed on its source contacts and shorted every drain to gnd. LVS caught it. The finger is now
   computed in floating point.
 - The stand-in's amplifier, with no limit, settled at 2e5 V with the replica's drain at 21 V.
   It now swings between gnd and the supply.
-- rb carries more than before: b at code 0 is 5.99 mS against 4.16 mS with the rhigh branches
-  (about 12 fF more, from the second row's bus and strap and the larger total switch width), so
-  NB's network must be tuned again on this core.
+- The two rows first had a bus each, joined by a Metal3 strap, and rb carried 12 fF of wiring (b at
+  code 0 was 5.99 mS at tt). The upper row is now drawn upside down on the lower row's bus, which
+  leaves 6.2 fF. b at code 0 is still 5.25 mS against 4.16 mS with the rhigh branches, because the
+  ten open switches are wider in all than the three were, so NB's network must be tuned again on
+  this core.
 
 **The corners' balances fell between codes.** With the first cut's NB network the ideal balance x*
 was 3.2 at typical, 5.0 at the slow corners and 1.5 at the fast ones, so the fast corners were half

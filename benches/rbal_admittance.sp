@@ -3,9 +3,9 @@
 xdut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rb gate1 gate2 gate3 gate4 gate5 gate6 gate7 0 core
 vdrive rb 0 dc 0 ac 1
 
-* Stand-in of the bias block's held level, for this testbench only. A replica switch and a
-* reference rppd of the unit's size carry equal currents, and a high-gain amplifier sets the
-* replica's gate so that its drain sits at the reference's drop, which holds Ron at 600 ohm (tt).
+* Stand-in of the bias block's held level, for this testbench only. A replica switch and a 600 ohm
+* reference rppd (1 um wide, like the units) carry equal currents, and a high-gain amplifier sets
+* the replica's gate so that its drain sits at the reference's drop, which holds Ron at 600 ohm (tt).
 * The amplifier swings between gnd and the supply, as the bias block's would. Unbounded, it can
 * settle on a false operating point.
 ireplica 0 replica 20u

@@ -232,8 +232,8 @@ rhigh spreads ±25 % with process, so the step is 0.92 mS at wcs and 1.35 mS at 
 at tt.
 
 **rbal went back to rppd, with the switches' Ron held.** rhigh branches are not the rppd array that
-the specification asks for, so rbal is now Rfix and ten identical rppd units (1 um by 1.98 um, about 580
-ohm), each over a 5 um sg13_hv_nmos. The gates sit at a level that holds each switch's Ron at 600
+the specification asks for, so rbal is now Rfix and ten identical rppd units (1 um by 1.98 um,
+about 580 ohm), each over a 5 um sg13_hv_nmos. The gates sit at a level that holds each switch's Ron at 600
 ohm against an rppd reference, so a unit tracks rppd and the switch is 0.51 of it. gate1 to gate4
 switch one unit each and gate5 to gate7 two each, so the fast corners and typical, whose balances
 fall near codes 1 and 2.4, get steps of 0.7 of the old equal step, and the slow corners, near code

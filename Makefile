@@ -38,8 +38,9 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* lacks a subcell"; rm -f $@; exit 1; }
 
-# the bias cell closes its replica loops around bias_body, which the loop testbench opens
-build/xschem/bias.spice: xschem/bias_body.sch xschem/bias_body.sym
+# the bias cell closes its replica loops around bias_body, which the loop testbench opens, and
+# holds the trim decoder
+build/xschem/bias.spice: xschem/bias_body.sch xschem/bias_body.sym xschem/trim_decoder.sch xschem/trim_decoder.sym
 
 build/core/core.spice: spice/core.spice build/xschem/div_hbt.spice build/xschem/comb_hbt.spice build/xschem/rbal.spice
 	@mkdir -p build/core

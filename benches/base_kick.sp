@@ -11,7 +11,8 @@ vsupply supply 0 dc {vdd}
 rsupplyest supply vccest 0.5
 irefest supply irefest dc 100u
 rirefest supply irefest 1meg
-xbiasest irefest vccest 0 vbdivest vbcombest vbcasdest vbcascest bias
+xbiasest irefest vccest 0 vbdivest vbcombest vbcasdest vbcascest 0 0 0
++ gate1_est gate2_est gate3_est gate4_est gate5_est gate6_est gate7_est bias
 xloadsest vccest vbdivest vbcombest vbcasdest vbcascest vbcest vbcest vbcascest vbcbaseest vbcascbaseest loads
 + lbypass=100p lfeed=100p
 ikickdivest 0 vbcbaseest dc 0 pulse(0 2m 0.2n 2p 2p 6p 1)
@@ -20,7 +21,8 @@ ikickcombest 0 vbcascbaseest dc 0 pulse(0 2m 1.2n 2p 2p 6p 1)
 rsupply2x supply vcc2x 0.5
 iref2x supply iref2x dc 100u
 riref2x supply iref2x 1meg
-xbias2x iref2x vcc2x 0 vbdiv2x vbcomb2x vbcasd2x vbcasc2x bias
+xbias2x iref2x vcc2x 0 vbdiv2x vbcomb2x vbcasd2x vbcasc2x 0 0 0
++ gate1_2x gate2_2x gate3_2x gate4_2x gate5_2x gate6_2x gate7_2x bias
 xloads2x vcc2x vbdiv2x vbcomb2x vbcasd2x vbcasc2x vbc2x vbc2x vbcasc2x vbcbase2x vbcascbase2x loads
 + lbypass=100p lfeed=100p ltrack=40p
 ikickdiv2x 0 vbcbase2x dc 0 pulse(0 2m 0.2n 2p 2p 6p 1)

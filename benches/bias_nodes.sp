@@ -14,7 +14,8 @@ vsupply supply 0 dc {vdd}
 rsupply0 supply vcc0 0.5
 iref0 supply iref0 dc 100u
 riref0 supply iref0 1meg
-xbias0 iref0 vcc0 0 vbdiv0 vbcomb0 vbcasd0 vbcasc0 bias
+xbias0 iref0 vcc0 0 vbdiv0 vbcomb0 vbcasd0 vbcasc0 0 0 0
++ gate1_0 gate2_0 gate3_0 gate4_0 gate5_0 gate6_0 gate7_0 bias
 xloads0 vcc0 vbdiv0 vbcomb0 vbcasd0 vbcasc0 vbc0 vbc0 vbcasc0 vbcbase0
 + vbcascbase0 loads
 itestvbcasc0 0 vbcasc0 dc 0 ac 0
@@ -26,7 +27,8 @@ itestvbcomb0 0 vbcomb0 dc 0 ac 0
 rsupply50 supply vcc50 0.5
 iref50 supply iref50 dc 100u
 riref50 supply iref50 1meg
-xbias50 iref50 vcc50 0 vbdiv50 vbcomb50 vbcasd50 vbcasc50 bias
+xbias50 iref50 vcc50 0 vbdiv50 vbcomb50 vbcasd50 vbcasc50 0 0 0
++ gate1_50 gate2_50 gate3_50 gate4_50 gate5_50 gate6_50 gate7_50 bias
 xloads50 vcc50 vbdiv50 vbcomb50 vbcasd50 vbcasc50 vbc50 vbc50 vbcasc50 vbcbase50
 + vbcascbase50 loads lbypass=50p lfeed=50p
 itestvbcasc50 0 vbcasc50 dc 0 ac 0
@@ -38,7 +40,8 @@ itestvbcomb50 0 vbcomb50 dc 0 ac 0
 rsupply100 supply vcc100 0.5
 iref100 supply iref100 dc 100u
 riref100 supply iref100 1meg
-xbias100 iref100 vcc100 0 vbdiv100 vbcomb100 vbcasd100 vbcasc100 bias
+xbias100 iref100 vcc100 0 vbdiv100 vbcomb100 vbcasd100 vbcasc100 0 0 0
++ gate1_100 gate2_100 gate3_100 gate4_100 gate5_100 gate6_100 gate7_100 bias
 xloads100 vcc100 vbdiv100 vbcomb100 vbcasd100 vbcasc100 vbc100 vbc100 vbcasc100 vbcbase100
 + vbcascbase100 loads lbypass=100p lfeed=100p
 itestvbcasc100 0 vbcasc100 dc 0 ac 0
@@ -50,7 +53,8 @@ itestvbcomb100 0 vbcomb100 dc 0 ac 0
 rsupplytrack supply vcctrack 0.5
 ireftrack supply ireftrack dc 100u
 rireftrack supply ireftrack 1meg
-xbiastrack ireftrack vcctrack 0 vbdivtrack vbcombtrack vbcasdtrack vbcasctrack bias
+xbiastrack ireftrack vcctrack 0 vbdivtrack vbcombtrack vbcasdtrack vbcasctrack 0 0 0
++ gate1_track gate2_track gate3_track gate4_track gate5_track gate6_track gate7_track bias
 xloadstrack vcctrack vbdivtrack vbcombtrack vbcasdtrack vbcasctrack vbctrack vbctrack vbcasctrack vbcbasetrack
 + vbcascbasetrack loads lbypass=100p lfeed=100p
 itestvbcascbasetrack 0 vbcascbasetrack dc 0 ac 0
@@ -60,7 +64,8 @@ itestvbcbasetrack 0 vbcbasetrack dc 0 ac 0
 rsupplytrack2x supply vcctrack2x 0.5
 ireftrack2x supply ireftrack2x dc 100u
 rireftrack2x supply ireftrack2x 1meg
-xbiastrack2x ireftrack2x vcctrack2x 0 vbdivtrack2x vbcombtrack2x vbcasdtrack2x vbcasctrack2x bias
+xbiastrack2x ireftrack2x vcctrack2x 0 vbdivtrack2x vbcombtrack2x vbcasdtrack2x vbcasctrack2x 0 0 0
++ gate1_track2x gate2_track2x gate3_track2x gate4_track2x gate5_track2x gate6_track2x gate7_track2x bias
 xloadstrack2x vcctrack2x vbdivtrack2x vbcombtrack2x vbcasdtrack2x vbcasctrack2x vbctrack2x vbctrack2x vbcasctrack2x vbcbasetrack2x
 + vbcascbasetrack2x loads lbypass=100p lfeed=100p ltrack=40p
 itestvbcascbasetrack2x 0 vbcascbasetrack2x dc 0 ac 0
@@ -72,7 +77,8 @@ itestvbcbasetrack2x 0 vbcbasetrack2x dc 0 ac 0
 rsupplybranch supply vccbranch 0.5
 irefbranch supply irefbranch dc 100u
 rirefbranch supply irefbranch 1meg
-xbiasbranch irefbranch vccbranch 0 vbdivbranch vbcombbranch vbcasdfeed vbcascfeed bias
+xbiasbranch irefbranch vccbranch 0 vbdivbranch vbcombbranch vbcasdfeed vbcascfeed 0 0 0
++ gate1_branch gate2_branch gate3_branch gate4_branch gate5_branch gate6_branch gate7_branch bias
 lfeedvbcasd vbcasdfeed vbcasdbranch 1
 lfeedvbcasc vbcascfeed vbcascbranch 1
 xloadsbranch vccbranch vbdivbranch vbcombbranch vbcasdbranch vbcascbranch vbcbranch vbcbranch vbcascbranch

@@ -4,7 +4,8 @@
 .include ../spice/combiner.spice
 .param swing=0.25 ramp=0.5n
 
-xbias iref vcc 0 vbdiv vbcomb vbcasd vbcasc bias
+xbias iref vcc 0 vbdiv vbcomb vbcasd vbcasc 0 0 0
++ gate1 gate2 gate3 gate4 gate5 gate6 gate7 bias
 xcombiner na nb rx vcc 0 vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase vbcascmim combiner
 * the pair and its cascodes, from the core, whose other pins are grounded
 xcore 0 0 0 0 0 0 0 0 0 0 b4 b5 e4 e5 c6 c7 x4 x5 vbcasc vbcascbase vbcascmim 0 0 0 0 0 core

@@ -7,7 +7,8 @@
 
 .subckt aqc24 tx ant rx vcc gnd iref trim0 trim1 trim2
 
-xbias iref vcc gnd vbdiv vbcomb vbcasd vbcasc bias
+xbias iref vcc gnd vbdiv vbcomb vbcasd vbcasc trim0 trim1 trim2
++ gate1 gate2 gate3 gate4 gate5 gate6 gate7 bias
 
 * every HBT of the divider and the combiner, and rbal, in one drawn cell
 xcore b1 c1 e1 e2 e3 vbc vbcbase vbcmim na nb b4 b5 e4 e5 c6 c7 x4 x5 vbcasc vbcascbase vbcascmim rb

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 200 100 200 {}
-L 4 -100 -20 -100 200 {}
-L 4 100 -20 100 200 {}
+L 4 -100 240 100 240 {}
+L 4 -100 -20 -100 240 {}
+L 4 100 -20 100 240 {}
 T {@symname} -60 -50 0 0 0.3 0.3 {}
 T {@name} 110 -40 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=in}
@@ -31,3 +31,7 @@ B 5 -102.5 137.5 -97.5 142.5 {name=divsense dir=in}
 T {divsense} -95 134 0 0 0.15 0.15 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=combsense dir=in}
 T {combsense} -95 154 0 0 0.15 0.15 {}
+B 5 97.5 177.5 102.5 182.5 {name=level dir=out}
+T {level} 95 174 0 1 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=levelsense dir=in}
+T {levelsense} -95 194 0 0 0.15 0.15 {}

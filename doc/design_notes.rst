@@ -352,6 +352,30 @@ search's -28.8 dB and failed. The shunt part is now set to no effect for the rep
 afterwards. At an angle of 0 the load is real and needs no shunt part at all, which first gave an
 infinite inductor.
 
+Trim
+----
+
+The rbal switches' gates are driven from a level that the bias block holds, so that each switch's
+Ron keeps a fixed ratio to rppd. A replica sg13_hv_nmos of 5 um (l = 0.45 um) carries 50 uA, about
+31 mV across it, and a copy of the same current runs through Rlevelreference (rppd, 2 by 4.46 um,
+611 ohm at tt). A common-gate NMOS pair compares the two drops, and a PMOS second stage with a Miller
+capacitor drives the level and the replica's gate. At tt and 27 C this puts Ron W at 3000 ohm um for
+a switch at Vds near 0. The trim decoder turns the code into seven thermometer gates, and each gate's
+driver is an inverter running from the level, so a gate is at the level or at gnd.
+
+On the schematic the hold error of a 5 um test switch against the reference's own resistance stays
+within -0.70 to +0.58 % from -20 to 85 C at 2.375 and 2.625 V at tt, every code sets its gates
+exactly, and the level leaves 0.63 V below vcc at worst (``signoff sim signoff/aqc24.toml
+gate_level --corner tt``). The level loop has 80.6 degrees of phase margin at tt with ten 20 um
+switch units hung on it at code 7 (``signoff sim signoff/aqc24.toml loop --corner tt``).
+
+**NOR stacks lost the operating point at code 7.** The first decoder used NOR, AOI and OAI gates,
+and with every trim high the nodes between their series PMOS were held by nothing but gmin. Dynamic
+gmin stepping, true gmin stepping and source stepping then all failed at code 7 at tt in the
+gate_level and loop testbenches, while codes 0 to 6 solved. A hand deck with a 1 Gohm path on each
+of those nodes solved, which showed the cause. The decoder is now built from inverters and NAND gates
+only, so every PMOS sits in parallel and no PMOS stack node can float, and all eight codes solve.
+
 Hazards
 -------
 

@@ -363,11 +363,27 @@ capacitor drives the level and the replica's gate. At tt and 27 C this puts Ron 
 a switch at Vds near 0. The trim decoder turns the code into seven thermometer gates, and each gate's
 driver is an inverter running from the level, so a gate is at the level or at gnd.
 
-On the schematic the hold error of a 5 um test switch against the reference's own resistance stays
-within -0.70 to +0.58 % from -20 to 85 C at 2.375 and 2.625 V at tt, every code sets its gates
-exactly, and the level leaves 0.63 V below vcc at worst (``signoff sim signoff/aqc24.toml
-gate_level --corner tt``). The level loop has 80.6 degrees of phase margin at tt with ten 20 um
-switch units hung on it at code 7 (``signoff sim signoff/aqc24.toml loop --corner tt``).
+The gate_level testbench reads a 5 um test switch on gate7 at code 7 from a 10 uA current and
+divides its Ron W by a copy of the reference rppd read the same way, against the ratio at tt and
+27 C. The figures below are from the bias block's schematic (``signoff sim signoff/aqc24.toml
+gate_level --corner CORNER``, each process from -20 to 85 C at 2.375 and 2.625 V). Every code put
+each gate within 0.1 uV of the level or of gnd at every corner.
+
+=========  ==================  ===================================
+Process    Hold error          Least headroom (vcc less the level)
+=========  ==================  ===================================
+tt         -0.70 to +0.58 %    0.633 V
+ss, wcs    -1.19 to +0.33 %    0.625 V (85 C, 2.375 V)
+ff, bcs    -0.26 to +0.81 %    0.628 V
+=========  ==================  ===================================
+
+The loop testbench opens the level loop between the level and the replica's gate and hangs ten
+20 um switch units behind their 20 um rppd gate resistors on the decoder at code 7. Its phase
+margin is 80.6 degrees at tt and 77.0 to 83.6 degrees at the other four corners, with unity gain
+at 2.1 to 4.9 MHz (``signoff sim signoff/aqc24.toml loop``). The level loop draws about 0.2 mA,
+and the DC power at tt is 42.67 mW (``signoff sim signoff/aqc24.toml dcop --corner tt``). It adds
+no HBT, so the vce_min row needs nothing new. The replica and the common-gate pair carry the kit's
+mismatch like any device, and no sampled run has judged the hold yet.
 
 **NOR stacks lost the operating point at code 7.** The first decoder used NOR, AOI and OAI gates,
 and with every trim high the nodes between their series PMOS were held by nothing but gmin. Dynamic

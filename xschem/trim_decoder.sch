@@ -6,7 +6,8 @@ S {}
 E {}
 T {Trim decoder: code = 4 trim2 + 2 trim1 + trim0, and gate k is at the level for code k and up} -400 -1100 0 0 0.4 0.4 {}
 T {Each output inverter runs from the level, so a gate sits at the level or at gnd. Its PMOS sees
-vcc less the level on its gate when off, and its bulk is on the level.} -400 -1040 0 0 0.25 0.25 {}
+vcc less the level on its gate when off, and its bulk is on the level. The logic is
+inverters and NAND gates only, so that no node between series PMOS floats with every trim high.} -400 -1040 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -900 0 0 {name=p1 lab=trim0}
 C {lab_pin.sym} -380 -900 0 1 {name=l1 sig_type=std_logic lab=trim0}
 C {ipin.sym} -400 -860 0 0 {name=p2 lab=trim1}

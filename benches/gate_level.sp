@@ -31,6 +31,7 @@ set supply_corner = "$&supply_now"
 
 * every code at the corner's supply and temperature: gate k at the level for code k and up
 set gate_error_max = 0
+set wrong_gates = 0
 foreach bit2 0 1
   foreach bit1 0 1
     foreach bit0 0 1
@@ -45,7 +46,12 @@ foreach bit2 0 1
       let level = v(xbias.level)
       let worst = $gate_error_max
       foreach gate 1 2 3 4 5 6 7
-        let worst = max(worst, abs(v(gate$gate) - (trim_code >= $gate)*level))
+        let error = abs(v(gate$gate) - (trim_code >= $gate)*level)
+        let worst = max(worst, error)
+        if error > 0.01
+          let wrong = $wrong_gates + 1
+          set wrong_gates = "$&wrong"
+        end
       end
       set gate_error_max = "$&worst"
       echo "code $&trim_code: level $&level, gates $&v(gate1) $&v(gate2) $&v(gate3) $&v(gate4) $&v(gate5) $&v(gate6) $&v(gate7)"
@@ -53,6 +59,7 @@ foreach bit2 0 1
   end
 end
 echo "gate_error_max_v = $gate_error_max"
+echo "wrong_gates = $wrong_gates"
 
 * hold error over temperature and supply, at code 7
 set hold_max = -100

@@ -16,10 +16,10 @@ vinjectlevel levelsense level dc 0 ac 0
 xloads vcc vbdiv vbcomb vbcasd vbcasc vbc vbc vbcasc vbcbase vbcascbase loads
 
 * The switch gate level is opened between the level and the replica's gate. At code 7 the decoder
-* hangs all ten rbal units on the level, each a 20 um switch behind its 20 um rppd gate resistor.
+* hangs all ten rbal units on the level, each a 5 um switch behind its 20 um rppd gate resistor.
 .subckt switch_unit gate
 xgateresistor gate inner 0 rppd w=0.5u l=20u b=0
-xswitch 0 inner 0 0 sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=25.44u pd=25.44u
+xswitch 0 inner 0 0 sg13_hv_nmos w=5u l=0.45u ng=2 as=0.85p ad=0.85p ps=6.7u pd=6.7u
 .ends switch_unit
 xdecoder vcc vcc vcc level vcc 0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 trim_decoder
 xunit1 gate1 switch_unit

@@ -3,26 +3,20 @@
 xdut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rb gate1 gate2 gate3 gate4 gate5 gate6 gate7 0 core
 vdrive rb 0 dc 0 ac 1
 
-* Stand-in of the bias block's held level, for this testbench only. A replica switch and a 600 ohm
-* reference rppd (1 um wide, like the units) carry equal currents, and a high-gain amplifier sets
-* the replica's gate so that its drain sits at the reference's drop, which holds Ron at 600 ohm (tt).
-* The amplifier swings between gnd and the supply, as the bias block's would. Unbounded, it can
-* settle on a false operating point.
-ireplica 0 replica 20u
-ireference 0 reference 20u
-xreplica replica level 0 0 sg13_hv_nmos w=5u l=0.45u ng=2
-xreference reference 0 0 rppd w=1u l=2.06u b=0
-blevel level 0 v = {vdd/2}*(1 + tanh(1e6*(v(replica) - v(reference))/{vdd/2}))
+* The gates come from the bias block, which holds the switches' level and decodes the code. Its
+* supply and trim levels are set with the code below.
+vsupply supply 0 dc 2.5
+iref supply iref dc 100u
+riref supply iref 1meg
+vtrim0 trim0 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim2 trim2 0 dc 0
+xbias iref supply 0 vbdiv vbcomb vbcasd vbcasc trim0 trim1 trim2
++ gate1 gate2 gate3 gate4 gate5 gate6 gate7 bias
 
-* gate k at the level when the code is k or more, else at gnd
-vcode code 0 dc 0
-bgate1 gate1 0 v = v(level)*u(v(code) - 0.5)
-bgate2 gate2 0 v = v(level)*u(v(code) - 1.5)
-bgate3 gate3 0 v = v(level)*u(v(code) - 2.5)
-bgate4 gate4 0 v = v(level)*u(v(code) - 3.5)
-bgate5 gate5 0 v = v(level)*u(v(code) - 4.5)
-bgate6 gate6 0 v = v(level)*u(v(code) - 5.5)
-bgate7 gate7 0 v = v(level)*u(v(code) - 6.5)
+* the corner's supply, read into the control section
+vcorner corner 0 dc {vdd}
+rcorner corner 0 1meg
 
 .control
 set num_threads=1
@@ -31,40 +25,58 @@ set num_threads=1
 * figures and the level needs the most headroom hot.
 option temp=-20
 op
-let level = v(level)
+let level = v(xbias.level)
 echo "held level at -20 C: $&level V"
 option temp=27
 op
-let level = v(level)
+let level = v(xbias.level)
 echo "held level at 27 C: $&level V"
 option temp=85
 op
-let level = v(level)
+let level = v(xbias.level)
 echo "level_v_hot = $&level"
+let supply = v(corner)
+set supply = "$&supply"
 
-* Each code is read at 27 C, then held from -20 to 85 C. The stand-in sees the supply only
-* through its swing, so the corner's supply moves nothing here while the level has headroom.
+* Each code is read at 27 C and 2.5 V, then held at the corner's supply from -20 to 85 C.
 * Figures pass between plots in lists, where code k is element k+1.
 set g = ( )
 set b = ( )
 set cold = ( )
 set hot = ( )
-foreach code 0 1 2 3 4 5 6 7
-  alter vcode dc = $code
-  option temp=27
-  ac lin 1 24.125g 24.125g
-  let value = real(-i(vdrive))*1000
-  set g = ( $g "$&value" )
-  let value = imag(-i(vdrive))*1000
-  set b = ( $b "$&value" )
-  option temp=-20
-  ac lin 1 24.125g 24.125g
-  let value = real(-i(vdrive))*1000
-  set cold = ( $cold "$&value" )
-  option temp=85
-  ac lin 1 24.125g 24.125g
-  let value = real(-i(vdrive))*1000
-  set hot = ( $hot "$&value" )
+foreach bit2 0 1
+  foreach bit1 0 1
+    foreach bit0 0 1
+      let level0 = 2.5*$bit0
+      let level1 = 2.5*$bit1
+      let level2 = 2.5*$bit2
+      alter vsupply dc = 2.5
+      alter vtrim0 dc = $&level0
+      alter vtrim1 dc = $&level1
+      alter vtrim2 dc = $&level2
+      option temp=27
+      ac lin 1 24.125g 24.125g
+      let value = real(-i(vdrive))*1000
+      set g = ( $g "$&value" )
+      let value = imag(-i(vdrive))*1000
+      set b = ( $b "$&value" )
+      let level0 = $supply*$bit0
+      let level1 = $supply*$bit1
+      let level2 = $supply*$bit2
+      alter vsupply dc = $supply
+      alter vtrim0 dc = $&level0
+      alter vtrim1 dc = $&level1
+      alter vtrim2 dc = $&level2
+      option temp=-20
+      ac lin 1 24.125g 24.125g
+      let value = real(-i(vdrive))*1000
+      set cold = ( $cold "$&value" )
+      option temp=85
+      ac lin 1 24.125g 24.125g
+      let value = real(-i(vdrive))*1000
+      set hot = ( $hot "$&value" )
+    end
+  end
 end
 
 * step k goes from code k-1 to code k, and is element k of its list

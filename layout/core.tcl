@@ -3,7 +3,7 @@
 
 # rbal sizes in um, copied from the rbal schematic. Every unit is drawn from Runit, Munit and Rgate.
 set rbal_sizes {
-    Rfix  {w 8    l 1.665 model rppd}
+    Rfix  {w 8    l 1.765 model rppd}
     Runit {w 1    l 1.98 model rppd}
     Munit {w 5    l 0.45 ng 2}
     Rgate {w 0.5  l 20   model rppd}

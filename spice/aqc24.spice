@@ -24,7 +24,7 @@ xcombiner na nb rx vcc gnd vbcomb vbcasc b4 b5 e4 e5 c6 c7 vbcascbase vbcascmim 
 xlneta ant na vcc lnet lshunt=680p wmim=12.5u
 
 * dummy-antenna side: same network, retuned for rbal's capacitance
-xlnetb rb nb vcc lnet lshunt=650p wmim=14.8u
+xlnetb rb nb vcc lnet lshunt=635p wmim=15.7u
 
 * DC bleeds on the outer pins, which float behind their MIMs; 2 kohm costs 0.1 dB
 xbleedtx tx gnd gnd rppd w=1u l=7.51u b=0

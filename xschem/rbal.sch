@@ -47,7 +47,7 @@ N 0 -30 0 -50 {lab=rb}
 N 0 30 0 50 {lab=gnd}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=Rfix
 w=8u
-l=1.665u
+l=1.765u
 model=rppd
 body=gnd
 spiceprefix=X

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/core/core.spice
 CONFIG := signoff/aqc24.toml
 CORE_CONFIG := signoff/aqc24_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := sparam noise tone dcop bias_step loop bias_nodes model
+BENCHES := sparam noise tone dcop bias_step powerup loop gate_level bias_nodes model
 CROSSINGS_CONFIG := benches/crossings.toml
 # cores for each signoff sim, few by default because the machine is shared
 JOBS ?= 2
@@ -101,6 +101,8 @@ records: all
 	$(call record,bias_loops,loop bias_step --corner $(CORNERS))
 	{ echo "# the table of the last run of: signoff run $(CONFIG) (commit $$(git rev-parse --short HEAD))"; \
 		cat build/signoff/aqc24/spec/table.md; } > doc/records/signoff_run.md
+	{ echo "# every sample of the rows s31_mismatch and s31_held of the last run of: signoff run $(CONFIG) (commit $$(git rev-parse --short HEAD)), from its values.csv"; \
+		grep -E '^(row,|s31_mismatch,|s31_held,)' build/signoff/aqc24/spec/values.csv; } > doc/records/mismatch_configuration.csv
 
 # Records on the model, at every corner's code, each built from its own block runs. A failed run is
 # recorded like the others, and the next record still runs.

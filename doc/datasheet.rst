@@ -16,11 +16,12 @@ Block diagram
     TX ──► divider ──────┬── NA ── L-network ── ANT (50 Ω antenna)
            Q1 (CE, Re)   │
            Q2, Q3 (cascodes, Lr, Cr)
-                         ├── NB ── L-network ── rb ── rbal, 40 to 60 Ω (trim2..0)
+                         ├── NB ── L-network ── rb ── rbal, 41 to 61 Ω (gate1..7)
                          │
                          └── NA, NB ──► combiner ──► balun ──► RX
                                         Q4, Q5 pair, Le, Lc tail, Q6, Q7 cascodes
     IREF ──► bias ──► replicas of Q1 and of one pair side, cascode bases
+    trim2..0 ──► bias ──► switch gate level, thermometer gates gate1..7
 
 The divider's Q1 idles near 4.7 mA and conducts for about 240° of each cycle of the TX tone. Its
 current splits equally into the two cascodes, so NA and NB carry the tone in phase. The combiner is
@@ -44,8 +45,9 @@ gnd        ground
 iref       100 µA into the pin from the host. The pin sits at 1.37 to 1.65 V over the corners
            (1.53 V at typical), so the source must comply up to 1.65 V, which leaves it 0.72 V
            at 2.375 V when it runs from vcc
-trim0..2   static trim code of rbal, trim2 the MSB. Each pin is 0 V or vcc (a switch gate behind
-           20 kΩ, no DC current). The code must not change while the part is in use
+trim0..2   static trim code of rbal, trim2 the MSB. Each pin is 0 V or vcc (CMOS gate inputs of
+           the bias block's decoder, no DC current). The code must not change while the part is
+           in use
 ========== ======================================================================================
 
 The supply current and the IREF pin's voltage come from the dcop bench at every corner and at
@@ -104,30 +106,34 @@ band), because its balance falls between two codes. Fast passives with slow HBTs
 Trim procedure
 --------------
 
-rbal is a fixed rppd resistor with three switched rhigh branches in parallel, so the codes step its
-conductance in equal steps of 1.10 mS (58.3 Ω at code 0, 40.2 Ω at code 7 at typical). The code
-that balances NB against the antenna moves with process, because rppd and rhigh spread ±10 % and
-±25 %, and the HBTs' areas move the node impedances. The code is therefore found once per part, at
-27 °C and 2.5 V, with the antenna fitted.
+rbal is a fixed rppd resistor beside ten identical units, each an rppd over a switch. Code c turns
+on gate1 to gate c, and gate1 to gate4 switch one unit each while gate5 to gate7 switch two, so
+codes 0 to 4 step rbal's conductance by 0.77 mS and codes 4 to 7 by 1.54 mS at typical (61.1 Ω at
+code 0, 41.5 Ω at code 7). The fine steps sit where the fast and typical parts balance, since they
+carry the most gain. The code that balances NB against the antenna moves with process, because rppd
+spreads ±10 % and the HBTs' areas move the node impedances. The code is therefore found once per
+part, at 27 °C and 2.5 V, with the antenna fitted.
 
 1. Power the part with IREF at 100 µA and let the bias settle (a few microseconds).
 2. Apply a TX tone at 24.125 GHz, at or below -6 dBm.
 3. For each code 0 to 7, measure the tone's power at RX.
 4. Keep the code of least RX power. The code is a static setting from then on.
 
-In simulation the corners choose codes 1 (fast), 2 (typical) and 4 (slow). A part whose balance
-falls half a step from its code is the hardest case, because one step moves S31 by about
-S21·S32 - 30 dB: half a step from its code a fast part reaches -21.8 to -23.0 dB, missing -25 dB,
-and a typical part about -26 dB (``doc/records/alignment.txt``). Mismatch is taken out the same way,
-and the worst of 20 samples, each at its own code, is -21.4 dB.
+In simulation the corners choose codes 2 (fast), 4 (typical) and 5 (slow). A part whose balance
+falls half a step from its code is the hardest case, because one step moves S31 in proportion to
+S21·S32 and to the step's size: half a step from its code a fast part reaches -25.3 to -26.8 dB and
+a typical part -28.8 dB (figure s31_half_step_db in ``doc/records/alignment.txt``). Mismatch
+samples are trimmed the same way, but part of their residual lies across the code line, where no
+code reaches it, and the worst of 20 samples misses the specification's -20 dB (see Known limits).
 
-Holding the code over temperature and supply costs little, because rbal's switched branches are
-rhigh against the switches' own slope. A frozen code moves 0.12 code or less from -20 to 85 °C at
-the codes the corners choose (``doc/records/rbal_admittance.txt``). The S31 figures above at -20 and
-85 °C are with the 27 °C code held.
+The switches' gates sit at a level that the bias block holds, so that each switch's Ron keeps a
+fixed ratio to rppd over temperature and supply. A frozen code moves 0.10 step or less from -20 to
+85 °C at the codes that the corners and their samples choose (``doc/records/rbal_admittance.txt``).
+The S31 figures above at -20 and 85 °C are with the 27 °C code held, and the row s31_held holds
+each process's code at -20 and 85 °C at both supplies.
 
 The balance holds only for an antenna near 50 Ω. rbal is a resistor, so the code can absorb an
-antenna resistance within its 40 to 60 Ω span but no reactance. On a 2:1 VSWR antenna the TX tone
+antenna resistance within its 41 to 61 Ω span but no reactance. On a 2:1 VSWR antenna the TX tone
 is reflected into the echo path, and S31 rises to between -2.4 and +3.9 dB round the circle (see the
 load-pull record below). The antenna's match sets the isolation that the system gets.
 
@@ -304,6 +310,21 @@ sign-off's (whose worst is -21.4 dB). The coils must therefore match to better t
 fast corners to keep the mismatch row. This is not met by any stated coil yet and is listed in
 ``signoff/pending``.
 
+Known limits
+------------
+
+- The specification's mismatch row misses on the sign-off's seeds: over 20 samples, each at its own
+  code, the worst S31 is -19.1 dB (slow_cold, sample 14) against -20 dB. The worst samples carry a residual across the code
+  line, which no code reaches. It comes from the bias block's HBT mismatch, which moves Q1's and
+  the pair's currents, and from the mismatch of the combiner's cascodes Q6 and Q7. A seed of our own is in ``doc/records/mismatch_seed.txt``
+  (``make mismatch-seed``). Listed in ``signoff/pending``.
+- S31 ≤ -35 dB at typical (a stretch target) is not reached.
+- The coils must match better than 0.5 % (above), the IREF window misses its 90 µA floor by about
+  1 µA, the absolute-maximum TX level is -5 dBm, and slow passives with fast HBTs miss -25 dB. These
+  four records were made on the circuit before rbal became a unary array, and were not rerun.
+- The model's records (load-pull, two-tone and the residual split) and the curves below were made
+  on the circuit before rbal became a unary array, and were not rerun.
+
 Curves
 ------
 
@@ -325,7 +346,7 @@ Layout
 
 .. image:: core_layout.png
 
-The core is one Magic cell of 17 691 µm² (``make layout``), with the pairs mirrored about the
+The core is one Magic cell of 19 841 µm² (``make layout``), with the pairs mirrored about the
 antenna axis through Q1 and each pair's instances interleaved about a common centroid. rbal is on
 NB's side. On NA's side a copy of its metal, without devices and tied to no net, keeps the metal
 pattern alike; it loads nothing, and NB's own L-network takes in rbal's load on rb. It passes the

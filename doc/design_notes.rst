@@ -233,37 +233,78 @@ at tt.
 
 **rbal went back to rppd, with the switches' Ron held.** rhigh branches are not the rppd array that
 the specification asks for, so rbal is now Rfix and ten identical rppd units (1 um by 1.98 um,
-about 580 ohm), each over a 5 um sg13_hv_nmos. The gates sit at a level that holds each switch's Ron at 600
-ohm against an rppd reference, so a unit tracks rppd and the switch is 0.51 of it. gate1 to gate4
-switch one unit each and gate5 to gate7 two each, so the fast corners and typical, whose balances
-fall near codes 1 and 2.4, get steps of 0.7 of the old equal step, and the slow corners, near code
-4.3, steps of 1.4. Until the bias block makes the level, the rbal_admittance testbench drives the
-gates from a stand-in of it (a replica switch and a reference rppd on 20 uA each, with an ideal
-amplifier). From ``signoff sim signoff/aqc24.toml rbal_admittance --corner
-tt,slow_hot,slow_cold,fast_hot,fast_cold -j 2`` on the extracted core:
-
-=========  ===========  ===========  ============  ============  =========  ===================
-Corner     g, code 0    g, code 7    Steps 1 to 4  Steps 5 to 7  b, code 0  Largest drift
-=========  ===========  ===========  ============  ============  =========  ===================
-tt         17.156 mS    24.875 mS    0.772 mS      1.544 mS      5.25 mS    0.034 step (code 7)
-ss, wcs    16.003 mS    22.947 mS    0.694 mS      1.389 mS      5.23 mS    0.045 step (code 7)
-ff, bcs    18.548 mS    27.174 mS    0.862 mS      1.725 mS      5.25 mS    0.038 step (code 0)
-=========  ===========  ===========  ============  ============  =========  ===================
-
-Each drift is the code read at 27 C and held at -20 and 85 C, divided by the smaller step beside
-its code. The stand-in holds Ron exactly, so the bias block's own residual comes on top: ±4 % of
-Ron moves a unit by 2 %, which is 0.08 step at codes 4 and 6 (by arithmetic, not simulated). Three things failed on the way:
+about 580 ohm), each over a 5 um sg13_hv_nmos. The bias block holds the gates at a level that keeps
+each switch's Ron at 600 ohm against an rppd reference (design notes, Trim), so a unit tracks rppd
+and the switch is 0.51 of it. gate1 to gate4 switch one unit each and gate5 to gate7 two each, so
+the fast corners and typical get steps of 0.7 of the old equal step and the slow corners steps of
+1.4. The rbal_admittance record gives every code's admittance and the drift of each frozen code,
+read at 27 C and 2.5 V and held at the corner's supply at -20 and 85 C, divided by the smaller step
+beside its code. With the bias block's level the largest drift is 0.12 step at tt, 0.14 at the slow
+corners and 0.10 at the fast ones, each at code 7, and at most 0.10 at the codes that a corner or a
+mismatch sample chooses (``signoff sim signoff/aqc24.toml rbal_admittance --corner
+tt,slow_hot,fast_cold``, extracted core, bias schematic). With an ideal stand-in of the level, which
+holds Ron exactly, it was 0.045 step, so most of the drift is the level's own residual and the
+tempco of the short unit rppd against the long reference. Three things failed on the way:
 
 - The layout script took a finger as 5 / 2 in Tcl's integer arithmetic, so each switch's drain bar
   landed on its source contacts and shorted every drain to gnd. LVS caught it. The finger is now
   computed in floating point.
-- The stand-in's amplifier, with no limit, settled at 2e5 V with the replica's drain at 21 V.
-  It now swings between gnd and the supply.
+- The bench's stand-in amplifier, with no limit, settled at 2e5 V with the replica's drain at 21 V.
+  It then swung between gnd and the supply, and the bench now takes the bias block's level.
 - The two rows first had a bus each, joined by a Metal3 strap, and rb carried 12 fF of wiring (b at
   code 0 was 5.99 mS at tt). The upper row is now drawn upside down on the lower row's bus, which
   leaves 6.2 fF. b at code 0 is still 5.25 mS against 4.16 mS with the rhigh branches, because the
-  ten open switches are wider in all than the three were, so NB's network must be tuned again on
-  this core.
+  ten open switches are wider in all than the three were, so NB's network was tuned again (below).
+
+**The unary array put the corners back between codes.** With NB's network as it was (650 pH,
+14.8 um) the code line missed zero by -21.7 dB at tt, because rb's susceptance had grown. A sweep of
+NB's MIM against its shunt coil (scratch decks of the trim search on the extracted core at tt,
+each code's S31 fitted by a line in the units switched) found the pairs that put the line through
+zero, and along them the place of typical's balance moves by about 1.2 units per micron of MIM.
+15.7 um with 635 pH puts the line through zero. Rfix of 1.665 um then left typical on code 3
+(-46.3 dB) and the fast corners on code 1, but the slow corners halfway between codes 4 and 5,
+where the step is two units (-25.0 dB at slow_cold, held -24.4 dB). Rfix of 1.765 um moves every
+balance up by about one unit, onto codes 4 (typical), 2 (fast) and 5 (slow), which gives the least
+largest S31 over the corners and the held points (-28.4 dB at fast_cold and at the ff process held
+at -20 C and 2.625 V; ``signoff sim signoff/aqc24.toml sparam --samples 0`` at the five corners).
+The fast corners' half step went from -21.8 to -25.3 dB at fast_cold and from -23.0 to -26.8 dB at
+fast_hot (``signoff run signoff/aqc24.toml``, with its shunt of 10 Gohm on every node).
+
+**The mismatch row missed on the configuration's seeds.** With the unary array the worst of 20 at
+24.125 GHz came to -19.1 dB (slow_cold), -19.2 dB (fast_cold) and -20.1 dB (tt), against -21.4 dB
+before. Samples 14 and 16 are the worst at every corner, and their trim searches bottom out near
+-20 dB with the codes on either side alike, so their residual lies across the code line where no
+code reaches it. The new devices (the level loop, the decoder and the ten units) change the kit's
+draw stream, so these are other draws than before, and the previous circuit did as badly on a seed
+of our own (seed 5150: -18.2 dB at slow_cold, -19.6 dB at fast_cold, -20.3 dB at tt, where its
+sample 6 bottomed out at -19.4 dB at slow_cold; ``signoff sim signoff/aqc24.toml sparam --samples 20
+--seed 5150`` at the five corners, on the previous sign-off's circuit). Three attempts were made on the residual across
+the line:
+
+1. Finer steps where the fast corners fall (the unary array above). This took the quantisation
+   down (half step -25.3 dB at fast_cold) but not the samples' residual across the line.
+2. rb's susceptance taken out at rb by a coil to ground, so that NB's L-network could equal NA's
+   (680 pH, 12.5 um). Scratch decks on tt sample 14 with 1.0 to 1.8 nH at rb: the line's offset
+   from zero moved alike for the nominal part and for the sample (the sample's offset against the
+   nominal stayed at -0.066 to -0.070), so the network's symmetry does not reduce the mismatch
+   term. Not kept.
+3. The tail coil, on the previous circuit's seed 5150 sample 6 at tt: 1.2 to 3.6 nH moved its
+   worst from -20.3 to -21.6 dB, and 0.6 nH or a 24 GHz resonance of 1.2 nH made no difference.
+   Not kept.
+
+Turning each group of HBTs' mismatch off in a scratch copy of a sample's netlist (the kit's
+mm_ok = 0 on those instances, which keeps the other draws) showed where the residual comes from,
+and it is not the same group in every sample. tt sample 14 reads -32.6 dB at code 4 without the
+bias block's HBT mismatch, -27.3 dB without the pair's, -25.7 dB without Q6 and Q7's, and no better
+without Q1's or Q2 and Q3's. Each group of the bias block (the reference, the PTAT core, Q1's
+replica, the pair's replica, the cascode base diodes) takes 1.5 to 3 dB of it: a draw there moves
+Q1's and the pair's currents, which moves the balance across the code line as a process shift
+does. fast_cold sample 16 reads -40.7 dB at code 2 without Q6 and Q7's mismatch, -30.7 dB without
+the pair's and -24.3 dB without the bias block's (from -20.0 dB). Q6 and Q7 are twenty Nx = 1 a
+side against the pair's forty, and the TX tone's common mode in the pair's collectors meets them
+unequal. The next levers are forty Nx = 1 a side for Q6 and Q7, which redraws the core, and more
+instances in the bias block's replicas and reference with their currents scaled to keep the
+densities. The row stays in signoff/pending with its best figure.
 
 **The corners' balances fell between codes.** With the first cut's NB network the ideal balance x*
 was 3.2 at typical, 5.0 at the slow corners and 1.5 at the fast ones, so the fast corners were half
@@ -412,9 +453,9 @@ ff, bcs    -0.26 to +0.81 %    0.628 V
 =========  ==================  ===================================
 
 The loop testbench opens the level loop between the level and the replica's gate and hangs ten
-20 um switch units behind their 20 um rppd gate resistors on the decoder at code 7. Its phase
-margin is 80.6 degrees at tt and 77.0 to 83.6 degrees at the other four corners, with unity gain
-at 2.1 to 4.9 MHz (``signoff sim signoff/aqc24.toml loop``). The level loop draws about 0.2 mA,
+5 um switch units behind their 20 um rppd gate resistors on the decoder at code 7, as rbal has. Its
+phase margin is 82.2 degrees at tt and 78.9 to 84.8 degrees at the other four corners, with unity
+gain at 2.1 to 5.0 MHz (``signoff sim signoff/aqc24.toml loop`` at the five corners). The level loop draws about 0.2 mA,
 and the DC power at tt is 42.67 mW (``signoff sim signoff/aqc24.toml dcop --corner tt``). It adds
 no HBT, so the vce_min row needs nothing new. The replica and the common-gate pair carry the kit's
 mismatch like any device, and no sampled run has judged the hold yet.
@@ -425,6 +466,21 @@ gmin stepping, true gmin stepping and source stepping then all failed at code 7 
 gate_level and loop testbenches, while codes 0 to 6 solved. A hand deck with a 1 Gohm path on each
 of those nodes solved, which showed the cause. The decoder is now built from inverters and NAND gates
 only, so every PMOS sits in parallel and no PMOS stack node can float, and all eight codes solve.
+
+**The operating point was lost after some AC runs.** In the whole circuit, the sparam testbench's
+run at fast_cold lost its operating point (dynamic gmin, true gmin and source stepping all failed)
+on its seventh AC analysis, after six that solved under the same conditions, and a cold start at
+those conditions solved at once. A resistor of about 20 kohm across the level loop's mirror, which
+cuts the first stage's gain, cured it, but then the gate_level testbench lost code 7 at fast_hot
+and the hold error rose to ±2.9 %, so it was taken out again. A 1 Tohm shunt from every node to ground solved both cases (scratch
+copies of the two runs), but the sparam testbench at fast_hot then printed a singular matrix at an
+HBT's substrate node during gmin stepping, which the testbench treats as a failure. With 10 Gohm
+that run solves cleanly, so every simulation runs with ``rshunt=1e10`` beside ``noopiter`` in
+``benches/benches.toml``. The shunt draws 0.25 nA at 2.5 V from each node. On seed 5150, sample 7 at
+slow_hot and slow_cold then lost dynamic gmin stepping on the neighbour code's run at 85 C and
+2.375 V (true gmin stepping solved it, but the testbench voids a run on any failed stepping), and
+``gminfactor=3``, which takes gmin down by 3 a step instead of 10, solves it (scratch copy of that
+run), so it is in the options too.
 
 Hazards
 -------

@@ -215,7 +215,8 @@ Review of the signed-off design
 The signed-off design was reviewed from its netlists, its extracted core, the model and the
 documents, with its benches rerun one corner at a time, a second mismatch seed, internal nodes driven
 by a test current, and the README followed from a fresh clone with an empty HOME. The cases below are
-the ones taken up so far. W2, W8, W9 and W12 to W15 and W17 to W20 are still open, and W5 is
+the ones taken up so far. W12 to W15 and W17 to W20 are still open, W9 is open with three
+attempts recorded, and W5 is
 open in part.
 
 .. list-table::
@@ -240,6 +241,17 @@ open in part.
      - Bench bias_nodes, 10 MHz to 200 GHz at 200 points a decade: rows vbcasc_node, vbc_node,
        vbdiv_node and vbcomb_node (0 ohm or more with 0, 50 and 100 pH, and each track at 20 and
        40 pH) and vbcasc_branch and vbc_branch (+5 ohm or more through the stopper) at every corner.
+   * - W2
+     - Typical parts sit between codes, and the code is held at supplies and temperatures that no
+       corner runs: code 3 held at -20 °C and 2.625 V left 1.6 dB at tt.
+     - serious
+     - The sparam testbench also holds the corner's code at -20 and 85 °C, each at 2.375 and 2.625 V.
+       On the previous circuit the worst held point was -27.0 dB (tt, 85 °C, 2.375 V). With the unary
+       array, NB's network (635 pH, 15.7 µm) puts the code line through zero and rbal's fixed branch
+       (Rfix 1.765 µm) puts typical on code 4, the fast corners on 2 and the slow corners on 5, which
+       gives the least largest S31 over the corners and the held points. Typical is not moved further
+       for the stretch row, which is printed as it falls.
+     - Own row s31_held at every corner (both corners of a process give the same figure).
    * - W3
      - Each bias replica is one Nx = 1 instance, so one area draw (1.12) moves the pair's current
        7.9 %. S32 has a sigma of 0.56 dB at tt.
@@ -280,6 +292,34 @@ open in part.
        instance from the run's seed).
      - Record coil_spread (S31 at tt over 20 samples, the kit's mismatch alone and with 2 % on every
        coil).
+   * - W8
+     - rbal's switched branches were rhigh, where the specification asks for an rppd array.
+     - serious
+     - rbal is Rfix and ten identical rppd units, each over a 5 µm sg13_hv_nmos, in thermometer order
+       (gate1 to gate4 one unit, gate5 to gate7 two). The bias block holds the gates at a level that
+       keeps a replica switch's Ron at a fixed ratio to an rppd (600 Ω at tt for 5 µm), and a decoder
+       of NAND gates and inverters, running from that level, steers each gate between the level and
+       ground. The hold error is within ±1.2 % from -20 to 85 °C at both supplies at every process,
+       the level keeps 0.63 V below the supply at ss, 85 °C and 2.375 V, and its loop has 79° of
+       phase margin or more. A frozen code drifts 0.10 step or less at the codes that the corners
+       and their samples choose, 0.14 at code 7.
+     - Own rows ron_hold_high, ron_hold_low, level_headroom and gate_decode (bench gate_level), the
+       level loop in loop_phase_margin, and record rbal_admittance (each code's admittance and drift
+       with the bias block's level).
+   * - W9
+     - A second seed put the worst of 20 mismatch samples at -19.8 dB (fast_hot) and -20.0 dB
+       (fast_cold).
+     - critical
+     - Open. Finer steps where the fast corners fall took their half step from -21.8 to -25.3 dB
+       (fast_cold), but the worst samples carry a residual across the code line, which no code
+       reaches. On the configuration's seeds the worst of 20 is -19.1 dB (slow_cold), so the
+       specification's row misses and is listed in signoff/pending. That residual comes from the bias
+       block's HBT mismatch, which moves Q1's and the pair's currents, in one of the two worst samples,
+       and from Q6 and Q7's in the other. Two more attempts (NB's
+       network made equal to NA's with a coil at rb, and the tail coil) did not move it. The three
+       attempts are in the design notes (Corners).
+     - Row s31_mismatch on the configuration's seeds; record mismatch_seed (seed 5150, 20 samples at
+       every corner, make mismatch-seed).
    * - W10
      - Seed 1001, sample 13, at slow_hot and slow_cold: "singular matrix" at the inner node of the
        bias block's comb compensation resistor, with an HBT's self-heating limiter given NaN.

@@ -9,11 +9,12 @@ echo arrives at NA alone and is amplified to RX as a differential signal.
 ```
  TX (1) ──► divider ──┬── NA ── lnet ── ANT (2), 50 Ω antenna
             Q1 CE     │
-            Q2,Q3 cas ├── NB ── lnet ── rb ── rbal, 40 to 60 Ω (trim2..0)
+            Q2,Q3 cas ├── NB ── lnet ── rb ── rbal, 41 to 61 Ω (gate1..7)
             Lr, Cr    │
                       └── NA, NB ──► combiner ──► balun ──► RX (3)
                                      Q4,Q5 pair, Le, Lc tail, Q6,Q7 cas
  IREF ──► bias ──► replicas of Q1 and of the pair, cascode bases
+ trim2..0 ──► bias ──► switch gate level, thermometer gates gate1..7
 ```
 
 The supply is 2.5 V ±5 % and the temperature range is -20 to 85 °C. Leaf cells (div_hbt, comb_hbt,
@@ -24,6 +25,9 @@ row of the sign-off runs on its extracted netlist. The bias block is not drawn a
 schematic. A Verilog-A model of the three ports, built on the two nodes, is compiled with OpenVAF
 and fitted at every corner from block runs of the transistors. There is no logic in aqc24: the trim
 pins are static levels from the host, so there is no logic testbench, reset test or OpenROAD flow.
+The bias block turns the three trim pins into seven thermometer gates with a static CMOS decoder of
+seven outputs, drawn at transistor level because its output inverters run from the held gate level
+(below); the gate_level testbench checks every gate at every code.
 
 The datasheet, `doc/datasheet.rst`, gives the pins and their levels, the figures at typical and at
 the worst corner, the trim procedure, the model and its records, and the main curves.
@@ -43,6 +47,14 @@ its track in the divider and the combiner through the track's estimated 20 pH. T
 replicas are four Nx = 1 instances each, so one instance's area draw moves a stage's current by a
 quarter of what it did.
 
+rbal is a fixed rppd (Rfix) beside ten identical units, each an rppd over a 5 µm sg13_hv_nmos switch
+at its ground end. The switches' Ron would rise about 4000 ppm/K against rppd's near-flat tempco, so
+the bias block holds their gates at a level that keeps a replica switch's Ron at a fixed ratio to an
+rppd (600 Ω for 5 µm at typical): a replica sg13_hv_nmos and a reference rppd carry equal currents,
+and a two-stage amplifier sets the replica's gate, which is the level. The level runs from about
+1.3 V (cold) to 1.75 V (hot). Each unit's switch is about half of the unit, and the unit tracks rppd
+over process and temperature.
+
 ## Ports
 
 | Pin | Use |
@@ -55,11 +67,13 @@ quarter of what it did.
 | trim0, trim1, trim2 | static trim code of rbal (trim2 the MSB), 0 or vcc |
 
 The trim code is chosen per process corner at 27 °C and 2.5 V by the code of least S31 at
-24.125 GHz, then held over supply and temperature. Code 0 is 58.3 Ω and code 7 is 40.2 Ω at
-typical, in equal conductance steps of about 1.1 mS (record rbal_admittance gives each code's
-admittance at every corner). The switched branches are rhigh against the switches' own temperature
-slope, so a frozen code moves little from -20 to 85 °C. The fixed branch places the corners'
-balances along the code line, and the corners choose codes 1 (fast), 2 (typical) and 4 (slow).
+24.125 GHz, then held over supply and temperature. Code c switches on gate1 to gate c. gate1 to
+gate4 switch one unit each and gate5 to gate7 two each, so codes 0 to 4 step by one unit (0.77 mS at
+typical) and codes 4 to 7 by two: the steps are finest where the fast corners and typical fall,
+which carry the most gain. Code 0 is 61.1 Ω and code 7 41.5 Ω at typical (record rbal_admittance
+gives each code's admittance at every corner, with the drift of each frozen code). NB's network puts
+the code line through zero, and the fixed branch places the corners' balances on codes 2 (fast),
+4 (typical) and 5 (slow).
 
 ## Results
 
@@ -110,33 +124,50 @@ Written by `make tables` (doc/tables.py) from the values of `signoff run signoff
 
 <!-- end generated results -->
 
-`signoff run signoff/aqc24.toml` ends in SIGNOFF PASS, and so does `signoff run
-signoff/aqc24_core.toml`. Three slips are planted as patches on a copy and each is caught: the tail
-coil's value written 1.2p for 1.2n fails S22, and one divider Cr at a tenth of its value fails the TX
-isolation and, through the model's divider gains, its own row model_branch_balance. The stretch rows
-are printed only: NF ≤ 9 dB is met at every corner, and S31 ≤ -35 dB at typical is not. What is
-known to miss outside the rows (the TX overdrive aim, the crossing rc_slow_hbt_fast, the coils'
-matching) is listed in `signoff/pending`.
+`signoff run signoff/aqc24.toml` ends in SIGNOFF OPEN, because the specification's mismatch row
+misses on the configuration's seeds: the worst of 20 samples is -19.1 dB (slow_cold, sample 14), against -20 dB. It is listed
+in `signoff/pending` with its reason, and every other row is met. `signoff run
+signoff/aqc24_core.toml` ends in SIGNOFF PASS. Four slips are planted as patches on a copy and each
+is caught: the tail coil's value written 1.2p for 1.2n fails S22, one divider Cr at a tenth of its
+value fails the TX isolation and, through the model's divider gains, its own row
+model_branch_balance, and the trim decoder's gate6 driven from gate5's decoded input fails the row
+gate_decode. The stretch rows are printed only: NF ≤ 9 dB is met at every corner, and
+S31 ≤ -35 dB at typical is not. What is known to miss outside the rows (the TX overdrive aim, the
+crossing rc_slow_hbt_fast, the coils' matching, the IREF window) is listed in `signoff/pending` too.
 
-Every operating point is started with gmin stepping (`options = "noopiter"` in
+The worst mismatch samples carry a residual across the code line, which no code reaches. In one of
+the two worst it comes mostly from the bias block's HBT mismatch, which moves Q1's and the pair's
+currents and with them the balance, as a process shift does, and in the other from the mismatch of
+the combiner's cascodes Q6 and Q7 (twenty Nx = 1 a side). The samples are other draws than those of the previous sign-off
+(which met the row at -21.4 dB), because the new devices change the kit's draw stream, and that
+circuit missed as badly on a seed of our own. `make mismatch-seed` runs the row's 20 samples at
+every corner on seed 5150 (`doc/records/mismatch_seed.txt`). The design notes (Corners) give the
+three attempts made on it.
+
+Every operating point is started with gmin stepping (`options = "noopiter rshunt=1e10 gminfactor=3"` in
 `benches/benches.toml`), because ngspice's first Newton try is lost at 85 °C for any Nx = 1 npn13G2
 and at 27 and -20 °C through the bias block's PMOS mirrors, and a mismatch draw once printed a
-singular matrix from that lost try. No operating point moves with it. The rows powerup_settling and
+singular matrix from that lost try. The 10 GΩ shunt on every node keeps the switch gate level's
+high-gain node and the decoder's stacked nodes from losing the operating point after some changes
+of code, supply or temperature, and draws 0.25 nA from a node at 2.5 V. gmin comes down by 3 a step
+in place of 10, which one mismatch draw at 85 °C and 2.375 V needed. The rows powerup_settling and
 powerup_end show the circuit itself reaching its operating point from a 1 µs ramp of supply and
 IREF, and `make bias-draws` solves the trim search's operating points under 100 draws at each slow
-corner (`doc/records/bias_draws.txt`).
+corner (`doc/records/bias_draws.txt`, made before the unary array).
 
 Small-signal S21·S32 (sparam.s21s32_db) runs from +7.4 dB at slow_hot to +13.0 dB at fast_cold
-(`doc/records/alignment.txt`). One code step moves S31 by about S21·S32 - 30 dB, so a part whose
-balance falls half a step from a code misses -25 dB at the fast corners: the half step gives
--23.0 dB at fast_hot and -21.8 dB at fast_cold (figure s31_half_step_db). The corners themselves sit
-within about 0.35 code of their codes. The mismatch row's worst of 20 is -21.4 dB (fast_hot), so
-its margin is 1.4 dB. The design notes (Corners) say how the spread was brought down from 9.6 dB,
-and the design notes (Hazards) how the drive and rbal's fixed branch were set around the cascode
-bases' MIMs.
+(`doc/records/alignment.txt`). One step moves S31 in proportion to S21·S32 and to the step, so
+rbal's steps are finest (one unit, 0.77 mS) over the codes where the fast corners and typical fall.
+Half a step from its code a part gets -25.3 dB at fast_cold, -26.8 dB at fast_hot, -25.7 dB at
+slow_cold and -28.8 dB at typical (figure s31_half_step_db). The row s31_held holds
+each corner's code at -20 and 85 °C at 2.375 and 2.625 V, where the worst is -28.6 dB
+(the ss process). The design
+notes (Corners) say how the spread was brought down from 9.6 dB and how NB's network and rbal's
+fixed branch place the balances.
 
 The same benches at the crossings of the ranges (slow and cold, fast and hot at 2.375 V, fast
-passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`.
+passives with slow HBTs and the reverse) are in `doc/records/crossings.txt`, from `make crossings`,
+made on the circuit before the unary array and not rerun on it.
 The crossings are not corners of the specification, so they stay out of the sign-off run, and the
 record gives their figures without a verdict. Slow passives with fast HBTs at 27 °C
 (rc_slow_hbt_fast) misses the S31 limit there: -24.6 dB at 24.125 GHz and -24.1 dB across the
@@ -158,8 +189,9 @@ The two buses of a pair swap tracks at the axis, so NA's bus is the mirror image
 NB's side, and a copy of its metal and vias, without devices, on NA's side. The copy's pieces are
 tied to no net, so they float in the extraction and load nothing (8 fF to ground in all, 0.01 fF to
 na): they keep the metal pattern about the axis alike, not rb's load. rbal's devices and wiring load
-rb, which has no counterpart on the antenna side, and NB's own L-network (650 pH and a 14.8 µm MIM
-against NA's 680 pH and 12.5 µm) takes that load in. Every port is labelled on metal in the top cell;
+rb, which has no counterpart on the antenna side, and NB's own L-network (635 pH and a 15.7 µm MIM
+against NA's 680 pH and 12.5 µm) takes that load in. rbal's ten units sit in two rows of five, the
+upper row drawn upside down on the lower row's rb bus, which keeps rb's wiring at 6.2 fF. Every port is labelled on metal in the top cell;
 the buses carry NA's net at the left end and NB's at the right.
 
 rbal's sizes and resistor types sit in one table at the top of the script, copied from
@@ -173,9 +205,9 @@ through the bench's decks):
 |---|---|
 | DRC (kit deck), LVS | pass |
 | Q5 instance left out (planted fault) | caught by LVS |
-| Area | 17 691 µm² |
-| Wiring capacitance (extracted) | 489 fF |
-| S31 at 24.125 GHz on the extracted core, limit ≤ -25 dB | tt -28.8, slow_hot -30.8, slow_cold -27.9, fast_hot -31.5, fast_cold -38.9 dB |
+| Area | 19 841 µm² |
+| Wiring capacitance (sum of the extracted core's wiring capacitors) | 579 fF |
+| S31 at 24.125 GHz on the extracted core (row s31_core), limit ≤ -25 dB | the same bench and core as the sign-off's S31 row, whose figures are in the results above |
 
 The extracted wiring is far above the estimates that the block files carried while the core was a
 schematic (b4/b5 63 fF, e4/e5 59 fF, x4/x5 82 fF, c6/c7 36 fF against 3 to 5 fF), so the estimates
@@ -206,8 +238,8 @@ The simulation targets run signoff on two cores. Set `JOBS` to use more (`make s
 command that made it: rbal's admittance at each code and corner with the drift of each frozen code
 from -20 to 85 °C, the combiner alone at the TX tone's node swing, the balun's CMRR, the noise and
 DC benches at every corner with each HBT's Vce and rbal's share of the output noise, S31 half a step
-from each corner's code, the bias loops, and the table of the last `signoff run` (run `make check`
-first). `make model-records` writes the records on the model (load-pull over a 2:1 VSWR circle,
+from each corner's code, the bias loops, the table of the last `signoff run` (run `make check`
+first) and that run's every mismatch sample and held point (`mismatch_configuration.csv`). `make model-records` writes the records on the model (load-pull over a 2:1 VSWR circle,
 two-tone linearity, and the split of the residual S31 under mismatch), and `make plots` then draws
 the datasheet's curves into `doc/`.
 
@@ -219,6 +251,7 @@ A few more records, also outside CI, go into `doc/records/`, each file named aft
 | `make coil-spread` | S31 at tt and at both fast corners over 20 mismatch samples, with a one-sigma spread of every coil's L of 0.5 and 1 % |
 | `make tx-overdrive` | the tone bench from -6 to 0 dBm of TX at fast_hot and fast_cold, with every HBT's peak Vce |
 | `make iref-sweep` | S31, S32, antenna power, echo gain and V(iref) for IREF from 80 to 140 µA at slow_hot and slow_cold |
+| `make mismatch-seed` | S31 and the other sparam figures over 20 mismatch samples at every corner on seed 5150, beside the configuration's seeds |
 | `make bias-draws` | the trim search's operating points under 100 mismatch draws at each slow corner, with seeds of our own (`benches/bias_draws.toml`) |
 
 The command benches (sparam, noise, tone, sweep and the model's) take two parameters from

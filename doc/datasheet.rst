@@ -40,7 +40,7 @@ Pin        Use and levels
 tx         TX input, 50 Ω, AC coupled (2 kΩ to ground at DC). -6 dBm is the rated tone
 ant        antenna, 50 Ω, AC coupled (2 kΩ to ground at DC)
 rx         RX output, 50 Ω, from the balun secondary, which ties it to ground at DC
-vcc        supply, 2.375 to 2.625 V, 14.3 to 19.8 mA over the corners (16.9 mA at typical)
+vcc        supply, 2.375 to 2.625 V, 14.5 to 20.3 mA over the corners (17.1 mA at typical)
 gnd        ground
 iref       100 µA into the pin from the host. The pin sits at 1.37 to 1.65 V over the corners
            (1.53 V at typical), so the source must comply up to 1.65 V, which leaves it 0.72 V
@@ -64,28 +64,30 @@ supplies). Model figures come from the model bench in the same run.
 
 .. begin generated characteristics
 
-Written by ``make tables`` (doc/tables.py) from the values of ``signoff run signoff/aqc24.toml`` on commit bad8a34. Every figure is from the extracted core, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from the values of ``signoff run signoff/aqc24.toml`` on commit 09a69ae. Every figure is from the extracted core, with the bias block from its schematic.
 
-======================================================= ======== =============== ====================
-Figure                                                  Limit    Typical         Worst corner
-======================================================= ======== =============== ====================
-S31 at 24.125 GHz, own code                             ≤ -25 dB -29.3 dB        -28.2 dB (slow_cold)
-S31 across 24.0 to 24.25 GHz                            ≤ -25 dB -29.2 dB        -27.8 dB (slow_cold)
-S31, worst of 20 mismatch samples, each at its own code ≤ -20 dB -22.7 dB        -21.4 dB (fast_hot)
-S32, least across the band                              ≥ 3 dB   6.8 dB          5.6 dB (slow_hot)
-S32, least of 20 mismatch samples (own row)             ≥ 3 dB   6.5 dB          5.2 dB (slow_hot)
-S22, worst across the band                              ≤ -8 dB  -25.9 dB        -23.9 dB (fast_cold)
-µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz     ≥ 1      1.051           1.046 (slow_hot)
-NF, worst across the band (an estimate from .noise)     ≤ 11 dB  6.4 dB          7.6 dB (slow_hot)
-Antenna power from a -6 dBm TX tone                     ≥ -7 dBm -4.9 dBm        -6.4 dBm (slow_cold)
-TX tone at RX, below the available TX power             ≥ 22 dB  33.3 dB         31.4 dB (slow_cold)
-Echo gain, -40 dBm echo under the TX tone               ≥ 3 dB   6.3 dB          5.3 dB (slow_hot)
-Echo gain, least of 20 mismatch samples (own row)       ≥ 3 dB   (slow_hot only) 4.9 dB (slow_hot)
-DC power                                                ≤ 70 mW  42.2 mW         (typical only)
-Largest DC HBT Vce at 2.625 V                           ≤ 1.6 V  1.37 V          1.43 V (fast_hot)
-Supply current overshoot, +10 % IREF step               ≤ 10 %   0.00 %          0.00 % (slow_cold)
-Model S31 against the transistors at the chosen code    ≤ 3 dB   0.000 dB        0.001 dB (fast_hot)
-======================================================= ======== =============== ====================
+============================================================================================================== ======== =============== =====================================
+Figure                                                                                                         Limit    Typical         Worst corner
+============================================================================================================== ======== =============== =====================================
+S31 at 24.125 GHz, own code                                                                                    ≤ -25 dB -32.0 dB        -28.9 dB (slow_cold)
+S31 across 24.0 to 24.25 GHz                                                                                   ≤ -25 dB -30.7 dB        -27.8 dB (fast_cold)
+S31, worst of 20 mismatch samples, each at its own code (unmet)                                                ≤ -20 dB -20.1 dB        -19.1 dB (slow_cold)
+S31 with the code held at -20 and 85 °C, each at 2.375 and 2.625 V (own row)                                   ≤ -25 dB -29.8 dB        -28.6 dB (slow_hot)
+S32, least across the band                                                                                     ≥ 3 dB   6.9 dB          5.6 dB (slow_hot)
+S32, least of 20 mismatch samples (own row)                                                                    ≥ 3 dB   6.5 dB          5.2 dB (slow_hot)
+S22, worst across the band                                                                                     ≤ -8 dB  -25.9 dB        -24.1 dB (fast_cold)
+µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz                                                            ≥ 1      1.051           1.046 (slow_hot)
+NF, worst across the band (an estimate from .noise)                                                            ≤ 11 dB  6.3 dB          7.6 dB (slow_hot)
+Antenna power from a -6 dBm TX tone                                                                            ≥ -7 dBm -4.9 dBm        -6.5 dBm (slow_cold)
+TX tone at RX, below the available TX power                                                                    ≥ 22 dB  35.4 dB         32.2 dB (slow_cold)
+Echo gain, -40 dBm echo under the TX tone                                                                      ≥ 3 dB   6.3 dB          5.3 dB (slow_hot)
+Echo gain, least of 20 mismatch samples (own row)                                                              ≥ 3 dB   (slow_hot only) 4.9 dB (slow_hot)
+DC power                                                                                                       ≤ 70 mW  42.7 mW         (typical only)
+Largest DC HBT Vce at 2.625 V                                                                                  ≤ 1.6 V  1.37 V          1.43 V (fast_hot)
+Supply current overshoot, +10 % IREF step                                                                      ≤ 10 %   0.00 %          0.00 % (slow_hot)
+Switch Ron at the held gate level against rppd, -20 to 85 °C, 2.375 and 2.625 V, highest and lowest (own rows) ≤ 4 %    0.58 %, -0.71 % 0.81 % (fast_hot), -1.20 % (slow_hot)
+Model S31 against the transistors at the chosen code                                                           ≤ 3 dB   0.003 dB        0.003 dB (tt)
+============================================================================================================== ======== =============== =====================================
 
 .. end generated characteristics
 
@@ -127,8 +129,8 @@ samples are trimmed the same way, but part of their residual lies across the cod
 code reaches it, and the worst of 20 samples misses the specification's -20 dB (see Known limits).
 
 The switches' gates sit at a level that the bias block holds, so that each switch's Ron keeps a
-fixed ratio to rppd over temperature and supply. A frozen code moves 0.10 step or less from -20 to
-85 °C at the codes that the corners and their samples choose (``doc/records/rbal_admittance.txt``).
+fixed ratio to rppd over temperature and supply. A frozen code moves 0.11 step or less from -20 to
+85 °C up to code 6, and 0.14 step at code 7 (``doc/records/rbal_admittance.txt``).
 The S31 figures above at -20 and 85 °C are with the 27 °C code held, and the row s31_held holds
 each process's code at -20 and 85 °C at both supplies.
 
@@ -204,16 +206,16 @@ gives each block's share of the output noise. It writes the fitted parameters to
 
 .. begin generated model
 
-Written by ``make tables`` (doc/tables.py) from the model bench's figures in ``signoff run signoff/aqc24.toml`` on commit bad8a34, at 24.125 GHz and each corner's code. The transistors' columns are the extracted core with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from the model bench's figures in ``signoff run signoff/aqc24.toml`` on commit 09a69ae, at 24.125 GHz and each corner's code. The transistors' columns are the extracted core with the bias block from its schematic.
 
 ========= ========= ========== ========= ========== ========= ========== ======== =========
 Corner    S31 model S31 trans. S21 model S21 trans. S32 model S32 trans. NF model NF trans.
 ========= ========= ========== ========= ========== ========= ========== ======== =========
-tt        -29.28 dB -29.27 dB  3.71 dB   3.71 dB    6.91 dB   6.91 dB    6.39 dB  6.36 dB
-slow_hot  -34.07 dB -34.07 dB  1.75 dB   1.75 dB    5.64 dB   5.64 dB    7.61 dB  7.59 dB
-slow_cold -28.22 dB -28.22 dB  2.29 dB   2.29 dB    6.49 dB   6.49 dB    6.17 dB  6.14 dB
-fast_hot  -30.70 dB -30.71 dB  4.70 dB   4.70 dB    7.22 dB   7.22 dB    6.71 dB  6.68 dB
-fast_cold -29.06 dB -29.06 dB  5.08 dB   5.08 dB    7.96 dB   7.96 dB    5.40 dB  5.37 dB
+tt        -31.98 dB -31.97 dB  3.64 dB   3.64 dB    6.96 dB   6.96 dB    6.35 dB  6.32 dB
+slow_hot  -30.15 dB -30.15 dB  1.74 dB   1.74 dB    5.64 dB   5.64 dB    7.62 dB  7.59 dB
+slow_cold -28.86 dB -28.86 dB  2.27 dB   2.27 dB    6.50 dB   6.50 dB    6.16 dB  6.13 dB
+fast_hot  -33.45 dB -33.45 dB  4.67 dB   4.67 dB    7.24 dB   7.24 dB    6.70 dB  6.67 dB
+fast_cold -28.91 dB -28.91 dB  5.07 dB   5.07 dB    7.97 dB   7.97 dB    5.40 dB  5.37 dB
 ========= ========= ========== ========= ========== ========= ========== ======== =========
 
 .. end generated model
@@ -316,8 +318,8 @@ Known limits
 - The specification's mismatch row misses on the sign-off's seeds: over 20 samples, each at its own
   code, the worst S31 is -19.1 dB (slow_cold, sample 14) against -20 dB. The worst samples carry a residual across the code
   line, which no code reaches. It comes from the bias block's HBT mismatch, which moves Q1's and
-  the pair's currents, and from the mismatch of the combiner's cascodes Q6 and Q7. A seed of our own is in ``doc/records/mismatch_seed.txt``
-  (``make mismatch-seed``). Listed in ``signoff/pending``.
+  the pair's currents, and from the mismatch of the combiner's cascodes Q6 and Q7. On a seed of our own the worst is -21.4 dB (fast_cold;
+  ``make mismatch-seed``, ``doc/records/mismatch_seed.txt``). Listed in ``signoff/pending``.
 - S31 ≤ -35 dB at typical (a stretch target) is not reached.
 - The coils must match better than 0.5 % (above), the IREF window misses its 90 µA floor by about
   1 µA, the absolute-maximum TX level is -5 dBm, and slow passives with fast HBTs miss -25 dB. These

@@ -240,9 +240,8 @@ the fast corners and typical get steps of 0.7 of the old equal step and the slow
 1.4. The rbal_admittance record gives every code's admittance and the drift of each frozen code,
 read at 27 C and 2.5 V and held at the corner's supply at -20 and 85 C, divided by the smaller step
 beside its code. With the bias block's level the largest drift is 0.12 step at tt, 0.14 at the slow
-corners and 0.10 at the fast ones, each at code 7, and at most 0.10 at the codes that a corner or a
-mismatch sample chooses (``signoff sim signoff/aqc24.toml rbal_admittance --corner
-tt,slow_hot,fast_cold``, extracted core, bias schematic). With an ideal stand-in of the level, which
+corners and 0.10 at the fast ones, each at code 7, and at most 0.11 up to code 6, the highest that a
+slow mismatch sample chooses (``make records``, extracted core, bias schematic). With an ideal stand-in of the level, which
 holds Ron exactly, it was 0.045 step, so most of the drift is the level's own residual and the
 tempco of the short unit rppd against the long reference. Three things failed on the way:
 
@@ -304,7 +303,10 @@ the pair's and -24.3 dB without the bias block's (from -20.0 dB). Q6 and Q7 are 
 side against the pair's forty, and the TX tone's common mode in the pair's collectors meets them
 unequal. The next levers are forty Nx = 1 a side for Q6 and Q7, which redraws the core, and more
 instances in the bias block's replicas and reference with their currents scaled to keep the
-densities. The row stays in signoff/pending with its best figure.
+densities. The row stays in signoff/pending with its best figure. On seed 5150 the unary array's
+worst of 20 is -21.4 dB (fast_cold) and -22.0 dB (slow_cold), and -23.1 to -23.7 dB at the other
+corners (``make mismatch-seed``), where the previous circuit got -18.2 dB, so neither circuit holds
+2 dB on every draw.
 
 **The corners' balances fell between codes.** With the first cut's NB network the ideal balance x*
 was 3.2 at typical, 5.0 at the slow corners and 1.5 at the fast ones, so the fast corners were half

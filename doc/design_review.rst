@@ -301,8 +301,8 @@ open in part.
        of NAND gates and inverters, running from that level, steers each gate between the level and
        ground. The hold error is within ±1.2 % from -20 to 85 °C at both supplies at every process,
        the level keeps 0.63 V below the supply at ss, 85 °C and 2.375 V, and its loop has 79° of
-       phase margin or more. A frozen code drifts 0.10 step or less at the codes that the corners
-       and their samples choose, 0.14 at code 7.
+       phase margin or more. A frozen code drifts 0.11 step or less up to code 6, the highest that a
+       slow mismatch sample chooses, and 0.14 at code 7.
      - Own rows ron_hold_high, ron_hold_low, level_headroom and gate_decode (bench gate_level), the
        level loop in loop_phase_margin, and record rbal_admittance (each code's admittance and drift
        with the bias block's level).
@@ -319,7 +319,8 @@ open in part.
        network made equal to NA's with a coil at rb, and the tail coil) did not move it. The three
        attempts are in the design notes (Corners).
      - Row s31_mismatch on the configuration's seeds; record mismatch_seed (seed 5150, 20 samples at
-       every corner, make mismatch-seed).
+       every corner, make mismatch-seed), where the worst is -21.4 dB (fast_cold) and -22.0 dB
+       (slow_cold), against -18.2 dB for the previous circuit on the same seed.
    * - W10
      - Seed 1001, sample 13, at slow_hot and slow_cold: "singular matrix" at the inner node of the
        bias block's comb compensation resistor, with an HBT's self-heating limiter given NaN.

@@ -88,41 +88,49 @@ model fitted to them.
 
 <!-- begin generated results -->
 
-Written by `make tables` (doc/tables.py) from the values of `signoff run signoff/aqc24.toml` on commit bad8a34. Every figure is from the extracted core, with the bias block from its schematic.
+Written by `make tables` (doc/tables.py) from the values of `signoff run signoff/aqc24.toml` on commit 09a69ae. Every figure is from the extracted core, with the bias block from its schematic.
 
 | Figure | Limit | tt | Worst of five corners |
 |---|---|---|---|
-| S31 at 24.125 GHz, own code | ≤ -25 dB | -29.3 dB | -28.2 dB (slow_cold) |
-| S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -29.2 dB | -27.8 dB (slow_cold) |
-| S31, worst of 20 mismatch samples, each at its own code | ≤ -20 dB | -22.7 dB | -21.4 dB (fast_hot) |
-| S32, least across the band | ≥ 3 dB | 6.8 dB | 5.6 dB (slow_hot) |
+| S31 at 24.125 GHz, own code | ≤ -25 dB | -32.0 dB | -28.9 dB (slow_cold) |
+| S31 across 24.0 to 24.25 GHz | ≤ -25 dB | -30.7 dB | -27.8 dB (fast_cold) |
+| S31, worst of 20 mismatch samples, each at its own code (unmet) | ≤ -20 dB | -20.1 dB | -19.1 dB (slow_cold) |
+| S31 with the code held at -20 and 85 °C, each at 2.375 and 2.625 V (own row) | ≤ -25 dB | -29.8 dB | -28.6 dB (slow_hot) |
+| S32, least across the band | ≥ 3 dB | 6.9 dB | 5.6 dB (slow_hot) |
 | S32, least of 20 mismatch samples (own row) | ≥ 3 dB | 6.5 dB | 5.2 dB (slow_hot) |
-| S22, worst across the band | ≤ -8 dB | -25.9 dB | -23.9 dB (fast_cold) |
+| S22, worst across the band | ≤ -8 dB | -25.9 dB | -24.1 dB (fast_cold) |
 | µ, every pair, third port on 50 Ω, 10 MHz to 60 GHz | ≥ 1 | 1.051 | 1.046 (slow_hot) |
 | µ, third port on 73 sampled reflections (own row) | ≥ 1 | 1.051 | 1.046 (slow_hot) |
 | Largest \|S11\|, \|S22\|, \|S33\|, 10 MHz to 60 GHz (own rows) | ≤ 0.999 | 0.951, 0.951, 0.922 | 0.956 (slow_hot), 0.956 (slow_hot), 0.934 (slow_hot) |
-| NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.4 dB | 7.6 dB (slow_hot) |
-| Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -4.9 dBm | -6.4 dBm (slow_cold) |
-| TX tone at RX, below the available TX power | ≥ 22 dB | 33.3 dB | 31.4 dB (slow_cold) |
+| NF, worst across the band (an estimate from .noise) | ≤ 11 dB | 6.3 dB | 7.6 dB (slow_hot) |
+| Antenna power from a -6 dBm TX tone | ≥ -7 dBm | -4.9 dBm | -6.5 dBm (slow_cold) |
+| TX tone at RX, below the available TX power | ≥ 22 dB | 35.4 dB | 32.2 dB (slow_cold) |
 | Echo gain, -40 dBm echo under the TX tone | ≥ 3 dB | 6.3 dB | 5.3 dB (slow_hot) |
 | Echo gain, least of 20 mismatch samples (own row) | ≥ 3 dB | (slow_hot only) | 4.9 dB (slow_hot) |
 | Q1 conduction angle at the TX tone (own row) | 200 to 280° | 234° | 222° (fast_cold) to 253° (slow_hot) |
 | Largest peak HBT Vce under the TX tone (own row) | ≤ 1.6 V | 1.46 V | 1.53 V (fast_hot) |
-| DC power | ≤ 70 mW | 42.2 mW | (typical only) |
+| DC power | ≤ 70 mW | 42.7 mW | (typical only) |
 | Largest DC HBT Vce at 2.625 V | ≤ 1.6 V | 1.37 V | 1.43 V (fast_hot) |
 | Least DC HBT Vce (own row) | ≥ 0.5 V | 0.75 V | 0.56 V (slow_hot) |
-| Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.00 % (slow_cold) |
-| Phase margin of the bias replica loops (own row) | ≥ 45° | 88° | 86° (fast_hot) |
+| Supply current overshoot, +10 % IREF step | ≤ 10 % | 0.00 % | 0.00 % (slow_hot) |
+| Phase margin of the bias loops (Q1's and the pair's replicas, switch gate level, own row) | ≥ 45° | 82° | 79° (slow_cold) |
+| Switch Ron at the held gate level against rppd, -20 to 85 °C, 2.375 and 2.625 V, highest and lowest (own rows) | ≤ 4 % | 0.58 %, -0.71 % | 0.81 % (fast_hot), -1.20 % (slow_hot) |
+| Supply less the held gate level (own row) | ≥ 0.3 V | 0.63 V | 0.62 V (slow_hot) |
+| Trim gates more than 10 mV off the level or ground, every code (own row) | ≤ 0 | 0 | 0 (tt) |
 | Least Re Z at vbcasc, vbdiv and vbcomb, 0 to 100 pH in the bypass, tracks at 20 and 40 pH, to 200 GHz (own rows) | ≥ 0 Ω | 0.05 Ω, 3.38 Ω, 1.52 Ω | 0.05 Ω (tt), 2.53 Ω (fast_hot), 1.22 Ω (fast_hot) |
 | Combiner cascode base branch through its stopper, to 200 GHz (own row) | ≥ 5 Ω | 50.2 Ω | 46.3 Ω (fast_hot) |
 | Least Re Z at vbc, 0 to 100 pH in the bypass, track at 20 and 40 pH, to 200 GHz (own row) | ≥ 0 Ω | 0.05 Ω | 0.05 Ω (fast_hot) |
 | Divider cascode base branch through its stopper, to 200 GHz (own row) | ≥ 5 Ω | 49.3 Ω | 45.4 Ω (fast_hot) |
 | Power-up, settling after a 1 µs ramp of supply and IREF (own row) | ≤ 1000 ns | 2.4 ns | 3.6 ns (slow_cold) |
-| Power-up, largest current error 3 µs after the ramp (own row) | ≤ 0.1 % | 0.0000480 % | 0.0000480 % (tt) |
+| Power-up, largest current error 3 µs after the ramp (own row) | ≤ 0.1 % | 0.0000020 % | 0.0000050 % (fast_cold) |
 | Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -49 dB | -48 dB (slow_hot) |
-| Model S31 against the transistors at the chosen code | ≤ 3 dB | 0.000 dB | 0.001 dB (fast_hot) |
+| Model S31 against the transistors at the chosen code | ≤ 3 dB | 0.003 dB | 0.003 dB (tt) |
 
 <!-- end generated results -->
+
+The run behind the table above ran on commit bdbb310, whose circuit, benches and rows equal this
+commit's. Since then the simulator options add `gminfactor=3` (below) and a fourth planted slip was
+added; CI runs the whole sign-off again on every commit.
 
 `signoff run signoff/aqc24.toml` ends in SIGNOFF OPEN, because the specification's mismatch row
 misses on the configuration's seeds: the worst of 20 samples is -19.1 dB (slow_cold, sample 14), against -20 dB. It is listed
@@ -141,7 +149,9 @@ currents and with them the balance, as a process shift does, and in the other fr
 the combiner's cascodes Q6 and Q7 (twenty Nx = 1 a side). The samples are other draws than those of the previous sign-off
 (which met the row at -21.4 dB), because the new devices change the kit's draw stream, and that
 circuit missed as badly on a seed of our own. `make mismatch-seed` runs the row's 20 samples at
-every corner on seed 5150 (`doc/records/mismatch_seed.txt`). The design notes (Corners) give the
+every corner on seed 5150 (`doc/records/mismatch_seed.txt`): there the worst of 20 is -21.4 dB
+(fast_cold) and -22.0 dB (slow_cold), and -23.1 to -23.7 dB at the other corners, where the
+previous circuit got -18.2 dB (slow_cold) and -19.6 dB (fast_cold) on the same seed. The design notes (Corners) give the
 three attempts made on it.
 
 Every operating point is started with gmin stepping (`options = "noopiter rshunt=1e10 gminfactor=3"` in

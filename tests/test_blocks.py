@@ -163,3 +163,24 @@ def test_coupling_that_no_block_holds_fails():
     total[0, 3] += 5e-3
     with pytest.raises(ValueError, match="no block joins"):
         blocks.reconcile(admittances, rbal, total)
+
+
+def model_s31(admittances, rbal):
+    """S31 of the three ports, each on 50 ohm, from the model's blocks placed on the six nodes."""
+    loaded = placed(admittances, rbal)
+    ports = [blocks.NODES.index(node) for node in ("tx", "ant", "rx")]
+    for port in ports:
+        loaded[port, port] += 1 / 50
+    drive = numpy.zeros(len(blocks.NODES), dtype=complex)
+    drive[ports[0]] = 2 / 50
+    return numpy.linalg.solve(loaded, drive)[ports[2]]
+
+
+def test_a_moved_block_run_moves_the_model():
+    admittances, rbal = some_blocks()
+    total = placed(admittances, rbal)
+    wrong = {name: matrix.copy() for name, matrix in admittances.items()}
+    wrong["divider"][1:, 0] /= 2
+    right = model_s31(blocks.reconcile(admittances, rbal, total), rbal)
+    moved = model_s31(blocks.reconcile(wrong, rbal, total), rbal)
+    assert abs(20 * math.log10(abs(moved / right))) > 1

@@ -36,44 +36,69 @@ def top_includes():
     return found
 
 
-def cut_circuit(setting, title, params=()):
-    subckt = blocks.cut_subckt(ngspice.subckt_lines(bench.TOP, "aqc24", header=True), "aqc24", "aqc24")
+def top_lines():
+    return ngspice.subckt_lines(bench.TOP, "aqc24", header=True)
+
+
+def top_ports():
+    return [word.lower() for word in top_lines()[0][2:] if "=" not in word]
+
+
+def around(setting, title, subckt, params=()):
+    """A deck of the top level replaced by a copy of its subcircuit, on the fixture."""
     return "\n".join([f"* aqc24 {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
                       *top_includes(), subckt, f'.include "{bench.FIXTURE}"',
                       *(f".param {name}={value}" for name, value in [*setting.circuit_params(), *params])])
 
 
-def cut_drive(label):
-    return [f"alter v.{PREFIX}.{blocks.source(other)} ac = {1 if other == label else 0}" for other in blocks.CUTS]
+def cut_circuit(setting, title, params=()):
+    return around(setting, title, blocks.cut_subckt(top_lines(), "aqc24", "aqc24")[0], params)
 
 
-def inject(node):
-    return [f"alter i.{PREFIX}.{blocks.injection(other)} ac = {1 if other == node else 0}" for other in blocks.NODES]
+def cuts():
+    return blocks.cut_subckt(top_lines(), "aqc24", "aqc24")[1]
+
+
+def cut_drive(cut, value):
+    return [f"alter v.{PREFIX}.{blocks.source(*cut)} ac = {value}"]
+
+
+def inject(net):
+    return [f"alter i.{PREFIX}.{blocks.injection(other)} ac = {1 if other == net else 0}" for other in blocks.INJECTED]
 
 
 def at_centre(name, probes):
     return [f"ac lin 1 {bench.CENTRE:g} {bench.CENTRE:g}", f"wrdata {name}.txt {' '.join(probes)}"]
 
 
+def run_name(cut):
+    return f"cut_{cut[0]}_{cut[1]}"
+
+
+# rbal is the core's pin rb, driven at every code
+RBAL_CUT = ("xcore", "rb")
+
+
 def block_runs(setting, code, searched):
-    """Every cut driven in turn at the chosen code, a current into every node, rbal's node at every code, and the
-    transistors' S-parameters."""
-    probes = blocks.probes(PREFIX)
-    ports = [f"v({port})" for port in PORT_NETS]
+    """Every cut driven in turn at the chosen code, a current into each net of INJECTED, rbal's pin of the core
+    driven at every code, and the transistors' S-parameters."""
+    every, ports = cuts(), top_ports()
+    probes = blocks.probes(every, PREFIX, ports)
+    port_probes = [f"v({port})" for port in PORT_NETS]
     lines = bench.repeat(code) if searched is not None else []
     lines += bench.conditions(setting.temp, setting.vdd, code) + bench.drive(None)
-    for label in blocks.CUTS:
-        lines += cut_drive(label) + at_centre(f"cut_{label}", probes)
-    lines += cut_drive(None)
-    for node in blocks.NODES:
-        lines += inject(node) + at_centre(f"inject_{node}", blocks.node_probes(PREFIX))
+    for cut in every:
+        lines += cut_drive(cut, 1) + at_centre(run_name(cut), probes) + cut_drive(cut, 0)
+    for net in blocks.INJECTED:
+        lines += inject(net) + at_centre(f"inject_{net}", probes)
     lines += inject(None)
     for port in PORT_NETS:
-        lines += bench.drive(port) + at_centre(f"transistors_{port}", ports)
+        lines += bench.drive(port) + at_centre(f"transistors_{port}", port_probes)
     for other in trim.CODES:
         lines += bench.conditions(setting.temp, setting.vdd, other)
-        lines += bench.drive("tx") + at_centre(f"transistors_code{other}", ports)
-        lines += bench.drive(None) + cut_drive("lnet_rb") + at_centre(f"rbal_code{other}", probes) + cut_drive(None)
+        lines += bench.drive("tx") + at_centre(f"transistors_code{other}", port_probes)
+        lines += bench.drive(None) + cut_drive(RBAL_CUT, 1) + at_centre(f"rbal_code{other}", probes)
+        lines += cut_drive(RBAL_CUT, 0)
     ngspice.run(cut_circuit(setting, "block runs") + "\n" + ngspice.control(lines) + "\n.end", setting.folder, "blocks")
     if searched is not None:
         bench.check_repeat(setting, searched)
@@ -81,17 +106,15 @@ def block_runs(setting, code, searched):
     def read(name, names):
         return ngspice.read_table(setting.folder / f"{name}.txt", names, rows=1)[1]
 
-    runs = {label: blocks.read_run(read(f"cut_{label}", probes), PREFIX) for label in blocks.CUTS}
-    nodes = blocks.node_probes(PREFIX)
-    injected = [[read(f"inject_{node}", nodes)[probe][0] for probe in nodes] for node in blocks.NODES]
-    transistors = sparams.from_drives([[read(f"transistors_{port}", ports)[name] for name in ports] for port in PORT_NETS])[0]
-    s31_codes = {other: complex(read(f"transistors_code{other}", ports)["v(rx)"][0]) for other in trim.CODES}
-    rbal_codes = {}
-    for other in trim.CODES:
-        run = blocks.read_run(read(f"rbal_code{other}", probes), PREFIX)
-        blocks.check_drive(run, "lnet_rb")
-        rbal_codes[other] = blocks.one_port({"lnet_rb": run}, "lnet_rb")
-    return runs, blocks.nodal_admittance(injected), transistors, s31_codes, rbal_codes
+    runs = {cut: blocks.read_run(read(run_name(cut), probes), every, PREFIX, ports) for cut in every}
+    injected = {net: blocks.read_run(read(f"inject_{net}", probes), every, PREFIX, ports) for net in blocks.INJECTED}
+    transistors = sparams.from_drives([[read(f"transistors_{port}", port_probes)[name] for name in port_probes]
+                                       for port in PORT_NETS])[0]
+    s31_codes = {other: complex(read(f"transistors_code{other}", port_probes)["v(rx)"][0]) for other in trim.CODES}
+    rbal_runs = {other: blocks.read_run(read(f"rbal_code{other}", probes), every, PREFIX, ports) for other in trim.CODES}
+    for run in rbal_runs.values():
+        blocks.check_drive(run, RBAL_CUT)
+    return every, runs, injected, transistors, s31_codes, rbal_runs
 
 
 def tone_run(setting, code, searched, name, params, probes):
@@ -105,38 +128,49 @@ def tone_run(setting, code, searched, name, params, probes):
     return {probe: tone.amplitude(time, values[probe], bench.CENTRE, start, stop) for probe in probes}
 
 
-def pin(label):
-    return f"v({PREFIX}.{blocks.cut_net(label)})"
+def node_probe(node):
+    return f"v({node})" if node in PORT_NETS else f"v({PREFIX}.{node})"
 
 
-def current(label):
-    return f"i(v.{PREFIX}.{blocks.source(label)})"
+def current(cut):
+    return f"i(v.{PREFIX}.{blocks.source(*cut)})"
 
 
-def divider_compression(setting, code, searched, values):
-    """Large-signal over small-signal branch transconductance at the TX tone, and the tone's amplitude at tx."""
-    probes = [pin("tx"), pin("divider_a"), pin("divider_b"), current("divider_a"), current("divider_b")]
+DIVIDER_PINS = (("xcore", "na"), ("xcore", "nb"))
+COMBINER_OUTPUT = ("xcombiner", "rx")
+
+
+def divider_compression(setting, code, searched, network):
+    """Large-signal over small-signal transfer from TX into the divider's outputs at the TX tone, and the
+    tone's amplitude at tx."""
+    probes = [node_probe(node) for node in blocks.NODES] + [current(cut) for cut in DIVIDER_PINS]
     params = [("tx_peak", f"{tone.source_peak(TX_DBM):.6g}")]
     found = tone_run(setting, code, searched, "divider_tone", params, probes)
-    drive, node_a, node_b = found[pin("tx")], found[pin("divider_a")], found[pin("divider_b")]
+    drive = found[node_probe("tx")]
     ratios = []
-    for branch, own, other in (("a", "aa", "ab"), ("b", "ba", "bb")):
-        into = -found[current(f"divider_{branch}")]
-        output = model.value(values, f"div_{own}") * node_a + model.value(values, f"div_{other}") * node_b
-        ratios.append(abs((into - output) / drive) / abs(model.value(values, f"div_g{branch}")))
+    for cut in DIVIDER_PINS:
+        row = dict(zip(blocks.NODES, network.pin_row(*cut)))
+        into = -found[current(cut)]
+        rest = sum(row[node] * found[node_probe(node)] for node in blocks.NODES if node != "tx")
+        ratios.append(abs((into - rest) / (row["tx"] * drive)))
     return abs(drive), float(numpy.mean(ratios))
 
 
-def combiner_compression(setting, code, searched, values):
-    """Large-signal over small-signal differential transfer at a strong echo, and the difference's amplitude."""
-    probes = [pin("combiner_a"), pin("combiner_b"), pin("rx"), current("rx")]
+def combiner_compression(setting, code, searched, network):
+    """Large-signal over small-signal transfer from the nodes' difference to RX at a strong echo, and the
+    difference's amplitude."""
+    probes = [node_probe(node) for node in blocks.NODES] + [current(COMBINER_OUTPUT)]
     params = [("echo_peak", f"{tone.source_peak(ECHO_DBM):.6g}"), ("f_echo", f"{bench.CENTRE:g}")]
     found = tone_run(setting, code, searched, "combiner_tone", params, probes)
-    node_a, node_b, out = found[pin("combiner_a")], found[pin("combiner_b")], found[pin("rx")]
-    into = -found[current("rx")]
-    rest = model.value(values, "comb_gc") * (node_a + node_b) / 2 + model.value(values, "comb_out") * out
-    difference = node_a - node_b
-    return abs(difference), abs((into - rest) / difference) / abs(model.value(values, "comb_gd"))
+
+    # the common mode's share of the two nodes' rows stays with the rest
+    row = dict(zip(blocks.NODES, network.pin_row(*COMBINER_OUTPUT)))
+    common = (row["na"] + row["nb"]) / 2 * (found[node_probe("na")] + found[node_probe("nb")])
+    difference = found[node_probe("na")] - found[node_probe("nb")]
+    into = -found[current(COMBINER_OUTPUT)]
+    rest = common + sum(row[node] * found[node_probe(node)] for node in blocks.NODES if node not in ("na", "nb"))
+    small = (row["na"] - row["nb"]) / 2 * difference
+    return abs(difference), abs((into - rest) / small)
 
 
 def core_devices(setting, nets):
@@ -153,13 +187,11 @@ def noise_groups(setting):
     }
 
 
-def transistor_noise(setting, code, searched):
-    """NF of the transistors at f0, and each group's output noise power at RX (V^2/Hz).
+def group_power(setting, devices):
+    """Each noise group's power from a table of device densities (V^2/Hz); a device in two groups fails.
 
     The L-networks, rbal and the bleeds are left out: the model's own conductances make their noise.
     """
-    columns = bench.noise_run(setting, code, searched, "noise", 1, bench.CENTRE, bench.CENTRE, cut_circuit)
-    devices = {name: float(values[0]) ** 2 for name, values in bench.device_noise(columns).items()}
     groups = noise_groups(setting)
     power = {group: 0.0 for group in groups}
     for name, value in devices.items():
@@ -168,13 +200,44 @@ def transistor_noise(setting, code, searched):
             raise ValueError(f"noise device {name} falls in groups {owners}")
         if owners:
             power[owners[0]] += value
-    return float(noise.figure_db(columns["inoise_spectrum"])[0]), power
+    return power
+
+
+def block_noise(setting, code, searched, network):
+    """Each noise group's power at RX (V^2/Hz) from the blocks' own noise.
+
+    Every net is held at AC ground, so each device's noise leaves its block as short-circuit currents at
+    the block's pins. The network of the block runs carries each net's current to RX, with the ports on
+    50 ohm, and one noise run reads that weighted sum.
+    """
+    weights = network.transfer("rx")
+    subckt = blocks.hold_subckt(top_lines(), "aqc24", "aqc24", weights, bench.CENTRE)
+
+    # the search's S31 is repeated with the holds let go, to show the same draw and operating point
+    holds = [f"c.{PREFIX}.{blocks.hold(net)}" for net in weights]
+    lines = [f"alter {name} = 1e-30" for name in holds] + bench.repeat(code)
+    lines += [f"alter {name} = {blocks.HOLD:g}" for name in holds]
+    lines += bench.drive(None) + bench.conditions(setting.temp, setting.vdd, code) + [
+        "set filetype=ascii", f"noise v({PREFIX}.noise_out) vant lin 1 {bench.CENTRE:g} {bench.CENTRE:g} 1",
+        "setplot noise1", "write block_noise.raw"]
+    ngspice.run(around(setting, "block noise", subckt) + "\n" + ngspice.control(lines) + "\n.end", setting.folder,
+                "block_noise")
+    bench.check_repeat(setting, searched)
+    columns = ngspice.read_raw(setting.folder / "block_noise.raw")
+    devices = {name: float(values[0]) ** 2 for name, values in bench.device_noise(columns).items()}
+    return group_power(setting, devices)
+
+
+def transistor_nf(setting, code, searched):
+    """NF of the transistors at f0, which the model's is compared with."""
+    columns = bench.noise_run(setting, code, searched, "noise", 1, bench.CENTRE, bench.CENTRE)
+    return float(noise.figure_db(columns["inoise_spectrum"])[0])
 
 
 def model_deck(setting, values, title, lines, params=()):
-    card = model.model_card("aqc24_fitted", values)
+    card = model.model_card("aqc24_blocks", values)
     return "\n".join([f"* aqc24 model {title}", f".temp {setting.temp:g}", card,
-                      "nmodel tx ant rx aqc24_fitted", *model.PORTS_DECK,
+                      "nmodel tx ant rx aqc24_blocks", *model.PORTS_DECK,
                       *(f".param {name}={value}" for name, value in params), ngspice.control(lines), ".end"])
 
 
@@ -216,26 +279,34 @@ def model_noise(setting, values, name):
 
 
 def fit_noise(setting, values, power):
-    """Scale the model's divider and combiner sources so that each gives the transistors' group power at RX."""
+    """Scale the model's divider and combiner sources so that each gives its group's power at RX from the block runs."""
     trial = dict(values, **model.UNIT_NOISE)
     _, unit = model_noise(setting, trial, "noise_unit")
-    fitted = dict(values)
-    fitted["div_noise_v"] = model.UNIT_NOISE["div_noise_v"] * power["divider"] / unit["divider"]
+    scaled = dict(values)
+    scaled["div_noise_v"] = model.UNIT_NOISE["div_noise_v"] * power["divider"] / unit["divider"]
     branch = unit["divider_a"] + unit["divider_b"]
-    fitted["div_noise_a"] = fitted["div_noise_b"] = model.UNIT_NOISE["div_noise_a"] * power["divider_branch"] / branch
-    fitted["comb_noise_v"] = model.UNIT_NOISE["comb_noise_v"] * power["combiner"] / unit["combiner"]
-    return fitted
+    scaled["div_noise_a"] = scaled["div_noise_b"] = model.UNIT_NOISE["div_noise_a"] * power["divider_branch"] / branch
+    scaled["comb_noise_v"] = model.UNIT_NOISE["comb_noise_v"] * power["combiner"] / unit["combiner"]
+    return scaled
 
 
 def extract(setting, code, searched=None):
-    """The model's linear parameters at a code, from the block runs of this setting's transistors."""
-    runs, total, transistors, s31_codes, rbal_codes = block_runs(setting, code, searched)
-    admittances = blocks.block_admittances(runs)
-    leak = blocks.leak(runs, admittances)
-    admittances = blocks.reconcile(admittances, rbal_codes[code], total)
-    values = model.parameters(admittances, rbal_codes[code], bench.CENTRE)
+    """The model's linear parameters at a code, from the block runs of this setting's transistors.
+
+    rbal at another code is its value at this code plus the step of the core's own admittance at rb
+    between the two codes.
+    """
+    every, runs, injected, transistors, s31_codes, rbal_runs = block_runs(setting, code, searched)
+    admittances = blocks.block_admittances(runs, every, injected)
+    every_run = [*runs.values(), *injected.values()]
+    network = blocks.Network(admittances, blocks.fixture(every_run, every, top_ports()))
+    found, rbal, unplaced = network.model_blocks()
+    values = model.parameters(found, rbal, bench.CENTRE)
+    steps = {other: blocks.pin_admittance(admittances, RBAL_CUT, run) for other, run in rbal_runs.items()}
+    rbal_codes = {other: rbal + steps[other] - steps[code] for other in trim.CODES}
     return {"code": code, "values": values, "rbal": rbal_codes, "transistors": transistors, "s31_codes": s31_codes,
-            "leak": leak}
+            "network": network, "leak": blocks.leak(every_run, admittances),
+            "unplaced_ms": 1e3 * float(numpy.abs(unplaced).max())}
 
 
 def build(setting):
@@ -244,16 +315,16 @@ def build(setting):
     searched = found[code]
     built = extract(setting, code, searched)
     built["searched"] = searched
-    values = built["values"]
+    values, network = built["values"], built["network"]
 
-    amplitude, ratio = divider_compression(setting, code, searched, values)
+    amplitude, ratio = divider_compression(setting, code, searched, network)
     values["div_vsat"] = model.fit_vsat(amplitude, ratio)
-    difference, combiner_ratio = combiner_compression(setting, code, searched, values)
+    difference, combiner_ratio = combiner_compression(setting, code, searched, network)
     values["comb_vsat"] = model.fit_vsat(difference, combiner_ratio)
 
-    nf, power = transistor_noise(setting, code, searched)
+    power = block_noise(setting, code, searched, network)
     built["values"] = fit_noise(setting, values, power)
-    built.update({"nf": nf, "noise_power": power,
+    built.update({"nf": transistor_nf(setting, code, searched), "noise_power": power,
                   "divider_compression_db": 20 * math.log10(ratio),
                   "combiner_compression_db": 20 * math.log10(combiner_ratio)})
     (setting.folder / "model_parameters.json").write_text(json.dumps(
@@ -265,7 +336,7 @@ def build(setting):
 def measure_model(setting):
     built = build(setting)
     code, values, transistors = built["code"], built["values"], built["transistors"]
-    fitted = model_sparams(setting, values, "model")
+    modelled = model_sparams(setting, values, "model")
     nf_model, _ = model_noise(setting, values, "noise_model")
     codes = model_s31_by_code(setting, values, built["rbal"], "model")
     print("S31 by code, model against transistors: " + ", ".join(
@@ -278,15 +349,15 @@ def measure_model(setting):
 
     bench.print_figures({
         "code": code, "model_code": model_code,
-        "s31_err_db": abs(db(fitted, 3, 1) - db(transistors, 3, 1)),
-        "s31_model_db": db(fitted, 3, 1), "s31_db": db(transistors, 3, 1),
-        "s21_model_db": db(fitted, 2, 1), "s21_db": db(transistors, 2, 1),
-        "s32_model_db": db(fitted, 3, 2), "s32_db": db(transistors, 3, 2),
-        "s22_model_db": db(fitted, 2, 2), "s22_db": db(transistors, 2, 2),
+        "s31_err_db": abs(db(modelled, 3, 1) - db(transistors, 3, 1)),
+        "s31_model_db": db(modelled, 3, 1), "s31_db": db(transistors, 3, 1),
+        "s21_model_db": db(modelled, 2, 1), "s21_db": db(transistors, 2, 1),
+        "s32_model_db": db(modelled, 3, 2), "s32_db": db(transistors, 3, 2),
+        "s22_model_db": db(modelled, 2, 2), "s22_db": db(transistors, 2, 2),
         "nf_model_db": nf_model, "nf_db": built["nf"],
         "branch_error_db": model.branch_error_db(values), "branch_imbalance_db": model.branch_imbalance_db(values),
         "branch_phase_deg": model.branch_phase_deg(values),
         "divider_compression_db": built["divider_compression_db"],
         "combiner_compression_db": built["combiner_compression_db"],
-        "leak_pct": 100 * built["leak"],
+        "leak_pct": 100 * built["leak"], "unplaced_ms": built["unplaced_ms"],
     })

@@ -245,7 +245,7 @@ def measure_residual(setting, seed):
     if "_mismatch" not in setting.header.read_text():
         raise ValueError("the header draws no mismatch; run this record with samples")
 
-    # The record draws the L-networks' coils itself, on blocks fitted with nominal coils, so the
+    # The record draws the L-networks' coils itself, on blocks run with nominal coils, so the
     # circuit's own coil spread would count them twice and take the nominal case away.
     if setting.coil_spread > 0:
         raise ValueError("the circuit's coils are drawn (coil_spread); run this record without it")

@@ -198,11 +198,22 @@ stable in a transient. Transients of the model must use gear integration, becaus
 rule rings on the ``ddt()`` terms.
 
 The model bench (``signoff sim signoff/aqc24.toml model --corner NAME``) makes every parameter from
-runs of the transistors at that corner: each block's pins are cut apart by 0 V sources and driven
-in turn, a current is injected into each of the six nodes for the whole circuit's admittance, rbal's
-node is driven at every code, the TX tone and a strong echo set the two tanh limits, and a noise run
-gives each block's share of the output noise. It writes the fitted parameters to
-``model_parameters.json`` in its run folder.
+block runs of the transistors at that corner. Each instance of the top level (the extracted core,
+the bias block, the divider's passives, the combiner's passives with the balun, both L-networks, the
+bleeds and the supply decoupling) is cut at every pin that joins it to another instance or to a
+port, each cut is driven in turn behind a 0 V source, and each block is solved as an N-port from its
+own pins' voltages and currents. A current into each MIM plate's net (vbcmim, vbcascmim) moves the
+two pins that reach the rest only through a track coil. The blocks, with the fixture's supply, IREF
+and trim feeds as one-ports, are assembled by nodal analysis onto TX, NA, NB, RX, ANT and rb, and
+each entry there goes to the block of the model that the pin carrying it belongs to. rbal's pin of
+the core is driven at every code. The two tanh limits come from the divider's and the combiner's own
+pin currents at the TX tone and at a strong echo, and the noise sources from each block's own noise,
+read with every joining net held at AC ground and carried to RX through the assembled network. The
+transistors' S-parameters, from the same deck, are only compared with the model. The bench writes
+the parameters to ``model_parameters.json`` in its run folder.
+
+At 24.125 GHz the assembly is exact, so the agreement below checks that every block's pins are cut
+and read with the right signs at each corner.
 
 .. begin generated model
 
@@ -224,6 +235,9 @@ Records on the model
 --------------------
 
 Each record is a make target outside CI, written to ``doc/records/`` with the command that made it.
+The three records below were made with the earlier model bench, whose model took every entry that
+one block alone holds from the whole circuit's admittance at the six nodes, and were not rerun with
+the model built from block runs alone.
 
 **Load-pull** (``make model-records``, ``model_loadpull.txt``). S31 of the model at each corner's code
 with the antenna on a 2:1 VSWR circle, 24 angles, and one angle (the worst) run on the transistors:
@@ -269,9 +283,9 @@ fast_cold -11.0 dBm     -7.1 dBm     -2.3 dBm       +3.2 dBm     -7.01 / -7.63 d
 
 .. end generated linearity
 
-The divider's tanh is fitted to the transistors at the -6 dBm tone, where the branch gains are 1.7 to
+The divider's tanh is set from its own pin currents at the -6 dBm tone, where the branch gains are 1.7 to
 2.6 dB below their small-signal values, so the rated tone sits past the 1 dB compression point. The
-combiner's tanh is fitted at a -15 dBm echo, where it compresses by 0.1 to 0.3 dB, so its intercept
+combiner's tanh is set at a -15 dBm echo, where it compresses by 0.1 to 0.3 dB, so its intercept
 is the less certain of the two. The model's compression is odd-order only and it has no harmonics,
 so it gives no figure for the tone's second and third harmonics at the antenna.
 
@@ -325,7 +339,8 @@ Known limits
   1 µA, the absolute-maximum TX level is -5 dBm, and slow passives with fast HBTs miss -25 dB. These
   four records were made on the circuit before rbal became a unary array, and were not rerun.
 - The model's records (load-pull, two-tone and the residual split) and the curves below were made
-  on the circuit before rbal became a unary array, and were not rerun.
+  on the circuit before rbal became a unary array, and the records with the earlier model bench
+  (above). Neither was rerun.
 
 Curves
 ------

@@ -382,18 +382,30 @@ Model
 
 The Verilog-A model (``models/aqc24.va``) is built by the model bench from block runs of the
 extracted core at each corner. Figures here come from ``signoff sim signoff/aqc24.toml model
---corner`` with the six corners, and from the records of ``make model-records``.
+--corner`` at the five corners, and from the records of ``make model-records``.
 
-**Blocks cut apart missed S31 by 4.6 dB at fast_cold.** The first model came from the cut runs
-alone: each block's pins behind 0 V sources, each pin driven in turn, and each block's admittance
-solved from its own pins. The supply, the bias lines and the core's own wiring join the blocks past
-the cuts, and each block's admittance missed 3 to 4 % of its pin currents in the other blocks' runs.
-At typical the model read -28.6 dB against the transistors' -28.8 dB, but at fast_cold, where S31 is
--38.9 dB, it read -34.3 dB, over the 3 dB of row model_s31. The bench now also injects a current
-into each of the six nodes (TX, NA, NB, RX, ANT and rb) for the whole circuit's admittance there.
-Every entry that one block alone holds comes from that, and the cut runs only split the admittance
-that NA and NB share among the divider, the combiner and the L-networks. The model is now within
-0.002 dB of the transistors at every corner.
+**The model agreed with the transistors because it was fitted to them.** The first model came from
+ten cuts at the six nodes alone (TX, NA, NB, RX, ANT and rb), each block's admittance solved from
+its own pins. The supply, the bias lines and the core's own wiring join the blocks past those cuts,
+and each block missed 3 to 4 % of its pin currents in the other blocks' runs, so at fast_cold the
+model read -34.3 dB against the transistors' -38.9 dB. The bench then injected a current into each
+of the six nodes and took every entry that one block alone holds from the whole circuit's admittance
+there. That made the model the circuit's own six-node admittance at 24.125 GHz. Row model_s31 read
+0.003 dB at every corner and could not fail, and a block run with its forward transadmittance halved
+came back unchanged. On the unary rbal the ten cuts alone read -34.1 dB against -32.0 dB at tt (a
+scratch solve of the cut runs of ``signoff sim ... model --corner tt`` on 379559d). Now every
+instance of the top level is cut at every pin that joins it to another instance or to a port, and
+each is solved as an N-port from its own runs (84 cuts). The fixture's supply, IREF and trim feeds
+come in as one-ports, and the blocks are assembled by nodal analysis and reduced onto the six nodes.
+Each cascode base track reaches its MIM plate only through the track coil in the divider or the
+combiner, which floats, so the core's own runs never moved those two pins together and its
+admittance was singular. A current into each plate's net fixed it. The noise sources now come from
+each block's own short-circuit noise, read in one noise run with every joining net held at AC ground
+and carried to RX through the assembled network, and the two tanh limits from the divider's and the
+combiner's own pin currents. The blocks' admittances explain every run to 5e-11 of their pin
+currents at every corner, and the couplings that no block of the model joins are 2 µS at most (NA to
+rb). At 24.125 GHz the assembly is exact, so row model_s31 checks that every pin is cut and read
+with the right sign. A block run that is wrong moves it or fails the bench (tests/test_blocks.py).
 
 **The model ran away in a transient.** The combiner's input and the divider's input are inductive at
 24.125 GHz, and their imaginary parts written as ``ddt()`` terms are negative capacitances, which

@@ -215,7 +215,7 @@ Review of the signed-off design
 The signed-off design was reviewed from its netlists, its extracted core, the model and the
 documents, with its benches rerun one corner at a time, a second mismatch seed, internal nodes driven
 by a test current, and the README followed from a fresh clone with an empty HOME. The cases below are
-the ones taken up so far. W12 to W15 and W17 to W20 are still open, W9 is open with three
+the ones taken up so far. W13 to W15 and W17 to W20 are still open, W9 is open with three
 attempts recorded, and W5 is
 open in part.
 
@@ -337,6 +337,11 @@ open in part.
        their own outside signoff/ (benches/crossings.toml), with the four crossings and no rows, and
        both share the cells and benches of benches/benches.toml.
      - signoff validate; record crossings.
+   * - W12
+     - model_s31 took the whole circuit's six-node admittance, so it could not fail.
+     - critical
+     - Every block cut at every joining pin, solved from its own runs and assembled by nodal analysis.
+     - Row model_s31; pytest, tests/test_blocks.py.
    * - W16
      - ``make sim`` in a fresh clone stopped because build/layout/core.gds was missing.
      - serious

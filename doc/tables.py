@@ -379,8 +379,8 @@ def write(values_path, configuration_path, records_folder, readme, datasheet, ro
             ("residual", residual_rows(records_folder), ["Spread", "Worst", "Best", "Sigma"])):
         shown_path = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
         text = (f"Written by ``make tables`` (doc/tables.py) from ``{shown_path}``, made by ``{made}``, "
-                f"{record_commit(path)}. The model runs on the extracted core's block runs, with the bias block from "
-                "its schematic.")
+                f"{record_commit(path)}. The model is the one that the model bench of that commit built on the "
+                "extracted core, with the bias block from its schematic.")
         datasheet_text = replace(datasheet_text, name, text + "\n\n" + restructured(columns, lines), False)
     readme.write_text(readme_text)
     datasheet.write_text(datasheet_text)

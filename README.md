@@ -22,9 +22,10 @@ rbal, bias) are xschem schematics in `xschem/`; the blocks above them and the to
 `spice/`. Every coil and the balun are lumped models with Q = 12 at 24.125 GHz. The core, which
 holds the HBTs of div_hbt and comb_hbt and the rbal array, is drawn as one cell in Magic, and every
 row of the sign-off runs on its extracted netlist. The bias block is not drawn and runs from its
-schematic. A Verilog-A model of the three ports, built on the two nodes, is compiled with OpenVAF
-and fitted at every corner from block runs of the transistors. There is no logic in aqc24: the trim
-pins are static levels from the host, so there is no logic testbench, reset test or OpenROAD flow.
+schematic. A Verilog-A model of the three ports, built on the two nodes, is compiled with OpenVAF,
+and at every corner its parameters come from block runs of the transistors, each block cut apart at
+every one of its pins. There is no logic in aqc24: the trim pins are static levels from the host,
+so there is no logic testbench, reset test or OpenROAD flow.
 The bias block turns the three trim pins into seven thermometer gates with a static CMOS decoder of
 seven outputs, drawn at transistor level because its output inverters run from the held gate level
 (below); the gate_level testbench checks every gate at every code.
@@ -84,7 +85,7 @@ rewrites it from the run's `build/signoff/aqc24/spec/values.csv` and stamps it w
 was run. `make records` keeps the run's whole table in `doc/records/signoff_run.md`. The tt column
 is the typical corner (tt, 2.5 V, 27 °C) and the last column the worst of the specification's five
 corners. Every figure comes from the transistors except the last two rows', which come from the
-model fitted to them.
+model built from their block runs.
 
 <!-- begin generated results -->
 

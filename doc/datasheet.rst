@@ -64,7 +64,7 @@ supplies). Model figures come from the model bench in the same run.
 
 .. begin generated characteristics
 
-Written by ``make tables`` (doc/tables.py) from the values of ``signoff run signoff/aqc24.toml`` on commit 09a69ae. Every figure is from the extracted core, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from the values of ``signoff run signoff/aqc24.toml`` on commit d660409. Every figure is from the extracted core, with the bias block from its schematic.
 
 ============================================================================================================== ======== =============== =====================================
 Figure                                                                                                         Limit    Typical         Worst corner
@@ -217,16 +217,16 @@ and read with the right signs at each corner.
 
 .. begin generated model
 
-Written by ``make tables`` (doc/tables.py) from the model bench's figures in ``signoff run signoff/aqc24.toml`` on commit 09a69ae, at 24.125 GHz and each corner's code. The transistors' columns are the extracted core with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from the model bench's figures in ``signoff run signoff/aqc24.toml`` on commit d660409, at 24.125 GHz and each corner's code. The transistors' columns are the extracted core with the bias block from its schematic.
 
 ========= ========= ========== ========= ========== ========= ========== ======== =========
 Corner    S31 model S31 trans. S21 model S21 trans. S32 model S32 trans. NF model NF trans.
 ========= ========= ========== ========= ========== ========= ========== ======== =========
-tt        -31.98 dB -31.97 dB  3.64 dB   3.64 dB    6.96 dB   6.96 dB    6.35 dB  6.32 dB
-slow_hot  -30.15 dB -30.15 dB  1.74 dB   1.74 dB    5.64 dB   5.64 dB    7.62 dB  7.59 dB
-slow_cold -28.86 dB -28.86 dB  2.27 dB   2.27 dB    6.50 dB   6.50 dB    6.16 dB  6.13 dB
-fast_hot  -33.45 dB -33.45 dB  4.67 dB   4.67 dB    7.24 dB   7.24 dB    6.70 dB  6.67 dB
-fast_cold -28.91 dB -28.91 dB  5.07 dB   5.07 dB    7.97 dB   7.97 dB    5.40 dB  5.37 dB
+tt        -31.98 dB -31.98 dB  3.64 dB   3.64 dB    6.96 dB   6.96 dB    6.31 dB  6.32 dB
+slow_hot  -30.15 dB -30.15 dB  1.74 dB   1.74 dB    5.64 dB   5.64 dB    7.59 dB  7.59 dB
+slow_cold -28.86 dB -28.86 dB  2.27 dB   2.27 dB    6.50 dB   6.50 dB    6.13 dB  6.13 dB
+fast_hot  -33.45 dB -33.45 dB  4.67 dB   4.67 dB    7.24 dB   7.24 dB    6.66 dB  6.67 dB
+fast_cold -28.91 dB -28.91 dB  5.07 dB   5.07 dB    7.97 dB   7.97 dB    5.36 dB  5.37 dB
 ========= ========= ========== ========= ========== ========= ========== ======== =========
 
 .. end generated model
@@ -244,7 +244,7 @@ with the antenna on a 2:1 VSWR circle, 24 angles, and one angle (the worst) run 
 
 .. begin generated loadpull
 
-Written by ``make tables`` (doc/tables.py) from ``doc/records/model_loadpull.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_loadpull --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in 6f469eb. The model runs on the extracted core's block runs, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_loadpull.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_loadpull --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in 6f469eb. The model is the one that the model bench of that commit built on the extracted core, with the bias block from its schematic.
 
 ========= =========== =============== ================================
 Corner    S31 at 50 Ω Circle          Worst angle, model / transistors
@@ -269,7 +269,7 @@ run on the transistors:
 
 .. begin generated linearity
 
-Written by ``make tables`` (doc/tables.py) from ``doc/records/model_two_tone.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_two_tone --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in 6f469eb. The model runs on the extracted core's block runs, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_two_tone.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_two_tone --corner tt,slow_hot,slow_cold,fast_hot,fast_cold``, committed in 6f469eb. The model is the one that the model bench of that commit built on the extracted core, with the bias block from its schematic.
 
 ========= ============= ============ ============== ============ ===============================================
 Corner    TX input P1dB Antenna P1dB TX to ANT IIP3 RX path IIP3 Check at the TX input P1dB, model / transistors
@@ -298,7 +298,7 @@ matched coils inside the divider and the combiner are part of the block runs and
 
 .. begin generated residual
 
-Written by ``make tables`` (doc/tables.py) from ``doc/records/model_residual.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_residual --corner tt --samples 20``, committed in bad8a34. The model runs on the extracted core's block runs, with the bias block from its schematic.
+Written by ``make tables`` (doc/tables.py) from ``doc/records/model_residual.txt``, made by ``make model-records: signoff sim signoff/aqc24.toml model_residual --corner tt --samples 20``, committed in bad8a34. The model is the one that the model bench of that commit built on the extracted core, with the bias block from its schematic.
 
 ======================================================== ======== ======== ======
 Spread                                                   Worst    Best     Sigma

@@ -89,7 +89,7 @@ model built from their block runs.
 
 <!-- begin generated results -->
 
-Written by `make tables` (doc/tables.py) from the values of `signoff run signoff/aqc24.toml` on commit 09a69ae. Every figure is from the extracted core, with the bias block from its schematic.
+Written by `make tables` (doc/tables.py) from the values of `signoff run signoff/aqc24.toml` on commit d660409. Every figure is from the extracted core, with the bias block from its schematic.
 
 | Figure | Limit | tt | Worst of five corners |
 |---|---|---|---|
@@ -123,15 +123,14 @@ Written by `make tables` (doc/tables.py) from the values of `signoff run signoff
 | Least Re Z at vbc, 0 to 100 pH in the bypass, track at 20 and 40 pH, to 200 GHz (own row) | ≥ 0 Ω | 0.05 Ω | 0.05 Ω (fast_hot) |
 | Divider cascode base branch through its stopper, to 200 GHz (own row) | ≥ 5 Ω | 49.3 Ω | 45.4 Ω (fast_hot) |
 | Power-up, settling after a 1 µs ramp of supply and IREF (own row) | ≤ 1000 ns | 2.4 ns | 3.6 ns (slow_cold) |
-| Power-up, largest current error 3 µs after the ramp (own row) | ≤ 0.1 % | 0.0000020 % | 0.0000050 % (fast_cold) |
+| Power-up, largest current error 3 µs after the ramp (own row) | ≤ 0.1 % | 0.0000003 % | 0.0000052 % (slow_cold) |
 | Divider branch difference in the model, \|gA - gB\| over their mean (own row) | ≤ -30 dB | -49 dB | -48 dB (slow_hot) |
 | Model S31 against the transistors at the chosen code | ≤ 3 dB | 0.003 dB | 0.003 dB (tt) |
 
 <!-- end generated results -->
 
-The run behind the table above ran on commit bdbb310, whose circuit, benches and rows equal this
-commit's. Since then the simulator options add `gminfactor=3` (below) and a fourth planted slip was
-added; CI runs the whole sign-off again on every commit.
+The run behind the table above ran on commit d660409, whose circuit, benches and rows equal this
+commit's. CI runs the whole sign-off again on every commit.
 
 `signoff run signoff/aqc24.toml` ends in SIGNOFF OPEN, because the specification's mismatch row
 misses on the configuration's seeds: the worst of 20 samples is -19.1 dB (slow_cold, sample 14), against -20 dB. It is listed

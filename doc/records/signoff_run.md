@@ -1,4 +1,4 @@
-# the table of the last run of: signoff run signoff/aqc24.toml (commit bdbb310, before the options gained gminfactor=3)
+# the table of the last run of: signoff run signoff/aqc24.toml (commit d660409)
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | TX-to-RX isolation S31 at 24.125 GHz, at the corner's trim code (chosen at 27 C and 2.5 V) | at most -25 | -28.859 | dB | slow_cold | -33.454 | -28.859 | met on the schematic |
@@ -17,7 +17,7 @@
 | DC power from the supply, taken at the end of a power-up transient | at most 70 | 42.675 | mW | tt | 42.675 | 42.675 | met on the schematic |
 | largest DC collector-emitter voltage of any HBT, at 2.625 V | at most 1.6 | 1.4309 | V | fast_hot vdd=2.625 | 1.3358 | 1.4309 | met on the schematic |
 | beta-helper bias loop: overshoot of the supply current after a 10% step of the reference current | at most 10 | 0.001071 | % | slow_hot | 0.00045384 | 0.001071 | met on the schematic |
-| \|S31 of the Verilog-A model - S31 of the transistors\| at the chosen code, 24.125 GHz | at most 3 | 0.0028911 | dB | tt | 3.4846e-05 | 0.0028911 | met on the schematic |
+| \|S31 of the Verilog-A model - S31 of the transistors\| at the chosen code, 24.125 GHz | at most 3 | 0.0028917 | dB | tt | 3.5255e-05 | 0.0028917 | met on the schematic |
 | conduction angle of Q1 at the -6 dBm TX tone: the clipped sine's angle whose fundamental over mean matches Q1's collector current above its least value (last 100 cycles) | at least 200, at most 280 | 222.16 | deg | fast_cold | 222.16 | 253.15 | met on the schematic |
 | least mu of every port pair with the third port on each of 73 sampled reflections (the centre and 24 angles at \|gamma\| of 0.5, 0.9 and 1), 10 MHz to 60 GHz | at least 1 | 1.0461 |  | slow_hot | 1.0461 | 1.0569 | met on the schematic |
 | largest \|S11\| (linear) from 10 MHz to 60 GHz, below 1 so that the TX port shows no negative resistance | at most 0.999 | 0.95597 |  | slow_hot | 0.94605 | 0.95597 | met on the schematic |
@@ -32,7 +32,7 @@
 | gates more than 10 mV from the level (code at or above the gate's number) or from ground (below it), counted over every code at the corner's supply and temperature | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | vector difference of the model's two divider transconductances over their mean, \|gA - gB\| / \|(gA + gB)/2\|, from the block runs at the corner | at most -30 | -48.364 | dB | slow_hot | -49.837 | -48.364 | met on the schematic |
 | time from the end of the ramp until the supply current and Q1's and the pair's currents stay within 1 % of the operating point | at most 1000 | 3.562 | ns | slow_cold | 1.324 | 3.562 | met on the schematic |
-| largest difference of the supply current and Q1's and the pair's currents from the operating point, 3 us after the ramp | at most 0.1 | 4.9621e-06 | % | fast_cold | 2.3307e-07 | 4.9621e-06 | met on the schematic |
+| largest difference of the supply current and Q1's and the pair's currents from the operating point, 3 us after the ramp | at most 0.1 | 5.1628e-06 | % | slow_cold | 2.3689e-07 | 5.1628e-06 | met on the schematic |
 | worst S31 at 24.125 GHz with the corner's trim code (chosen at 27 C and 2.5 V) held at -20 and 85 C, each at 2.375 and 2.625 V, on the corner's process | at most -25 | -28.591 | dB | slow_hot | -29.83 | -28.591 | met on the schematic |
 | least S32 across 24.0 to 24.25 GHz over 20 seeded mismatch runs | at least 3 | 5.1599 | dB | slow_hot sample 1 | 5.1599 | 8.3238 | met on the schematic |
 | least Re Z from 10 MHz to 200 GHz at 200 points a decade (1 A AC test current) into vbcasc with 0, 50 and 100 pH in series with its bypass xccas, and into the shared base track of Q6 and Q7 with 100 pH there and the track at its 20 pH estimate and at 40 pH | at least 0 | 0.054934 | ohm | tt | 0.054934 | 0.055028 | met on the schematic |

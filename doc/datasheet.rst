@@ -145,8 +145,10 @@ Operating range
 ======================== ===============================================================
 Supply                   2.375 to 2.625 V
 Temperature              -20 to 85 °C
-IREF                     100 µA rated; every row swept holds from 91 to 132 µA (below), and a
-                         10 % step settles with 0.001 % or less overshoot of the supply
+IREF                     100 µA rated. At the slow corners every row swept holds from
+                         91 to 132 µA (below). At fast_cold, S31 across the band fails
+                         -25 dB at 125 µA. A 10 % step settles with 0.001 % or less
+                         overshoot of the supply
 TX power                 -6 dBm rated, -5 dBm absolute maximum (below); the model's input
                          1 dB compression is about -10 dBm
 Band                     24.0 to 24.25 GHz
@@ -161,11 +163,12 @@ at slow_hot and slow_cold, where S32, the echo gain, the antenna power and S31 a
 from 80 to 140 µA. Below about 91 µA the antenna power falls under -7 dBm (-7.02 dBm at 90 µA and
 -7.69 dBm at 80 µA, slow_hot), and above about 132 µA S31 across the band at slow_cold passes
 -25 dB (-25.11 dB at 130 µA, -24.44 dB at 140 µA), because more gain widens the residual. S32
-(4.1 dB least) and the echo gain (3.8 dB least) hold over the whole sweep. The host should hold IREF
-within 95 to 125 µA, so the window is narrower than the 90 µA floor that was aimed for by about
-1 µA (listed in ``signoff/pending``). The pin sits at 1.39 to 1.68 V over the sweep, and at 1.37 V
-(fast_hot) to 1.65 V (slow_cold) at 100 µA, so the source must comply up to 1.68 V. The fast
-corners were not swept.
+(4.1 dB least) and the echo gain (3.8 dB least) hold over the whole sweep. The floor is therefore
+about 1 µA above the 90 µA that was aimed for (listed in ``signoff/pending``). The fast corners were
+not swept, so the window's upper end is not established there, and at fast_cold S31 across the band
+fails -25 dB at 125 µA. The host should hold IREF at 100 µA. The pin sits at 1.39 to 1.68 V over
+the sweep, and at 1.37 V (fast_hot) to 1.65 V (slow_cold) at 100 µA, so the source must comply up
+to 1.68 V.
 
 **Absolute-maximum TX level.** ``make tx-overdrive`` (``doc/records/tx_overdrive.txt``) runs the tone
 bench at fast_hot and fast_cold, where the swing is largest, from -6 to 0 dBm. Every HBT's peak Vce
@@ -337,7 +340,8 @@ Known limits
 - S31 ≤ -35 dB at typical (a stretch target) is not reached.
 - The coils must match better than 0.5 % (above), the IREF window misses its 90 µA floor by about
   1 µA, the absolute-maximum TX level is -5 dBm, and slow passives with fast HBTs miss -25 dB. These
-  four records were made on the circuit before rbal became a unary array, and were not rerun.
+  four records were made on the circuit before rbal became a unary array, and were not rerun. At
+  fast_cold, S31 across the band fails -25 dB at 125 µA of IREF.
 - The model's records (load-pull, two-tone and the residual split) and the curves below were made
   on the circuit before rbal became a unary array, and the records with the earlier model bench
   (above). Neither was rerun.

@@ -11,6 +11,8 @@ r2 mid vcc 20k
 .subckt branches mid na nb rb inner
 ra mid inner 40
 rinner inner 0 500
+* a second path from the inner node, so that its noise reaches two pins in different phase
+cinner inner na 0.5p
 ga na 0 inner 0 12m
 gb nb 0 inner 0 12.6m
 rna na 0 3k
